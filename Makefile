@@ -1,0 +1,79 @@
+# ---------------------------------------------------------------------------
+# Makefile      views, sign-off and tests of scstick
+# ---------------------------------------------------------------------------
+
+SHELL    := /bin/bash
+CELLS    := $(shell sed -n 's/^cells *= *\[\(.*\)\]/\1/p' signoff/scstick.toml | tr -d '",')
+VENV     := .venv
+PYTHON   := $(VENV)/bin/python
+SCSTICK  := $(PYTHON) -m scstick
+WRITER   := $(shell head -n 1 netlist_writer.txt 2>/dev/null)
+CONFIG   := signoff/scstick.toml
+
+CDL      := $(CELLS:%=build/cdl/%.cdl)
+GDS      := $(CELLS:%=build/gds/%.gds)
+LEF      := $(CELLS:%=build/lef/%.lef)
+SPICE    := $(CELLS:%=build/extracted/%.spice)
+
+.PHONY: all setup views extract signoff check test copies choose-writer clean
+
+all: signoff
+
+# ---------------------------------------------------------------------------
+# Set-up
+# ---------------------------------------------------------------------------
+
+setup: $(VENV)/.done $(if $(filter hdl21,$(WRITER)),.venv-hdl21/.done)
+
+$(VENV)/.done: pyproject.toml
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet klayout==0.30.12 pytest==8.3.4
+	$(VENV)/bin/pip install --quiet --no-deps -e .
+	touch $@
+
+.venv-hdl21/.done:
+	python3 -m venv .venv-hdl21
+	.venv-hdl21/bin/pip install --quiet hdl21==7.0.0 ihp-hdl21==7.0.0
+	touch $@
+
+# Run once by a developer; the answer is committed in netlist_writer.txt.
+choose-writer:
+	python3 -m scstick.choose_writer
+
+# ---------------------------------------------------------------------------
+# Views
+# ---------------------------------------------------------------------------
+
+views: $(CDL) $(GDS) $(LEF)
+
+build/cdl/%.cdl: cells/%.toml netlist_writer.txt scstick/netlist.py scstick/hdl21gen.py | setup
+	$(SCSTICK) net $*
+
+build/gds/%.gds build/lef/%.lef: cells/%.stk cells/%.toml doc/spec.rst scstick/stick.py scstick/layout.py | setup
+	$(SCSTICK) stick cells/$*.stk
+
+extract: $(SPICE)
+
+build/extracted/%.spice: build/gds/%.gds build/cdl/%.cdl
+	signoff extract $(CONFIG) $*
+
+# Renew the committed copies after a change that is meant.
+copies: views
+	cp $(CDL) cdl/
+	cp $(LEF) lef/
+
+# ---------------------------------------------------------------------------
+# Sign-off and tests
+# ---------------------------------------------------------------------------
+
+signoff: views extract
+	signoff run $(CONFIG)
+
+check: views
+	$(SCSTICK) check all
+
+test: setup
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf build

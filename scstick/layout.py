@@ -1,0 +1,501 @@
+# ---------------------------------------------------------------------------
+# layout.py      stick diagram to GDS and LEF with klayout.db
+# ---------------------------------------------------------------------------
+
+import math
+import os
+import pathlib
+import sys
+import tempfile
+
+from scstick import spec, stick as stick_reader, table
+
+try:
+    import klayout.db as db
+except ImportError:
+    db = None
+
+
+class LayoutError(Exception):
+    pass
+
+
+LAYERS = {
+    "Activ":       (1, 0),
+    "GatPoly":     (5, 0),
+    "Cont":        (6, 0),
+    "Metal1":      (8, 0),
+    "Metal1.pin":  (8, 2),
+    "Metal1.text": (8, 25),
+    "Via1":        (19, 0),
+    "Metal2":      (10, 0),
+    "pSD":         (14, 0),
+    "NWell":       (31, 0),
+    "prBoundary":  (189, 4),
+}
+
+RAILS  = ("VDD", "VSS")
+
+# Via1, Metal2 and poly strap sizes of the kit (V1.a, V1.c, V1.c1, M2.a, M2.c1, Gat.a)
+VIA          = 0.19
+VIA_M1_SIDE  = 0.01
+VIA_M1_END   = 0.05
+VIA_M2_END   = 0.05
+M2_WIDTH     = 0.20
+POLY_STRAP   = 0.13
+OUTPUT = ("Q", "QB", "Y")
+
+
+def _round(value):
+    return round(value, 4)
+
+
+# ---------------------------------------------------------------------------
+# Geometry
+# ---------------------------------------------------------------------------
+
+class Drawing:
+    """Rectangles per layer, and Metal1 per net, in um."""
+
+    def __init__(self, name, width, template):
+        self.name     = name
+        self.width    = width
+        self.t        = template
+        self.shapes   = {layer: [] for layer in LAYERS}
+        self.metal    = {}          # net -> [(box, token)]
+        self.labels   = []          # (text, x, y)
+        self.metal2   = {}          # net -> [(box, token)]
+        self.poly     = {}
+
+    def gate(self, net, x0, y0, x1, y1, token=None):
+        box = tuple(_round(v) for v in (min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+        self.shapes["GatPoly"].append(box)
+        self.poly.setdefault(net, []).append((box, token))
+
+    def m2(self, net, x0, y0, x1, y1, token=None):
+        box = tuple(_round(v) for v in (min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+        self.shapes["Metal2"].append(box)
+        self.metal2.setdefault(net, []).append((box, token))
+
+    def box(self, layer, x0, y0, x1, y1):
+        self.shapes[layer].append(tuple(_round(v) for v in (min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))))
+
+    def m1(self, net, x0, y0, x1, y1, token=None):
+        box = tuple(_round(v) for v in (min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+        self.shapes["Metal1"].append(box)
+        self.metal.setdefault(net, []).append((box, token))
+
+
+def column_x(template, column):
+    return template["column_offset"] + column * template["site_width"]
+
+
+def track_y(template, track):
+    return template["track_first"] + track * template["track_pitch"]
+
+
+def _contact_stack(template, bottom, top):
+    """Centres of the contacts that fit a diffusion from bottom to top."""
+    size, space, enclosure = template["cont_size"], template["cont_space"], template["cont_activ_encl"]
+    room = top - bottom - 2 * enclosure
+    count = max(1, int(math.floor((room - size) / (size + space) + 1e-6)) + 1)
+    span = count * size + (count - 1) * space
+    first = (bottom + top) / 2 - span / 2 + size / 2
+    return [first + k * (size + space) for k in range(count)]
+
+
+def _diffusion_extent(template, row, width):
+    if row == "nmos":
+        return template["nmos_bottom"], template["nmos_bottom"] + width
+    return template["pmos_top"] - width, template["pmos_top"]
+
+
+def _column_width(sites, column):
+    site = sites[column]
+    if site.kind == "g":
+        return site.device.w
+    widths = [sites[k].device.w for k in (column - 1, column + 1)
+              if 0 <= k < len(sites) and sites[k].kind == "g"]
+    if not widths:
+        return None
+    return max(widths)
+
+
+# ---------------------------------------------------------------------------
+# Drawing the cell
+# ---------------------------------------------------------------------------
+
+def draw(stick):
+    t = spec.template(stick.root)
+    pitch  = t["site_width"]
+    width  = stick.sites * pitch
+    height = t["cell_height"]
+    half   = pitch / 2
+    cont   = t["cont_size"]
+    drawing = Drawing(stick.cell.name, width, t)
+
+    # outline, rails, taps, well and implant
+    drawing.box("prBoundary", 0, 0, width, height)
+    for net, y in (("VSS", 0.0), ("VDD", height)):
+        drawing.m1(net, 0, y - t["rail_width"] / 2, width, y + t["rail_width"] / 2)
+        drawing.box("Activ", 0, y - t["tap_width"] / 2, width, y + t["tap_width"] / 2)
+        for column in range(stick.sites):
+            x = column_x(t, column)
+            drawing.box("Cont", x - cont / 2, y - cont / 2, x + cont / 2, y + cont / 2)
+    drawing.box("pSD", -t["psd_overhang"], -t["tap_psd_width"] / 2, width + t["psd_overhang"], t["tap_psd_width"] / 2)
+    drawing.box("pSD", -t["psd_overhang"], t["psd_bottom"], width + t["psd_overhang"], t["psd_top"])
+    drawing.box("NWell", -t["nwell_overhang"], t["nwell_bottom"], width + t["nwell_overhang"], height + t["nwell_over_top"])
+
+    # diffusions and contacts
+    stacks = {}
+    for row, sites in stick.rows.items():
+        for column, site in enumerate(sites):
+            if site.kind == ".":
+                continue
+            x = column_x(t, column)
+            w = _column_width(sites, column)
+            if w is None:
+                raise LayoutError(f"{stick.path}:{site.token.line}:{site.token.column}: "
+                                  f"contact {site.net} at column {column} touches no gate")
+            bottom, top = _diffusion_extent(t, row, w)
+            start = column == 0 or sites[column - 1].kind == "."
+            end   = column + 1 == len(sites) or sites[column + 1].kind == "."
+            left  = x - (cont / 2 + t["cont_activ_encl"] if start else half)
+            right = x + (cont / 2 + t["cont_activ_encl"] if end else half)
+            drawing.box("Activ", left, bottom, right, top)
+            if site.kind == "c":
+                centres = _contact_stack(t, bottom, top)
+                if site.count:
+                    centres = centres[:site.count] if row == "nmos" else centres[-site.count:]
+                for y in centres:
+                    drawing.box("Cont", x - cont / 2, y - cont / 2, x + cont / 2, y + cont / 2)
+                low  = centres[0] - cont / 2 - t["m1_cont_endcap"]
+                high = centres[-1] + cont / 2 + t["m1_cont_endcap"]
+                drawing.m1(site.net, x - t["m1_width"] / 2, low, x + t["m1_width"] / 2, high, site.token)
+                stacks[(row, column)] = (low, high)
+                if site.net == "VSS" and row == "nmos":
+                    drawing.m1("VSS", x - t["m1_width"] / 2, 0, x + t["m1_width"] / 2, high, site.token)
+                if site.net == "VDD" and row == "pmos":
+                    drawing.m1("VDD", x - t["m1_width"] / 2, low, x + t["m1_width"] / 2, height, site.token)
+
+    _draw_poly(stick, drawing, t)
+    _draw_straps(stick, drawing, t)
+    _draw_paths(stick, drawing, t, stacks)
+    _close(drawing)
+    _check_shorts(stick, drawing, drawing.metal, 180, "Metal1", "M1.b")
+    _check_shorts(stick, drawing, drawing.metal2, 210, "Metal2", "M2.b")
+    _check_shorts(stick, drawing, drawing.poly, 180, "GatPoly", "Gat.b")
+    _draw_pins(stick, drawing, t)
+    return drawing
+
+
+def _draw_poly(stick, drawing, t):
+    pad  = t["cont_size"] / 2 + t["cont_poly_encl"]
+    cont = t["cont_size"]
+    contacts = {}
+    for gc in stick.gate_contacts:
+        contacts.setdefault(gc.column, []).append(gc)
+
+    for column in range(stick.sites):
+        x = column_x(t, column)
+        gates = {row: sites[column] for row, sites in stick.rows.items() if sites[column].kind == "g"}
+        crossing = [strap for strap in stick.straps
+                    if strap.layer == "poly" and strap.first <= column <= strap.last]
+        if not gates and column not in contacts:
+            continue
+
+        # vertical poly pieces, one per net in the column
+        pieces = {}
+        for row, site in gates.items():
+            bottom, top = _diffusion_extent(t, row, site.device.w)
+            low, high = bottom - t["gate_endcap"], top + t["gate_endcap"]
+            length = site.device.l
+            piece = pieces.setdefault(site.net, [low, high, length])
+            piece[0], piece[1], piece[2] = min(piece[0], low), max(piece[1], high), max(piece[2], length)
+
+        for strap in crossing:
+            if strap.net in pieces and column in (strap.first, strap.last):
+                y = track_y(t, strap.track)
+                piece = pieces[strap.net]
+                piece[0], piece[1] = min(piece[0], y - length_half(strap)), max(piece[1], y + length_half(strap))
+
+        for gc in contacts.get(column, []):
+            y = track_y(t, gc.track)
+            for row, sites in stick.rows.items():
+                if sites[column].kind == ".":
+                    continue
+                bottom, top = _diffusion_extent(t, row, _column_width(sites, column) or 0)
+                if y + cont / 2 + t["cont_poly_activ"] > bottom + 1e-6 and y - cont / 2 - t["cont_poly_activ"] < top - 1e-6:
+                    raise LayoutError(f"{stick.path}:{gc.token.line}:{gc.token.column}: gate contact at "
+                                      f"{column}:{gc.track} is closer than Cnt.e to the {row} diffusion")
+            piece = pieces.get(gc.net)
+            if piece is None and any(strap.net == gc.net and strap.track == gc.track for strap in crossing):
+                drawing.gate(gc.net, x - pad, y - pad, x + pad, y + pad, gc.token)
+                drawing.box("Cont", x - cont / 2, y - cont / 2, x + cont / 2, y + cont / 2)
+                drawing.m1(gc.net, x - cont / 2 - t["m1_cont_endcap"], y - t["m1_width"] / 2,
+                           x + cont / 2 + t["m1_cont_endcap"], y + t["m1_width"] / 2, gc.token)
+                continue
+            if piece is None:
+                raise LayoutError(f"{stick.path}:{gc.token.line}:{gc.token.column}: "
+                                  f"gate contact of {gc.net} at column {column} is on no gate")
+            piece[0], piece[1] = min(piece[0], y - pad), max(piece[1], y + pad)
+            drawing.gate(gc.net, x - pad, y - pad, x + pad, y + pad, gc.token)
+            drawing.box("Cont", x - cont / 2, y - cont / 2, x + cont / 2, y + cont / 2)
+            drawing.m1(gc.net, x - cont / 2 - t["m1_cont_endcap"], y - t["m1_width"] / 2,
+                       x + cont / 2 + t["m1_cont_endcap"], y + t["m1_width"] / 2, gc.token)
+
+        for net, (low, high, length) in pieces.items():
+            joined = any(strap.net == net and column in (strap.first, strap.last) for strap in crossing)
+            if not joined and not any(gc.net == net for gc in contacts.get(column, [])):
+                site = next(site for site in gates.values() if site.net == net)
+                raise LayoutError(f"{stick.path}:{site.token.line}:{site.token.column}: "
+                                  f"gate of {site.device.name} reaches no gate contact in column {column}")
+            site = next(site for site in gates.values() if site.net == net)
+            drawing.gate(net, x - length / 2, low, x + length / 2, high, site.token)
+
+        if len(pieces) > 1:
+            spans = sorted(pieces.values())
+            if spans[0][1] + 0.18 > spans[1][0] + 1e-9:
+                site = next(iter(gates.values()))
+                raise LayoutError(f"{stick.path}:{site.token.line}:{site.token.column}: "
+                                  f"the two gates of column {column} leave no room to cut the poly")
+
+
+def length_half(strap):
+    return POLY_STRAP / 2
+
+
+def _draw_straps(stick, drawing, t):
+    for strap in stick.straps:
+        x0, x1 = column_x(t, strap.first), column_x(t, strap.last)
+        y = track_y(t, strap.track)
+        drawing.gate(strap.net, x0, y - POLY_STRAP / 2, x1, y + POLY_STRAP / 2, strap.token)
+
+    for path in stick.metal2:
+        points = [(column_x(t, column), track_y(t, track)) for column, track in path.points]
+        for (x0, y0), (x1, y1) in zip(points, points[1:]):
+            drawing.m2(path.net, x0 - M2_WIDTH / 2, y0 - M2_WIDTH / 2, x1 + M2_WIDTH / 2, y1 + M2_WIDTH / 2, path.token)
+        for index in (0, -1):
+            x, y = points[index]
+            neighbour = points[1] if index == 0 else points[-2]
+            along_x = neighbour[1] == y
+            m2_x = VIA / 2 + (VIA_M2_END if along_x else 0.005)
+            m2_y = VIA / 2 + (0.005 if along_x else VIA_M2_END)
+            drawing.m2(path.net, x - m2_x, y - m2_y, x + m2_x, y + m2_y, path.token)
+            drawing.box("Via1", x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
+            drawing.m1(path.net, x - VIA / 2 - VIA_M1_END, y - VIA / 2 - VIA_M1_SIDE,
+                       x + VIA / 2 + VIA_M1_END, y + VIA / 2 + VIA_M1_SIDE, path.token)
+
+
+def _draw_paths(stick, drawing, t, stacks):
+    half = t["m1_width"] / 2
+    for path in stick.paths:
+        def where(point):
+            column, place = point
+            x = column_x(t, column)
+            if place in ("N", "P"):
+                low, high = stacks[("nmos" if place == "N" else "pmos", column)]
+                return x, (low + high) / 2
+            return x, track_y(t, place)
+
+        for start, end in zip(path.points, path.points[1:]):
+            (x0, y0), (x1, y1) = where(start), where(end)
+            drawing.m1(path.net, x0 - half, y0 - half, x1 + half, y1 + half, path.token)
+
+
+def _region(boxes):
+    region = db.Region()
+    for box in boxes:
+        region.insert(db.Box(*[round(v * 1000) for v in box]))
+    return region.merged()
+
+
+def _boxes(region):
+    found = []
+    for polygon in region.decompose_trapezoids_to_region(db.Polygon.TD_htrapezoids).each():
+        box = polygon.bbox()
+        found.append(tuple(_round(v / 1000) for v in (box.left, box.bottom, box.right, box.top)))
+    return sorted(found)
+
+
+def _close(drawing):
+    """Fill same-net notches under M1.b and M2.b, so pads on adjacent tracks leave no slot."""
+    for metal, layer, gap in ((drawing.metal, "Metal1", 90), (drawing.metal2, "Metal2", 105)):
+        drawing.shapes[layer] = []
+        for net, entries in metal.items():
+            token = next((tok for _, tok in entries if tok is not None), None)
+            closed = _region(box for box, _ in entries).sized(gap).sized(-gap)
+            boxes = _boxes(closed)
+            metal[net] = [(box, token) for box in boxes]
+            drawing.shapes[layer].extend(boxes)
+
+
+def _check_shorts(stick, drawing, metal, space, layer, rule):
+    if db is None:
+        raise LayoutError("the klayout module is missing (run with $PYTHON_EXE)")
+    regions = {net: _region(box for box, _ in boxes) for net, boxes in metal.items()}
+    nets = sorted(regions)
+    for i, first in enumerate(nets):
+        for second in nets[i + 1:]:
+            close = regions[first].separation_check(regions[second], space)
+            touching = regions[first] & regions[second]
+            if not close.is_empty() or not touching.is_empty():
+                token = next((tok for _, tok in metal[second] if tok is not None), None) or \
+                        next((tok for _, tok in metal[first] if tok is not None), stick.cell_token)
+                where = (close.edges() if not close.is_empty() else touching.edges()).bbox().center()
+                raise LayoutError(f"{stick.path}:{token.line}:{token.column}: "
+                                  f"{layer} of {first} and {second} touch or come closer than {rule} "
+                                  f"near x = {where.x / 1000:.2f}, y = {where.y / 1000:.2f}")
+
+
+def _draw_pins(stick, drawing, t):
+    for net in stick.cell.ports:
+        boxes = [box for box, _ in drawing.metal.get(net, [])]
+        if not boxes:
+            raise LayoutError(f"{stick.path}: port {net} has no Metal1")
+        for box in boxes:
+            drawing.box("Metal1.pin", *box)
+        if net in RAILS:
+            y = 0.0 if net == "VSS" else t["cell_height"]
+            drawing.labels.append((net, drawing.width / 2, y))
+            continue
+        points = pin_points(t, boxes)
+        if len(points) < t["pin_grid_points"]:
+            raise LayoutError(f"{stick.path}: pin {net} covers {len(points)} routing grid crossings, "
+                              f"fewer than {int(t['pin_grid_points'])}")
+        x, y = points[len(points) // 2]
+        drawing.labels.append((net, x, y))
+
+
+def pin_points(t, boxes):
+    found = set()
+    for x0, y0, x1, y1 in boxes:
+        k0 = math.ceil((x0 - t["pin_grid_x_offset"]) / t["pin_grid_x_pitch"] - 1e-6)
+        k1 = math.floor((x1 - t["pin_grid_x_offset"]) / t["pin_grid_x_pitch"] + 1e-6)
+        j0 = math.ceil(y0 / t["pin_grid_y_pitch"] - 1e-6)
+        j1 = math.floor(y1 / t["pin_grid_y_pitch"] + 1e-6)
+        for k in range(k0, k1 + 1):
+            for j in range(j0, j1 + 1):
+                found.add((_round(t["pin_grid_x_offset"] + k * t["pin_grid_x_pitch"]),
+                           _round(j * t["pin_grid_y_pitch"])))
+    return sorted(found)
+
+
+# ---------------------------------------------------------------------------
+# Writers
+# ---------------------------------------------------------------------------
+
+def _replace(path, write):
+    path = pathlib.Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.")
+    os.close(handle)
+    try:
+        write(temporary)
+        os.replace(temporary, path)
+    except BaseException:
+        if os.path.exists(temporary):
+            os.unlink(temporary)
+        raise
+
+
+def write_gds(drawing, path):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell(drawing.name)
+    for layer, boxes in drawing.shapes.items():
+        index = layout.layer(*LAYERS[layer])
+        region = db.Region()
+        for box in boxes:
+            region.insert(db.Box(*[round(v * 1000) for v in box]))
+        top.shapes(index).insert(region.merged())
+    text_layer = layout.layer(*LAYERS["Metal1.text"])
+    for text, x, y in drawing.labels:
+        top.shapes(text_layer).insert(db.Text(text, db.Trans(round(x * 1000), round(y * 1000))))
+
+    options = db.SaveLayoutOptions()
+    options.gds2_write_timestamps = False
+    _replace(path, lambda name: layout.write(name, options))
+
+
+def lef_text(drawing):
+    t = drawing.t
+    number = lambda value: f"{value:.3f}".rstrip("0").rstrip(".")
+    lines = [
+        "# ---------------------------------------------------------------------------",
+        f"# {drawing.name}.lef      abstract written by scstick stick from cells/{drawing.name}.stk",
+        "# ---------------------------------------------------------------------------",
+        "",
+        "VERSION 5.7 ;",
+        'BUSBITCHARS "[]" ;',
+        'DIVIDERCHAR "/" ;',
+        "",
+        f"MACRO {drawing.name}",
+        "  CLASS CORE ;",
+        "  ORIGIN 0 0 ;",
+        f"  FOREIGN {drawing.name} 0 0 ;",
+        f"  SIZE {number(drawing.width)} BY {number(t['cell_height'])} ;",
+        "  SYMMETRY X Y ;",
+        "  SITE CoreSite ;",
+    ]
+    ports = [label for label, _, _ in drawing.labels]
+    for net in ports:
+        if net in RAILS:
+            direction, use = "INOUT", "POWER" if net == "VDD" else "GROUND"
+        else:
+            direction, use = ("OUTPUT" if net in OUTPUT else "INPUT"), "SIGNAL"
+        lines += [f"  PIN {net}", f"    DIRECTION {direction} ;", f"    USE {use} ;"]
+        if net in RAILS:
+            lines.append("    SHAPE ABUTMENT ;")
+        lines += ["    PORT", "      LAYER Metal1 ;"]
+        for box in sorted(set(box for box, _ in drawing.metal[net])):
+            lines.append("        RECT " + " ".join(number(v) for v in box) + " ;")
+        lines += ["    END", f"  END {net}"]
+
+    lines += ["  OBS", "    LAYER Metal1 ;"]
+    for net in sorted(drawing.metal):
+        if net in ports:
+            continue
+        for box in sorted(set(box for box, _ in drawing.metal[net])):
+            lines.append("      RECT " + " ".join(number(v) for v in box) + " ;")
+    if drawing.metal2:
+        lines.append("    LAYER Metal2 ;")
+        for net in sorted(drawing.metal2):
+            for box in sorted(set(box for box, _ in drawing.metal2[net])):
+                lines.append("      RECT " + " ".join(number(v) for v in box) + " ;")
+    lines += ["  END", f"END {drawing.name}", "", "END LIBRARY", ""]
+    return "\n".join(lines)
+
+
+def write_lef(drawing, path):
+    text = lef_text(drawing)
+    _replace(path, lambda name: pathlib.Path(name).write_text(text))
+
+
+# ---------------------------------------------------------------------------
+# Command
+# ---------------------------------------------------------------------------
+
+def main(argv):
+    import argparse
+    parser = argparse.ArgumentParser(prog="scstick stick", description="stick diagram to GDS and LEF")
+    parser.add_argument("stick", help="cells/CELL.stk")
+    parser.add_argument("--out", default="build", help="build folder (default build)")
+    args = parser.parse_args(argv)
+
+    if db is None:
+        print("scstick stick: the klayout module is missing; run with $PYTHON_EXE", file=sys.stderr)
+        return 1
+    try:
+        diagram = stick_reader.read(args.stick)
+        drawing = draw(diagram)
+    except (stick_reader.StickError, LayoutError, table.TableError, spec.SpecError) as error:
+        print(f"scstick stick: {error}", file=sys.stderr)
+        return 1
+
+    out = pathlib.Path(args.out)
+    write_gds(drawing, out / "gds" / f"{drawing.name}.gds")
+    write_lef(drawing, out / "lef" / f"{drawing.name}.lef")
+    print(f"scstick stick: {drawing.name} {diagram.sites} sites, {drawing.width:.2f} x "
+          f"{drawing.t['cell_height']:.2f} um, {len(diagram.cell.devices)} devices")
+    return 0

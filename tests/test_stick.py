@@ -1,0 +1,121 @@
+# ---------------------------------------------------------------------------
+# test_stick.py      stick reader and writer on good and garbled files
+# ---------------------------------------------------------------------------
+
+import pathlib
+import re
+import shutil
+
+import pytest
+
+from scstick import layout, spec, stick, table
+
+ROOT  = table.ROOT
+CASES = ROOT / "tests" / "cases" / "stick"
+
+
+def case_root(tmp_path, widths=None):
+    """A project root holding the real template and the test cells."""
+    (tmp_path / "doc").mkdir(parents=True)
+    shutil.copy(ROOT / "doc" / "spec.rst", tmp_path / "doc" / "spec.rst")
+    shutil.copytree(CASES / "cells", tmp_path / "cells")
+    for (cell, device), width in (widths or {}).items():
+        path = tmp_path / "cells" / f"{cell}.toml"
+        text = path.read_text()
+        block = re.search(rf"\[device\.{device}\][^\[]*", text).group(0)
+        path.write_text(text.replace(block, re.sub(r"\nw = [0-9.]+", f"\nw = {width}", block)))
+    return tmp_path
+
+
+def read_and_draw(name, root):
+    diagram = stick.read(CASES / f"{name}.stk", root=root)
+    return diagram, layout.draw(diagram)
+
+
+# ---------------------------------------------------------------------------
+# Good files
+# ---------------------------------------------------------------------------
+
+def test_good_inverter(tmp_path):
+    diagram, drawing = read_and_draw("good", case_root(tmp_path))
+    assert diagram.sites == 5
+    assert [site.kind for site in diagram.rows["nmos"]] == [".", "c", "g", "c", "."]
+    assert {label for label, _, _ in drawing.labels} == {"Y", "A", "VDD", "VSS"}
+
+
+def test_ddff_1_reads():
+    diagram = stick.read(ROOT / "cells" / "ddff_1.stk")
+    assert len(diagram.cell.devices) == 29
+    assert diagram.junctions[("nmos", 16)] == "S1"
+
+
+# ---------------------------------------------------------------------------
+# Garbled files fail with file, line and column
+# ---------------------------------------------------------------------------
+
+GARBLED = [
+    ("bad_token",    r"bad_token\.stk:8:19: unknown token 'g-MN0'"),
+    ("short_row",    r"short_row\.stk:7:\d+: pmos row has 4 columns, sites says 5"),
+    ("long_row",     r"long_row\.stk:8:\d+: nmos row has 6 columns, sites says 5"),
+    ("stick_net",    r"stick_net\.stk:13:7: net Z is in the stick diagram only"),
+    ("table_device", r"table_device\.stk:5:7: device MP0 of the size table is not drawn"),
+    ("bad_keyword",  r"bad_keyword\.stk:10:1: unknown keyword 'gate'"),
+    ("bad_point",    r"bad_point\.stk:11:14: track 9 is past the last track 8"),
+    ("wrong_side",   r"wrong_side\.stk:8:\d+: gate of MN0 has no diffusion on both sides"),
+]
+
+
+@pytest.mark.parametrize("name, message", GARBLED)
+def test_garbled(tmp_path, name, message):
+    with pytest.raises(stick.StickError, match=message):
+        stick.read(CASES / f"{name}.stk", root=case_root(tmp_path))
+
+
+def test_missing_file(tmp_path):
+    with pytest.raises(stick.StickError, match="no such stick diagram"):
+        stick.read(CASES / "absent.stk", root=case_root(tmp_path))
+
+
+def test_short_on_metal1(tmp_path):
+    with pytest.raises(layout.LayoutError, match=r"short_y\.stk:\d+:\d+: Metal1 of A and Y touch"):
+        read_and_draw("short_y", case_root(tmp_path))
+
+
+# ---------------------------------------------------------------------------
+# Limits, just inside and just past
+# ---------------------------------------------------------------------------
+
+def test_nmos_width_limit(tmp_path):
+    template = spec.template(ROOT)
+    widest = round(template["nmos_top_max"] - template["nmos_bottom"], 2)
+    root = case_root(tmp_path / "fits", {("tinv", "MN0"): widest})
+    stick.read(CASES / "good.stk", root=root)
+
+    root = case_root(tmp_path / "past", {("tinv", "MN0"): round(widest + 0.01, 2)})
+    with pytest.raises(stick.StickError, match=r"good\.stk:8:\d+: device MN0 w = [0-9.]+ um does not fit the nmos row"):
+        stick.read(CASES / "good.stk", root=root)
+
+
+def test_pmos_width_limit(tmp_path):
+    template = spec.template(ROOT)
+    widest = round(template["pmos_top"] - template["pmos_bottom_min"], 2)
+    stick.read(CASES / "good.stk", root=case_root(tmp_path / "fits", {("tinv", "MP0"): widest}))
+    with pytest.raises(stick.StickError, match="does not fit the pmos row"):
+        stick.read(CASES / "good.stk", root=case_root(tmp_path / "past", {("tinv", "MP0"): round(widest + 0.01, 2)}))
+
+
+def test_gate_contact_clearance(tmp_path):
+    # gc on track 3 keeps Cnt.e up to an NMOS top of track_y - 0.08 - 0.14
+    template = spec.template(ROOT)
+    widest = round(layout.track_y(template, 3) - template["cont_size"] / 2
+                   - template["cont_poly_activ"] - template["nmos_bottom"], 2)
+    read_and_draw("good", case_root(tmp_path / "fits", {("tinv", "MN0"): widest}))
+    with pytest.raises(layout.LayoutError, match=r"gate contact at 2:3 is closer than Cnt\.e to the nmos diffusion"):
+        read_and_draw("good", case_root(tmp_path / "past", {("tinv", "MN0"): round(widest + 0.01, 2)}))
+
+
+def test_pin_grid_points(tmp_path):
+    root = case_root(tmp_path)
+    read_and_draw("good", root)
+    with pytest.raises(layout.LayoutError, match="pin A covers 1 routing grid crossings, fewer than 2"):
+        read_and_draw("one_point", root)

@@ -18,6 +18,9 @@ def main(argv=None):
     if args.command == "net":
         from scstick import netlist
         return netlist.main(args.args)
+    if args.command == "check":
+        from scstick import check
+        return check.main(args.args)
     if args.command == "stick":
         from scstick import layout
         return layout.main(args.args)

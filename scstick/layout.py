@@ -162,6 +162,37 @@ def draw(stick):
             end   = column + 1 == len(sites) or sites[column + 1].kind == "."
             left  = x - (cont / 2 + t["cont_activ_encl"] if start else half)
             right = x + (cont / 2 + t["cont_activ_encl"] if end else half)
+
+            # A wider diffusion stops short of a narrower neighbour gate (Gat.d),
+            # and the neighbour's own width fills the rest of the way.
+            stepped = []
+            for side in (-1, 1):
+                k = column + side
+                if not 0 <= k < len(sites) or sites[k].kind != "g" or sites[k].device.w >= w - 1e-9:
+                    continue
+                edge = column_x(t, k) - side * (sites[k].device.l / 2 + t["gate_activ_space"])
+                low, high = _diffusion_extent(t, row, sites[k].device.w)
+                stepped.append(side)
+                if site.kind == "c" and side * (edge - x) < cont / 2 + t["cont_activ_encl"] - 1e-6:
+                    raise LayoutError(f"{stick.path}:{site.token.line}:{site.token.column}: the gate of "
+                                      f"{sites[k].device.name} is too long for Cnt.c and Gat.d beside "
+                                      f"the contact in column {column}")
+                if side > 0:
+                    right = edge
+                    if edge < x + half:
+                        drawing.box("Activ", edge, low, x + half, high)
+                else:
+                    left = edge
+                    if edge > x - half:
+                        drawing.box("Activ", x - half, low, edge, high)
+
+            if site.kind == "g" and stepped:
+                gate = site.device.l / 2
+                beyond = [right - x - gate if side > 0 else x - gate - left for side in stepped]
+                if min(beyond) < t["activ_gate_ext"] - 1e-6:
+                    raise LayoutError(f"{stick.path}:{site.token.line}:{site.token.column}: "
+                                      f"{site.device.name} is wider than a neighbour gate that leaves "
+                                      f"less than Act.c of diffusion beyond it")
             drawing.box("Activ", left, bottom, right, top)
             if site.kind == "c":
                 centres = _contact_stack(t, bottom, top)
@@ -185,6 +216,7 @@ def draw(stick):
     _check_shorts(stick, drawing, drawing.metal, 180, "Metal1", "M1.b")
     _check_shorts(stick, drawing, drawing.metal2, 210, "Metal2", "M2.b")
     _check_shorts(stick, drawing, drawing.poly, 180, "GatPoly", "Gat.b")
+    _check_gates(stick, drawing)
     _draw_pins(stick, drawing, t)
     return drawing
 
@@ -204,14 +236,16 @@ def _draw_poly(stick, drawing, t):
         if not gates and column not in contacts:
             continue
 
-        # vertical poly pieces, one per net in the column
+        # vertical poly pieces, one per net in the column; each gate keeps its
+        # own length over its diffusion, and the piece between runs at the least
         pieces = {}
         for row, site in gates.items():
             bottom, top = _diffusion_extent(t, row, site.device.w)
             low, high = bottom - t["gate_endcap"], top + t["gate_endcap"]
             length = site.device.l
+            drawing.gate(site.net, x - length / 2, low, x + length / 2, high, site.token)
             piece = pieces.setdefault(site.net, [low, high, length])
-            piece[0], piece[1], piece[2] = min(piece[0], low), max(piece[1], high), max(piece[2], length)
+            piece[0], piece[1], piece[2] = min(piece[0], low), max(piece[1], high), min(piece[2], length)
 
         for strap in crossing:
             if strap.net in pieces and column in (strap.first, strap.last):
@@ -229,7 +263,7 @@ def _draw_poly(stick, drawing, t):
                     raise LayoutError(f"{stick.path}:{gc.token.line}:{gc.token.column}: gate contact at "
                                       f"{column}:{gc.track} is closer than Cnt.e to the {row} diffusion")
             piece = pieces.get(gc.net)
-            if piece is None and any(strap.net == gc.net and strap.track == gc.track for strap in crossing):
+            if piece is None and any(strap.net == gc.net and abs(strap.track - gc.track) <= 0.5 for strap in crossing):
                 drawing.gate(gc.net, x - pad, y - pad, x + pad, y + pad, gc.token)
                 drawing.box("Cont", x - cont / 2, y - cont / 2, x + cont / 2, y + cont / 2)
                 drawing.m1(gc.net, x - cont / 2 - t["m1_cont_endcap"], y - t["m1_width"] / 2,
@@ -274,7 +308,8 @@ def _draw_straps(stick, drawing, t):
     for path in stick.metal2:
         points = [(column_x(t, column), track_y(t, track)) for column, track in path.points]
         for (x0, y0), (x1, y1) in zip(points, points[1:]):
-            drawing.m2(path.net, x0 - M2_WIDTH / 2, y0 - M2_WIDTH / 2, x1 + M2_WIDTH / 2, y1 + M2_WIDTH / 2, path.token)
+            drawing.m2(path.net, min(x0, x1) - M2_WIDTH / 2, min(y0, y1) - M2_WIDTH / 2,
+                       max(x0, x1) + M2_WIDTH / 2, max(y0, y1) + M2_WIDTH / 2, path.token)
         for index in (0, -1):
             x, y = points[index]
             neighbour = points[1] if index == 0 else points[-2]
@@ -300,7 +335,8 @@ def _draw_paths(stick, drawing, t, stacks):
 
         for start, end in zip(path.points, path.points[1:]):
             (x0, y0), (x1, y1) = where(start), where(end)
-            drawing.m1(path.net, x0 - half, y0 - half, x1 + half, y1 + half, path.token)
+            drawing.m1(path.net, min(x0, x1) - half, min(y0, y1) - half,
+                       max(x0, x1) + half, max(y0, y1) + half, path.token)
 
 
 def _region(boxes):
@@ -328,6 +364,28 @@ def _close(drawing):
             boxes = _boxes(closed)
             metal[net] = [(box, token) for box in boxes]
             drawing.shapes[layer].extend(boxes)
+
+
+def _check_gates(stick, drawing):
+    """Every crossing of GatPoly and Activ is a gate of the table, of its size."""
+    expected = {}
+    for row, sites in stick.rows.items():
+        for column, site in enumerate(sites):
+            if site.kind == "g":
+                expected[(row, column)] = site.device
+    crossings = _region(drawing.shapes["GatPoly"]) & _region(drawing.shapes["Activ"])
+    for polygon in crossings.each():
+        box = polygon.bbox()
+        x, y = box.center().x / 1000, box.center().y / 1000
+        column = round((x - drawing.t["column_offset"]) / drawing.t["site_width"])
+        row = "nmos" if y < drawing.t["nwell_bottom"] else "pmos"
+        device = expected.pop((row, column), None)
+        if device is None or not polygon.is_box() or \
+                abs(box.width() / 1000 - device.l) > 1e-6 or abs(box.height() / 1000 - device.w) > 1e-6:
+            raise LayoutError(f"{stick.path}: GatPoly crosses Activ near x = {x:.3f}, y = {y:.3f} "
+                              f"where no gate of the size table is drawn")
+    for (row, column), device in expected.items():
+        raise LayoutError(f"{stick.path}: the gate of {device.name} in column {column} is not drawn whole")
 
 
 def _check_shorts(stick, drawing, metal, space, layer, rule):

@@ -72,6 +72,7 @@ class Stick:
 ROW_TYPE = {"nmos": "n", "pmos": "p"}
 NAME     = r"[A-Za-z_][A-Za-z0-9_]*"
 POINT    = re.compile(rf"^(\d+):(N|P|\d+)$")
+HALF     = re.compile(rf"^(\d+):(\d+)\+$")
 
 
 # ---------------------------------------------------------------------------
@@ -115,6 +116,16 @@ def _point(path, token, sites, tracks):
         if where >= tracks:
             _fail(path, token, f"track {where} is past the last track {tracks - 1}")
     return column, where
+
+
+def _strap_point(path, token, sites, tracks):
+    match = HALF.match(token.text)
+    if not match:
+        return _point(path, token, sites, tracks)
+    column, track = int(match.group(1)), int(match.group(2)) + 0.5
+    if column >= sites or track >= tracks - 1:
+        _fail(path, token, f"point '{token.text}' is past the grid")
+    return column, track
 
 
 # ---------------------------------------------------------------------------
@@ -225,7 +236,7 @@ def read(path, root=table.ROOT):
         stick.metal2.append(Path(arguments[0].text, points, arguments[0]))
 
     for keyword, arguments in raw_straps:
-        (c0, w0), (c1, w1) = (_point(path, token, sites, tracks) for token in arguments[1:])
+        (c0, w0), (c1, w1) = (_strap_point(path, token, sites, tracks) for token in arguments[1:])
         if w0 in ("N", "P") or w0 != w1 or c0 == c1:
             _fail(path, arguments[1], f"a {keyword.text} strap runs along one track between two columns")
         stick.straps.append(Strap(keyword.text, arguments[0].text, min(c0, c1), max(c0, c1), w0, arguments[0]))
@@ -303,7 +314,7 @@ def _check_points(stick):
     for gc in stick.gate_contacts:
         nets = {sites[gc.column].net for sites in stick.rows.values() if sites[gc.column].kind == "g"}
         nets.update(strap.net for strap in stick.straps
-                    if strap.layer == "poly" and strap.track == gc.track and strap.first <= gc.column <= strap.last)
+                    if abs(strap.track - gc.track) <= 0.5 and strap.first <= gc.column <= strap.last)
         if gc.net not in nets:
             _fail(stick.path, gc.token, f"gate contact of {gc.net} at column {gc.column} is on no gate of {gc.net}")
 

@@ -44,13 +44,15 @@ def test_rails_and_taps(built):
     diagram, gds, cell = built
     t = spec.template(ROOT)
     width = diagram.sites * t["site_width"] * 1000
+    # column 0 holds no diffusion and no drop, so a probe there sees only the strips
     for y in (0, t["cell_height"]):
-        probe = db.Region(db.Box(0, round(y * 1000) - 1, round(width), round(y * 1000) + 1))
-        rail = region(gds, cell, "Metal1").interacting(probe).bbox()
-        tap = region(gds, cell, "Activ").interacting(probe).bbox()
+        probe = db.Region(db.Box(0, round(y * 1000) - 400, 20, round(y * 1000) + 400))
+        rail = (region(gds, cell, "Metal1") & probe).bbox()
+        tap = (region(gds, cell, "Activ") & probe).bbox()
         assert um(rail.height()) == t["rail_width"]
-        assert um(rail.width()) == pytest.approx(width / 1000)
         assert um(tap.height()) == t["tap_width"]
+        full = region(gds, cell, "Metal1").interacting(probe).bbox()
+        assert um(full.width()) == pytest.approx(width / 1000)
 
 
 def test_well_and_implant(built):

@@ -1,8 +1,9 @@
 ddff_1 sizing: one captured over one, lowest Q at the second rising edge
 * corner.inc, bench.inc and cell.cir are written by run_sizing.py (see inv1_vm.sp).
 * bench.inc: tper, tr (CLK ramp 0-100 %). D = 1 throughout: the first edge stores a
-* one, the second captures a one again. run_sizing.py --variant orig writes cell.cir
-* with the plan's original phases (no MN3D, single precharge PMOS gated by CLKD).
+* one, the second captures a one again. run_sizing.py runs it twice: on ddff_1, and
+* with cell.cir written for the plan's original phases (variant "orig": no MN3D,
+* a single precharge PMOS gated by CLKD).
 .include corner.inc
 .include bench.inc
 .include cell.cir

@@ -1,31 +1,30 @@
-ddff_1 sizing: VDD leakage in the four static states (Q = 1, 0 with CLK high, low)
+ddff_1 sizing: VDD leakage in one static state (DC point with the latch nodes set)
 * corner.inc, bench.inc and cell.cir are written by run_sizing.py (see inv1_vm.sp).
-* bench.inc: tper (long, states settle), tr. D = 1 for the first edge, D = 0 for the
-* second (D changes 0.5 ns before it); the current is averaged over the last 1 ns
-* of each half period.
+* bench.inc: clkv, dv (CLK and D levels), x1, x1b, x2, qb, qv (the levels of the
+* latch and dynamic nodes in the state; run_sizing.py runs the four states, D = Q).
+* The current is read at the initial point of a transient, where ngspice solves
+* the DC point with the .ic nodes held: the nodes inside the stacks take their
+* leakage balance. (A transient average over a short window reads tens of nA too
+* much: those nodes settle as 1/t over microseconds.)
 .include corner.inc
 .include bench.inc
 .include cell.cir
-.param t0=1n
-.csparam tstop={t0+2*tper}
 
 VDD VDD 0 {vdd}
-VSS VSS 0 0
-VCLK CLK 0 PULSE(0 {vdd} {t0} {tr} {tr} {tper/2-tr} {tper})
-VD D 0 PWL(0 {vdd} {t0+tper-0.5n} {vdd} {t0+tper-0.5n+tr} 0)
-XDUT Q CLK D VDD VSS dut
+VCLK CLK 0 {clkv}
+VD D 0 {dv}
+XDUT Q CLK D VDD 0 dut
 CL Q 0 23.4f
-
-.meas tran i_q1_clkhi avg i(vdd) from={t0+tper/2-1n} to={t0+tper/2}
-.meas tran i_q1_clklo avg i(vdd) from={t0+tper-1.5n} to={t0+tper-0.5n}
-.meas tran i_q0_clkhi avg i(vdd) from={t0+1.5*tper-1n} to={t0+1.5*tper}
-.meas tran i_q0_clklo avg i(vdd) from={t0+2*tper-1n} to={t0+2*tper}
-.meas tran q1 find v(q) at={t0+tper-0.5n}
-.meas tran q0 find v(q) at={t0+2*tper}
+.ic v(xdut.x1)={x1} v(xdut.x1b)={x1b} v(xdut.x2)={x2} v(xdut.qb)={qb} v(q)={qv}
 
 .control
 set num_threads=1
-tran 1p $&tstop 0 20p
+tran 1p 2p
+let ileak = -i(vdd)[0]
+let vq = v(q)[0]
+let vx2 = v(xdut.x2)[0]
+let vx1 = v(xdut.x1)[0]
+print ileak vq vx2 vx1
 quit
 .endc
 .end

@@ -9,9 +9,14 @@
 # /tmp/sizing), one thread each, up to four at a time, and prints the figures.
 #
 #   python3 benches/sizing/run_sizing.py                  all figures, tt and ss
-#   python3 benches/sizing/run_sizing.py --corner tt vm share glitch
-#   python3 benches/sizing/run_sizing.py --set MNI2.l=0.2 --set MN2.w=0.6 window
-#   python3 benches/sizing/run_sizing.py ref              sg13g2_dfrbpq_1 D-to-Q
+#   python3 benches/sizing/run_sizing.py vm share glitch --corner tt
+#   python3 benches/sizing/run_sizing.py window --set MPC1.w=0.36 --set MNI2.l=0.3
+#   python3 benches/sizing/run_sizing.py ref ref0         sg13g2_dfrbpq_1
+#
+# Benches: vm func window slowfall share glitch leak c2q hold dq (ddff_1), ref
+# (the reference with the same wiring rule: clock-to-Q, D-to-Q), ref0 (its kit
+# netlist alone: clock-to-Q). A run whose deck (less comments), parameters and
+# netlist were run before is read back from <out>/runs, not run again.
 #
 # Needs PDK_ROOT (the kit in $PDK_ROOT/ihp-sg13g2) and ngspice on PATH.
 # Schematic runs: no extraction; the wiring load is the WIRE table below.
@@ -38,12 +43,23 @@ from scstick import table  # noqa: E402
 # corner: (model section, VDD, temperature)
 CORNERS = {"tt": ("mos_tt", 1.2, 25), "ss": ("mos_ss", 1.08, 125)}
 
-# Estimated wiring load in fF (schematic runs, not extracted): CLKI crosses the
-# whole cell, the other routed nets a part of it, the stack and precharge
-# nodes are shared diffusions with a short strap. Q has its 23.4 fF in the decks.
-WIRE = {"CLKN": 2, "CLKI": 3, "CLKC": 2, "CLKD": 2, "CLKB": 2,
-        "X1": 2, "X1B": 2, "X2": 2, "QB": 2,
-        "P0": 1, "S0": 1, "S1": 1, "S2": 1, "S3": 1}
+# Estimated wiring load in fF (schematic runs, not extracted), by the span of
+# each net in a cell of this size: CLKI crosses the whole cell (2 fF), X1 and
+# CLKD join six and four devices across the evaluation part (1.5 fF), the other
+# routed nets 1 fF, and the nodes inside series stacks are shared diffusion
+# with at most a short strap (0.5 fF). Q has its 23.4 fF load in the decks.
+WIRE = {"CLKN": 1, "CLKI": 2, "CLKC": 1, "CLKD": 1.5, "CLKB": 1,
+        "X1": 1.5, "X1B": 1, "X2": 1, "QB": 1,
+        "P0": 0.5, "S0": 0.5, "S1": 0.5, "S2": 0.5, "S3": 0.5}
+
+# The same rule on sg13g2_dfrbpq_1 for the like-for-like D-to-Q comparison:
+# its two clock nets span the cell, the latch nodes are routed, the rest are
+# nodes inside series stacks.
+REF_CELL = "sg13g2_dfrbpq_1"
+REF_WIRE = {"clkneg": 2, "clkpos": 2,
+            "Db": 1, "net6": 1, "net4": 1, "net5": 1, "net2": 1, "net1": 1,
+            "net3": 0.5, "net7": 0.5, "net8": 0.5, "net9": 0.5, "net10": 0.5,
+            "net11": 0.5, "net12": 0.5}
 
 SLEW_FAST = 18.6e-12    # CLK and D ramp, 0-100 %
 SLEW_SLOW = 1.263e-9    # slow CLK ramp, 0-100 %
@@ -69,29 +85,44 @@ def original_phases(devices):
     return out
 
 
+def reference_netlist(wire=True):
+    """sg13g2_dfrbpq_1 from the kit's schematic netlist as the DUT, RESET_B tied
+    to VDD, with wiring load by REF_WIRE (or none, as the kit's netlist is)."""
+    pdk = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+    text = (pdk / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice").read_text()
+    match = re.search(rf"^\.subckt {REF_CELL} (.*?)^\.ends", text, re.M | re.S | re.I)
+    body = match.group(1).splitlines()[1:]
+    lines = [f"* {REF_CELL} from the kit's sg13g2_stdcell.spice, RESET_B = VDD",
+             "* wiring load estimated (schematic, not extracted)",
+             ".subckt dut Q CLK D VDD VSS"]
+    for line in body:
+        lines.append(re.sub(r"\bRESET_B\b", "VDD", line))
+    for net, cap in REF_WIRE.items() if wire else ():
+        lines.append(f"CW_{net} {net} VSS {cap}f")
+    lines.append(".ends dut")
+    return "\n".join(lines) + "\n"
+
+
 def netlist(cell, variant):
     lines = [f"* {cell.name} from cells/{cell.name}.toml, variant {variant}",
              "* wiring load estimated (schematic, not extracted)"]
     for dev in cell.devices:
         lines.append(f".param w_{dev.name.lower()}={dev.w:.2f}u l_{dev.name.lower()}={dev.l:.2f}u")
-    if variant == "ref":
-        lines += [".include sg13g2_stdcell.spice",
-                  ".subckt dut Q CLK D VDD VSS",
-                  "Xref Q CLK D VDD VDD VSS sg13g2_dfrbpq_1",
-                  ".ends dut"]
-        return "\n".join(lines) + "\n"
+    if variant in ("ref", "ref0"):
+        return reference_netlist(wire=variant == "ref")
     devices = list(cell.devices)
     if variant == "orig":
         devices = original_phases(devices)
+    lines.append(".param " + " ".join(f"cw_{net.lower()}={cap}f" for net, cap in WIRE.items()))
     lines.append(".subckt dut " + " ".join(cell.ports))
     nets = set()
     for dev in devices:
         lines.append(f"X{dev.name} {dev.d} {dev.g} {dev.s} {dev.bulk} {dev.model} "
-                     f"w={dev.w:.2f}u l={dev.l:.2f}u")
+                     f"w={{w_{dev.name.lower()}}} l={{l_{dev.name.lower()}}}")
         nets.update((dev.d, dev.g, dev.s))
     for net, cap in WIRE.items():
         if net in nets:
-            lines.append(f"CW_{net} {net} VSS {cap}f")
+            lines.append(f"CW_{net} {net} VSS {{cw_{net.lower()}}}")
     lines.append(".ends dut")
     return "\n".join(lines) + "\n"
 
@@ -117,17 +148,25 @@ class Runner:
             "cell.cir": netlist(self.cell, variant),
             "deck.sp": (HERE / deck).read_text(),
         }
-        key = hashlib.sha1(json.dumps(files, sort_keys=True).encode()).hexdigest()[:12]
+        key = run_key(files)
         folder = self.out / "runs" / f"{deck[:-3]}-{corner}-{variant}-{key}"
         log = folder / "ngspice.log"
-        if not log.exists():
+        if not log.exists() or "Timestep too small" in log.read_text():
             folder.mkdir(parents=True, exist_ok=True)
             for name, text in files.items():
                 (folder / name).write_text(text)
             shutil.copy(self.spiceinit, folder / ".spiceinit")
-            result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=self.env,
-                                    capture_output=True, text=True)
-            self.count += 1
+            text = files["deck.sp"]
+            for attempt in range(3):
+                result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=self.env,
+                                        capture_output=True, text=True)
+                self.count += 1
+                if "Timestep too small" not in result.stdout + result.stderr:
+                    break
+                # ngspice now and then stops at the corner of a slow ramp; another
+                # maximum step gets it through (the deck in the folder says which)
+                text = retry_step(text)
+                (folder / "deck.sp").write_text(text)
             (folder / "ngspice.part").write_text(result.stdout + result.stderr)
             (folder / "ngspice.part").rename(log)
         return parse(log.read_text(), folder)
@@ -135,6 +174,26 @@ class Runner:
     def many(self, jobs):
         with concurrent.futures.ThreadPoolExecutor(JOBS) as pool:
             return list(pool.map(lambda job: self.run(*job), jobs))
+
+
+def run_key(files):
+    """Key of a run: its files, without the comment lines of the deck."""
+    deck = "\n".join(line for line in files["deck.sp"].splitlines() if not line.startswith("*"))
+    text = json.dumps({**files, "deck.sp": deck}, sort_keys=True)
+    return hashlib.sha1(text.encode()).hexdigest()[:12]
+
+
+def retry_step(deck):
+    """Halve the maximum step of the deck's tran line, with a note."""
+    lines = deck.splitlines()
+    for i, line in enumerate(lines):
+        if line.startswith("tran "):
+            words = line.split()
+            words[-1] = f"{float(words[-1].rstrip('p')) / 2:g}p"
+            lines[i] = " ".join(words)
+            lines.insert(i, "* run_sizing.py: maximum step halved after 'timestep too small'")
+            break
+    return "\n".join(lines) + "\n"
 
 
 def parse(text, folder):
@@ -201,17 +260,17 @@ def boundary(runner, corner, d0, d1, d2, lo, hi, step, variant="ddff"):
     return hi
 
 
-def hold(runner, corner, step=1e-12):
+def hold(runner, corner, step=2e-12):
     """Latest D change after the CLK rise (50 %) that still alters the captured
     value: D = v set up early, changes to not v at tdat after CLK. Returns the
     first tdat that keeps v, for v = 1 and v = 0."""
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
-        one = pool.submit(boundary, runner, corner, 0, 1, 0, 0.0, 400e-12, step)
-        zero = pool.submit(boundary, runner, corner, 1, 0, 1, 0.0, 400e-12, step)
+        one = pool.submit(boundary, runner, corner, 0, 1, 0, 0.0, 500e-12, step)
+        zero = pool.submit(boundary, runner, corner, 1, 0, 1, 0.0, 500e-12, step)
         return {"hold_1": one.result(), "hold_0": zero.result()}
 
 
-def d_to_q(runner, corner, variant="ddff", step=1e-12):
+def d_to_q(runner, corner, variant="ddff", step=4e-12):
     """Least D-to-Q (D at 50 % to Q at 50 %) over the D arrival time, for Q rise
     and fall. The latest arrival still captured is found by bisection
     (tdat = 50 % of D after 50 % of CLK, may be positive), then D-to-Q is
@@ -220,7 +279,7 @@ def d_to_q(runner, corner, variant="ddff", step=1e-12):
     out = {}
     def one(v):
         # D = not v at the first edge and set up for the second, changes to v at tdat
-        lo, hi = -800e-12, 400e-12
+        lo, hi = -250e-12, 250e-12
         def cap(tdat):
             m = runner.run("timing.sp", corner, timing_params(1 - v, 1 - v, v, tdat, vdd), variant)
             return m, captured(m, vdd) == v
@@ -234,7 +293,7 @@ def d_to_q(runner, corner, variant="ddff", step=1e-12):
             else:
                 hi = mid
         last = lo
-        offsets = [0, 2e-12, 5e-12, 10e-12, 20e-12, 40e-12, 80e-12, 160e-12, 320e-12]
+        offsets = [5e-12, 10e-12, 20e-12, 35e-12, 60e-12, 100e-12]
         jobs = [("timing.sp", corner, timing_params(1 - v, 1 - v, v, last - o, vdd), variant)
                 for o in offsets]
         best = None
@@ -280,7 +339,12 @@ def figures(runner, corner, benches):
         jobs["glitch_orig"] = ("glitch.sp", corner, {"tper": TPER, "tr": SLEW_FAST}, "orig")
         jobs["glitch_orig_slow"] = ("glitch.sp", corner, {"tper": TPER, "tr": SLEW_SLOW}, "orig")
     if "leak" in benches:
-        jobs["leak"] = ("leak.sp", corner, {"tper": 10e-9, "tr": SLEW_FAST})
+        for q in (1, 0):
+            for clk in (1, 0):
+                x1 = 0 if (q and clk) else 1          # X1 low only after capturing a one
+                state = {"clkv": clk * vdd, "dv": q * vdd, "qv": q * vdd, "qb": (1 - q) * vdd,
+                         "x1": x1 * vdd, "x1b": (1 - x1) * vdd, "x2": q * vdd}
+                jobs[f"leak_q{q}_clk{'hi' if clk else 'lo'}"] = ("leak.sp", corner, state)
     names = list(jobs)
     got = dict(zip(names, runner.many([jobs[n] for n in names])))
 
@@ -322,11 +386,14 @@ def figures(runner, corner, benches):
             res[f"{tag}_qpre"] = m["qpre"] / vdd
             res[f"{tag}_qmin"] = m["qmin"] / vdd
             res[f"{tag}_x2min"] = m["x2min"] / vdd
-    if "leak" in got:
-        m = got["leak"]
+    if "leak_q1_clkhi" in got:
+        ok = True
         for s in ("q1_clkhi", "q1_clklo", "q0_clkhi", "q0_clklo"):
-            res[f"leak_{s}"] = -m[f"i_{s}"]
-        res["leak_states_ok"] = m["q1"] > 0.9 * vdd and m["q0"] < 0.1 * vdd
+            m = got["leak_" + s]
+            res[f"leak_{s}"] = m["ileak"]
+            res[f"leak_{s}_x2"] = m["vx2"] / vdd
+            ok &= (m["vq"] > 0.9 * vdd) if s.startswith("q1") else (m["vq"] < 0.1 * vdd)
+        res["leak_states_ok"] = ok
     if "c2q" in benches:
         res.update(clock_to_q(runner, corner))
     if "hold" in benches:
@@ -366,11 +433,17 @@ def report(corner, res):
         for tag, name in (("glitch", "1 over 1, lowest Q"), ("glitch_slow", "1 over 1, slow CLK, lowest Q"),
                           ("glitch_orig", "orig phases 1 over 1, lowest Q"),
                           ("glitch_orig_slow", "orig phases, slow CLK, lowest Q")):
-            row(name, f"{res[tag + '_qmin'] * 100:.1f} %VDD",
-                res[tag + "_qmin"] > 0.9 and res[tag + "_qpre"] > 0.9)
+            ok = res[tag + "_qmin"] > 0.9 and res[tag + "_qpre"] > 0.9
+            value = f"{res[tag + '_qmin'] * 100:.1f} %VDD"
+            if "orig" in tag:     # shown for comparison, not a figure of ddff_1
+                row(name + f" (Q before {res[tag + '_qpre'] * 100:.0f} %)", value)
+                rows[-1] += "glitch" if not ok else "no glitch"
+            else:
+                row(name, value, ok)
     if "leak_q1_clkhi" in res:
         for s in ("q1_clkhi", "q1_clklo", "q0_clkhi", "q0_clklo"):
-            row(f"leakage {s}", f"{res['leak_' + s] * 1e9:.3f} nA")
+            row(f"leakage {s} (X2 {res['leak_' + s + '_x2'] * 100:.0f} %VDD)",
+                f"{res['leak_' + s] * 1e9:.3f} nA", res["leak_states_ok"])
     if "c2q_rise" in res:
         row("clock-to-Q rise", ps(res["c2q_rise"]))
         row("clock-to-Q fall", ps(res["c2q_fall"]))
@@ -392,7 +465,8 @@ ALL = ["vm", "func", "window", "slowfall", "share", "glitch", "leak", "c2q", "ho
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("benches", nargs="*", help=f"of {' '.join(ALL)} ref (default all but ref)")
+    parser.add_argument("benches", nargs="*",
+                        help=f"of {' '.join(ALL)} ref ref0 (default: all but ref, ref0)")
     parser.add_argument("--corner", nargs="+", default=["tt", "ss"], choices=list(CORNERS))
     parser.add_argument("--table", default=str(table.table_path("ddff_1")))
     parser.add_argument("--set", action="append", default=[], metavar="DEV.w=VALUE",
@@ -417,11 +491,15 @@ def main(argv=None):
             results[f"ref_{corner}"] = {**clock_to_q(runner, corner, "ref"),
                                         **d_to_q(runner, corner, "ref")}
             r = results[f"ref_{corner}"]
-            print(f"sg13g2_dfrbpq_1 {corner}: clock-to-Q rise {r['c2q_rise'] * 1e12:.1f} ps, "
+            print(f"{REF_CELL} {corner}, same wiring rule: clock-to-Q rise {r['c2q_rise'] * 1e12:.1f} ps, "
                   f"fall {r['c2q_fall'] * 1e12:.1f} ps; least D-to-Q rise {r['dq_rise'] * 1e12:.1f} ps "
                   f"(setup {r['setup_rise'] * 1e12:.0f} ps), fall {r['dq_fall'] * 1e12:.1f} ps "
                   f"(setup {r['setup_fall'] * 1e12:.0f} ps)")
-        rest = [b for b in benches if b != "ref"]
+        if "ref0" in benches:
+            results[f"ref0_{corner}"] = r = clock_to_q(runner, corner, "ref0")
+            print(f"{REF_CELL} {corner}, kit netlist without wiring: clock-to-Q rise "
+                  f"{r['c2q_rise'] * 1e12:.1f} ps, fall {r['c2q_fall'] * 1e12:.1f} ps")
+        rest = [b for b in benches if b not in ("ref", "ref0")]
         if rest:
             results[corner] = figures(runner, corner, rest)
             report(corner, results[corner])

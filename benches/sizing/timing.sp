@@ -1,6 +1,6 @@
 ddff_1 sizing: clock-to-Q, D-to-Q and hold, two rising CLK edges, 23.4 fF on Q
 * corner.inc, bench.inc and cell.cir are written by run_sizing.py (see inv1_vm.sp);
-* with --variant ref cell.cir wraps sg13g2_dfrbpq_1 (RESET_B = VDD) as the DUT.
+* for its benches ref and ref0, cell.cir holds sg13g2_dfrbpq_1 (RESET_B = VDD).
 * bench.inc: tper, tr (CLK ramp), tdr (D ramp), d0 (D at the first edge), d1 (D set
 * early for the second edge), d2 (D after its late change), tdat (50 % of that change
 * relative to 50 % of the second CLK rise; d1 = d2 means no late change).

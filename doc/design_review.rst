@@ -1,0 +1,106 @@
+=======================
+Design review findings
+=======================
+
+1. First review (R1 to R13)
+===========================
+
+The first review of the plan found the thirteen faults listed below. For
+each, the table gives the failing case, its severity, the fix that the plan
+took in, and the test or run that covers it in this project. A test that does
+not exist yet is marked "not built yet" and has a row of its own in
+signoff/pending.
+
+.. list-table:: Findings of the first review
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A diffusion contact between two gates needs 0.51 um, more than the
+       0.48 um column pitch, so the first area limit could not be met.
+     - high
+     - A contact takes a column of its own (doc/spec.rst, section 2). Area
+       limits were recounted on the column grid.
+     - signoff drc and abutment on every cell. The width goal of ddff_1 is
+       not met (37 sites against 26) and is listed in signoff/pending.
+   * - R2
+     - A slow falling CLK edge lets PM0 lift X1 while the X2 pull-down still
+       conducts, so a stored one is lost.
+     - high
+     - Internal clock buffer. In ddff_1 the X2 pull-down (MN3, MN3D) stops at
+       the CLKI fall, and the precharge (MP0D, MP0) starts only after the
+       CLKD fall.
+     - Schematic run benches/sizing/slowfall.sp (doc/cells/ddff_1.rst). The
+       signed-off row ddff_1_slow_fall needs the timing bench, not built yet.
+   * - R3
+     - The window fails at ss with a 1.263 ns CLK slew.
+     - high
+     - Internal clock buffer. Liberty limits of 1.263 ns and 0.18 pF.
+     - Schematic run benches/sizing/window.sp. The row ddff_1_window_margin
+       and the arcs check need characterisation, not built yet.
+   * - R4
+     - The DICE write paths could store only one of the two values.
+     - high
+     - Every write drives all four nodes with its own pull-up and pull-down.
+     - Logic check of dice_ddff_1 and dice_ddffr_1, not built yet.
+   * - R5
+     - The DICE write path joins a sensitive pair for all of CLK high.
+     - high
+     - Writes are enabled only inside the window, X1 and X1B reach the
+       stacks on gates only.
+     - SEU bench, row dice_ddff_1_upsets, not built yet.
+   * - R6
+     - A footer under INV1 and INV3 turns NM4 on in sleep.
+     - high
+     - Footers under INV2 and INV4 only. See also case S1 below, which
+       removes the footer under INV4 as well.
+     - Sleep bench of ddff_slp_1, not built yet.
+   * - R7
+     - A sleep/awake leakage ratio of 0.2 is out of reach.
+     - high
+     - Sleep devices on the clock buffer and chain, limit 0.5, footer study.
+     - Footer study and row ddff_slp_1_sleep_leakage, not built yet.
+   * - R8
+     - Retention was measured where X2 does not decay.
+     - medium
+     - Retention bench at 125 C over tt, ss, fs, sf and ff with a 100 us
+       ceiling.
+     - Row ddff_1_retention and a test of the search, not built yet.
+   * - R9
+     - The fallback writer broke its own comparison and the rebuilt check.
+     - medium
+     - The writer is chosen at set-up (netlist_writer.txt), the CDL does not
+       name it, hdl21 output is kept in tests/cases/hdl21.
+     - tests/test_netlist.py (plain writer against the hdl21 output, hdl21
+       writer where its venv exists, an expected miss where it does not) and
+       signoff rebuilt on cdl/.
+   * - R10
+     - Rebuilding overwrote the committed views.
+     - medium
+     - Views are built under build/ and compared with the committed copies.
+     - signoff rebuilt on cdl/ and lef/. The test that a cell removed from
+       the configuration leaves the merged Liberty needs the merge, not
+       built yet.
+   * - R11
+     - Characterisation needed 1.7 to 4.4 times its budget.
+     - high
+     - Secant search in a fixed bracket, one process per worker, budget per
+       constrained pin.
+     - Core-seconds printed by scstick char, not built yet.
+   * - R12
+     - CI could not end within 60 minutes on two cores.
+     - high
+     - 7,200 core-second budget, SEU once inside signoff run.
+     - .ci/run prints the core-seconds of every step. The SEU study is not
+       built yet.
+   * - R13
+     - The hold limit failed at the slow-D grid point.
+     - medium
+     - Hold is judged at the smallest slews.
+     - Row ddff_1_hold_tt and ddff_1_hold_ss, which need the timing bench,
+       not built yet.

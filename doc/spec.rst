@@ -71,10 +71,18 @@ there would come closer than Act.b to the diffusion of the neighbouring cell.
 Metal1 runs vertically on columns and horizontally on tracks. NMOS
 diffusions are aligned at nmos_bottom and PMOS diffusions at pmos_top, so the
 tracks between the two rows stay free for gate contacts and straps. A gate
-contact must keep cont_poly_activ from every diffusion, which in practice puts
-it on track 3 (under NMOS up to 0.92 um wide), track 4 or track 5 (over PMOS up
-to 0.94 um wide). A column whose PMOS and NMOS gates are on different nets has
-its poly cut, with one gate contact on track 3 and the other on track 5.
+contact must keep cont_poly_activ from every diffusion, so a contact on track
+3 needs an NMOS of at most 0.84 um below it, a contact on track 5 a PMOS of at
+most 0.86 um above it, and track 4 takes any width the rows allow. A column
+whose PMOS and NMOS gates are on different nets has its poly cut, with the
+NMOS gate contact on track 3 and the PMOS gate reached on track 5 or by a poly
+strap.
+
+Nets that must cross a column in which another net joins its NMOS and PMOS
+contacts go over it on Metal2, with a Via1 at each end. Metal2 stays inside
+the cell and is given as OBS in the LEF. A poly strap may also run between
+tracks (track 4 and a half) where a gate contact below and a diffusion above
+leave no room on a track.
 
 3. Pins and labels
 ==================
@@ -100,6 +108,8 @@ The writer uses the kit's layer names and numbers, listed in the table below.
    Metal1           8/0      rails, straps and pins
    Metal1.pin       8/2      pin shapes
    Metal1.text      8/25     pin labels
+   Via1             19/0     Metal1 to Metal2
+   Metal2           10/0     internal straps over joined columns
    pSD              14/0     PMOS diffusion and ptap strip
    NWell            31/0     PMOS well
    prBoundary       189/4    cell outline

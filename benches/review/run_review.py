@@ -23,19 +23,19 @@ HERE = pathlib.Path(__file__).resolve().parent
 ROOT = HERE.parent.parent
 sys.path.insert(0, str(ROOT))
 
+sys.path.insert(0, str(HERE.parent / "sizing"))
+
 from scstick import table  # noqa: E402
+import run_sizing          # noqa: E402
 
 MODELS     = ["mos_tt", "mos_ss", "mos_fs", "mos_sf", "mos_ff"]
 S1_VDD     = [1.08, 1.2]
 S1_TEMP    = 125
 S6_CORNERS = [("mos_tt", 1.2, 25), ("mos_ss", 1.08, 125)]
 
-# Same estimate as benches/sizing (fF, schematic, not extracted); the nodes
-# added by the variants are short shared diffusions.
-WIRE = {"CLKN": 2, "CLKI": 3, "CLKC": 2, "CLKD": 2, "CLKB": 2,
-        "X1": 2, "X1B": 2, "X2": 2, "QB": 2,
-        "P0": 1, "S0": 1, "S1": 1, "S2": 1, "S3": 1,
-        "F2": 1, "F4": 1, "P2": 1, "NB0": 1}
+# Wiring load of the sizing benches; the nodes added by the variants lie
+# inside series stacks.
+WIRE = {**run_sizing.WIRE, "F2": 0.5, "F4": 0.5, "P2": 0.5, "NB0": 0.5}
 
 FOOTER_W = 0.5
 FOOTER_L = 0.13

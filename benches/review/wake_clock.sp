@@ -40,7 +40,7 @@ CL     Q 0 23.4f
 .meas tran tclk   when v(clk)={vdd/2}        rise=2
 .meas tran tclki  when v(xdut.clki)={vdd/2}  rise=2
 .meas tran tq     when v(q)={vdd/2}    cross=1 from={tck}
-.meas tran qcap   find v(q)            at={tck+thigh+3n}
+.meas tran qcap   find v(q)            at={tck+thigh+2n}
 * differences here, because the log prints six digits of absolute time
 .meas tran clki   param='tclki-tclk'
 .meas tran c2q    param='tq-tclk'

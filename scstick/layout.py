@@ -66,6 +66,7 @@ class Drawing:
         self.labels   = []          # (text, x, y)
         self.metal2   = {}          # net -> [(box, token)]
         self.poly     = {}
+        self.contacts = []          # (gate contact, x, y)
 
     def gate(self, net, x0, y0, x1, y1, token=None):
         box = tuple(_round(v) for v in (min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
@@ -217,6 +218,7 @@ def draw(stick):
     _check_shorts(stick, drawing, drawing.metal2, 210, "Metal2", "M2.b")
     _check_shorts(stick, drawing, drawing.poly, 180, "GatPoly", "Gat.b")
     _check_gates(stick, drawing)
+    _check_gate_contacts(stick, drawing)
     _draw_pins(stick, drawing, t)
     return drawing
 
@@ -255,13 +257,7 @@ def _draw_poly(stick, drawing, t):
 
         for gc in contacts.get(column, []):
             y = track_y(t, gc.track)
-            for row, sites in stick.rows.items():
-                if sites[column].kind == ".":
-                    continue
-                bottom, top = _diffusion_extent(t, row, _column_width(sites, column) or 0)
-                if y + cont / 2 + t["cont_poly_activ"] > bottom + 1e-6 and y - cont / 2 - t["cont_poly_activ"] < top - 1e-6:
-                    raise LayoutError(f"{stick.path}:{gc.token.line}:{gc.token.column}: gate contact at "
-                                      f"{column}:{gc.track} is closer than Cnt.e to the {row} diffusion")
+            drawing.contacts.append((gc, x, y))
             piece = pieces.get(gc.net)
             if piece is None and any(strap.net == gc.net and abs(strap.track - gc.track) <= 0.5 for strap in crossing):
                 drawing.gate(gc.net, x - pad, y - pad, x + pad, y + pad, gc.token)
@@ -386,6 +382,20 @@ def _check_gates(stick, drawing):
                               f"where no gate of the size table is drawn")
     for (row, column), device in expected.items():
         raise LayoutError(f"{stick.path}: the gate of {device.name} in column {column} is not drawn whole")
+
+
+def _check_gate_contacts(stick, drawing):
+    """Cnt.e and Gat.d of every gate contact against all diffusion, neighbours too."""
+    t = drawing.t
+    activ = _region(drawing.shapes["Activ"])
+    for gc, x, y in drawing.contacts:
+        for half, space, rule in ((t["cont_size"] / 2, t["cont_poly_activ"], "Cnt.e"),
+                                  (t["cont_size"] / 2 + t["cont_poly_encl"], t["gate_activ_space"], "Gat.d")):
+            shape = _region([(x - half, y - half, x + half, y + half)])
+            near = activ.separation_check(shape, round(space * 1000))
+            if not near.is_empty() or not (activ & shape).is_empty():
+                raise LayoutError(f"{stick.path}:{gc.token.line}:{gc.token.column}: gate contact at "
+                                  f"{gc.column}:{gc.track} is closer than {rule} to a diffusion")
 
 
 def _check_shorts(stick, drawing, metal, space, layer, rule):

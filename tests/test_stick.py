@@ -110,7 +110,7 @@ def test_gate_contact_clearance(tmp_path):
     widest = round(layout.track_y(template, 3) - template["cont_size"] / 2
                    - template["cont_poly_activ"] - template["nmos_bottom"], 2)
     read_and_draw("good", case_root(tmp_path / "fits", {("tinv", "MN0"): widest}))
-    with pytest.raises(layout.LayoutError, match=r"gate contact at 2:3 is closer than Cnt\.e to the nmos diffusion"):
+    with pytest.raises(layout.LayoutError, match=r"gate contact at 2:3 is closer than Cnt\.e to a diffusion"):
         read_and_draw("good", case_root(tmp_path / "past", {("tinv", "MN0"): round(widest + 0.01, 2)}))
 
 
@@ -119,3 +119,18 @@ def test_pin_grid_points(tmp_path):
     read_and_draw("good", root)
     with pytest.raises(layout.LayoutError, match="pin A covers 1 routing grid crossings, fewer than 2"):
         read_and_draw("one_point", root)
+
+
+def test_gate_contact_beside_wider_gate(tmp_path):
+    # MNB's diffusion steps into column 2 below the A gate contact pad (1.39 um),
+    # which Gat.d keeps at least 0.07 um away
+    read_and_draw("tser", case_root(tmp_path / "fits", {("tser", "MNB"): 0.84}))
+    with pytest.raises(layout.LayoutError, match=r"tser\.stk:10:7: gate contact at 2:3 is closer than Gat\.d"):
+        read_and_draw("tser", case_root(tmp_path / "past", {("tser", "MNB"): 0.85}))
+
+
+def test_poly_over_diffusion_outside_a_gate(tmp_path, monkeypatch):
+    # without the contact check, the pad of the A gate contact lands on MNB's diffusion
+    monkeypatch.setattr(layout, "_check_gate_contacts", lambda stick, drawing: None)
+    with pytest.raises(layout.LayoutError, match=r"GatPoly crosses Activ near x = 1\.34\d, y = 1\.39\d"):
+        read_and_draw("tser", case_root(tmp_path, {("tser", "MNB"): 0.92}))

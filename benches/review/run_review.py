@@ -257,11 +257,31 @@ def report_s6(rows):
         print(f"{model}: least delay within 10 % of settled {base * 1e12:.1f} ps: {least}")
 
 
+# ---- step check -------------------------------------------------------------
+
+def step_check(runner):
+    """Earliest flips and the 0 ps wake-up, each at two largest steps."""
+    jobs, keys = [], []
+    for model in ("mos_tt", "mos_ff"):
+        for tmax in (TMAX_S1, TMAX_S1 / 4):
+            params = {"value": 1, "tsleep": TSLEEP_S1, "tmax": tmax}
+            jobs.append(("sleep_hold.sp", "slp", model, 1.2, S1_TEMP, params))
+            keys.append(("S1 flip", model, tmax, "tflip", 10e-9))
+    for model, vdd, temp in S6_CORNERS:
+        for tmax in (TMAX_S6, TMAX_S6 / 10):
+            params = {"value": 1, "sleep": 1, "tsleep": TSLEEP_S6, "delay": 0, "tmax": tmax}
+            jobs.append(("wake_clock.sp", "clkfoot", model, vdd, temp, params))
+            keys.append(("S6 clock-to-Q", model, tmax, "c2q", 0))
+    print("step check (largest step against the result)")
+    for (name, model, tmax, key, offset), meas in zip(keys, runner.many(jobs)):
+        print(f"{name:14}{model:8} tmax {tmax:8.2g} s: {value(meas, key) - offset:.4g} s")
+
+
 # ---- main -------------------------------------------------------------------
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="schematic runs of the sleep review cases")
-    parser.add_argument("cases", nargs="*", help="of s1 fix s6 (default all)")
+    parser.add_argument("cases", nargs="*", help="of s1 fix s6 step (default s1 fix s6)")
     parser.add_argument("--out", default="/tmp/review", help="run folder (outside the repository)")
     parser.add_argument("--table", default=str(table.table_path("ddff_1")))
     parser.add_argument("--set", action="append", default=[], metavar="DEV.w=VALUE",
@@ -271,7 +291,7 @@ def main(argv=None):
     parser.add_argument("--json", help="write the figures to this file")
     args = parser.parse_args(argv)
     args.cases = args.cases or ["s1", "fix", "s6"]
-    if set(args.cases) - {"s1", "fix", "s6"}:
+    if set(args.cases) - {"s1", "fix", "s6", "step"}:
         parser.error(f"unknown case in {' '.join(args.cases)}")
 
     text = pathlib.Path(args.table).read_bytes()
@@ -296,6 +316,8 @@ def main(argv=None):
     if "s6" in args.cases:
         results["s6"] = case_s6(runner, args.s6_tmax)
         report_s6(results["s6"])
+    if "step" in args.cases:
+        step_check(runner)
     if args.json:
         pathlib.Path(args.json).write_text(json.dumps(results, indent=1))
 

@@ -2,24 +2,8 @@
 # ---------------------------------------------------------------------------
 # run_sizing.py      schematic sizing benches of ddff_1 (ngspice, IHP SG13G2)
 # ---------------------------------------------------------------------------
-#
-# Writes the cell from cells/ddff_1.toml as a netlist (X-prefixed instances of
-# sg13_lv_nmos / sg13_lv_pmos, plus estimated wiring load), runs the decks of
-# this folder with `ngspice -b` in a run folder outside the repository (default
-# /tmp/sizing), one thread each, up to four at a time, and prints the figures.
-#
-#   python3 benches/sizing/run_sizing.py                  all figures, tt and ss
-#   python3 benches/sizing/run_sizing.py vm share glitch --corner tt
-#   python3 benches/sizing/run_sizing.py window --set MPC1.w=0.36 --set MNI2.l=0.3
-#   python3 benches/sizing/run_sizing.py ref ref0         sg13g2_dfrbpq_1
-#
-# Benches: vm func window slowfall share glitch leak c2q hold dq (ddff_1), ref
-# (the reference with the same wiring rule: clock-to-Q, D-to-Q), ref0 (its kit
-# netlist alone: clock-to-Q). A run whose deck (less comments), parameters and
-# netlist were run before is read back from <out>/runs, not run again.
-#
-# Needs PDK_ROOT (the kit in $PDK_ROOT/ihp-sg13g2) and ngspice on PATH.
-# Schematic runs: no extraction; the wiring load is the WIRE table below.
+
+# Schematic runs only: the wiring load is the WIRE table below, not extracted.
 
 import argparse
 import concurrent.futures

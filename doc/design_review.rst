@@ -104,3 +104,71 @@ signoff/pending.
      - Hold is judged at the smallest slews.
      - Row ddff_1_hold_tt and ddff_1_hold_ss, which need the timing bench,
        not built yet.
+
+2. Second review (cases S1 to S6)
+=================================
+
+A second review of the plan, done by reading the plan and the specification,
+gave six cases. Each was checked by the shortest simulation that could show
+it where the part exists, or on a schematic variant where that serves. The
+outcome of each case is listed in the table below. Rules for parts that are
+not built yet are written into the pages of those cells (doc/cells), and each
+such case has a row in signoff/pending.
+
+.. list-table:: Cases of the second review
+   :header-rows: 1
+   :widths: 6 30 12 52
+
+   * - Case
+     - Failing case
+     - Outcome
+     - Runs and fix
+   * - S1
+     - In ddff_slp_1 nothing holds a stored one in sleep, and a 1 us sleep
+       bench hides it.
+     - held, not built yet
+     - Variant of ddff_1 with footers under INV2 and INV4, 125 C, five models
+       (benches/review, ``python3 benches/review/run_review.py``): a stored
+       one flips after 0.43 us (ff) to 13.3 us (ss), so a 1 us bench catches
+       it at ff only. With INV4 on VSS and a PMOS gated by CLKN in series
+       with MP2, both values are held through 1 ms in all 20 runs. The rule
+       and a 1 ms sleep bench are in doc/cells/ddff_slp_1.rst.
+   * - S2
+     - One strike on a shared write-enable, CLKI or reset net rewrites the
+       DICE cell, and no bench strikes these nets.
+     - not built yet
+     - Not simulated, because dice_ddff_1 has no schematic yet. Separate
+       enables per write stack, an inverter per reset pull-down, and strikes
+       on these nets are rules 1 to 3 of doc/cells/dice_ddff_1.rst.
+   * - S3
+     - Q of the DDFF cells dips when a one is captured over a one.
+     - held, fixed
+     - On the plan's original phases Q fell to 74 to 78 % of VDD with the
+       first sizes (benches/sizing/glitch.sp). ddff_1 pulls X2 down only
+       after the CLKD rise (MN3D) and precharges X1 through MP0D and MP0, and
+       Q stays at 100 %. The project row ddff_1_one_over_one (bench
+       benches/ddff_1_glitch.sp, at least 90 %) measures 99.97 % on the
+       extracted netlist at tt and ss in signoff run.
+   * - S4
+     - The pair list of H.1 omits the NMOS and PMOS drains of neighbouring
+       DICE nodes.
+     - not built yet
+     - Not simulated. The extended pair list, confirmed by double strikes
+       before the layout, is rule 4 of doc/cells/dice_ddff_1.rst.
+   * - S5
+     - The SEU bench never strikes X1 or X1B while they can write the DICE
+       cell.
+     - not built yet
+     - Not simulated. Strikes inside the write window, with the least
+       critical charge over all strike times, are rule 5 of
+       doc/cells/dice_ddff_1.rst.
+   * - S6
+     - No limit says how long SLEEP_B must be high before CLK rises.
+     - wrong for the variant run
+     - Variant of ddff_1 with a sleep NMOS under MNB0 (benches/review): the
+       node under MNB0 stays within 35 mV of VSS in sleep, and the first
+       clock-to-Q after wake-up is within 1.3 % of the settled one even with
+       CLK rising together with SLEEP_B, at tt and ss. The final cell has
+       further sleep devices on the chain that were not run, so the first
+       capture after wake-up stays a bench of ddff_slp_1 (rule 2 of
+       doc/cells/ddff_slp_1.rst).

@@ -21,12 +21,17 @@ The rules below come from the cases of the second review of the plan
 (doc/design_review.rst, section 2). Each is listed in signoff/pending until
 the cell and its benches exist.
 
-1. A stored one must be held actively in sleep (case S1). INV4 therefore
-   stays on VSS with no footer, and X2 must not turn MP2 on while it decays,
-   for example by a PMOS in series with MP2 that is off while CLK is low. The
-   sleep bench keeps both stored values through 1 ms of sleep at 125 C over
-   the tt, ss, fs, sf and ff models.
-2. The least time from the SLEEP_B rise to the CLK rise is characterised at
-   both corners, written to Liberty as a constraint between the two pins and
-   to the datasheet, and the first capture after wake-up is benched at that
-   limit (case S6).
+1. A stored one must be held actively in sleep (case S1). A variant with
+   footers under INV2 and INV4 lost a stored one after 0.43 us to 13.3 us at
+   125 C (benches/review/README.rst). INV4 therefore stays on VSS with no
+   footer, and X2 must not turn MP2 on while it decays, for example by a PMOS
+   in series with MP2 that is off while CLK is low. The sleep bench keeps both
+   stored values through 1 ms of sleep at 125 C over the tt, ss, fs, sf and
+   ff models.
+2. The first capture after wake-up is benched on the final cell, with CLK
+   rising together with SLEEP_B and at later times, at both corners (case
+   S6). A sleep NMOS under the first clock inverter alone added no delay at
+   wake-up (benches/review/README.rst). If the final cell needs a delay, the
+   least time from the SLEEP_B rise to the CLK rise is characterised, written
+   to Liberty as a constraint between the two pins and stated in the
+   datasheet.

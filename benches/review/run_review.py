@@ -15,8 +15,6 @@ import math
 import os
 import pathlib
 import re
-import shutil
-import subprocess
 import sys
 
 HERE = pathlib.Path(__file__).resolve().parent
@@ -115,19 +113,8 @@ class Runner:
             "cell.cir":   netlist(self.cell, variant),
             "deck.sp":    (HERE / deck).read_text(),
         }
-        key = hashlib.sha1(json.dumps(files, sort_keys=True).encode()).hexdigest()[:12]
-        folder = self.out / "runs" / f"{deck[:-3]}-{variant}-{model}-{key}"
-        log = folder / "ngspice.log"
-        if not log.exists():
-            folder.mkdir(parents=True, exist_ok=True)
-            for name, text in files.items():
-                (folder / name).write_text(text)
-            shutil.copy(self.spiceinit, folder / ".spiceinit")
-            result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=self.env,
-                                    capture_output=True, text=True)
-            (folder / "ngspice.part").write_text(result.stdout + result.stderr)
-            (folder / "ngspice.part").rename(log)
-        return parse(log.read_text(), folder)
+        folder = self.out / "runs" / f"{deck[:-3]}-{variant}-{model}-{run_sizing.run_key(files)}"
+        return run_sizing.simulate(folder, files, self.spiceinit, self.env, reader=parse)[0]
 
     def many(self, jobs):
         with concurrent.futures.ThreadPoolExecutor(JOBS) as pool:

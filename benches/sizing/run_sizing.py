@@ -132,28 +132,10 @@ class Runner:
             "cell.cir": netlist(self.cell, variant),
             "deck.sp": (HERE / deck).read_text(),
         }
-        key = run_key(files)
-        folder = self.out / "runs" / f"{deck[:-3]}-{corner}-{variant}-{key}"
-        log = folder / "ngspice.log"
-        if not log.exists() or "Timestep too small" in log.read_text():
-            folder.mkdir(parents=True, exist_ok=True)
-            for name, text in files.items():
-                (folder / name).write_text(text)
-            shutil.copy(self.spiceinit, folder / ".spiceinit")
-            text = files["deck.sp"]
-            for attempt in range(3):
-                result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=self.env,
-                                        capture_output=True, text=True)
-                self.count += 1
-                if "Timestep too small" not in result.stdout + result.stderr:
-                    break
-                # ngspice now and then stops at the corner of a slow ramp; another
-                # maximum step gets it through (the deck in the folder says which)
-                text = retry_step(text)
-                (folder / "deck.sp").write_text(text)
-            (folder / "ngspice.part").write_text(result.stdout + result.stderr)
-            (folder / "ngspice.part").rename(log)
-        return parse(log.read_text(), folder)
+        folder = self.out / "runs" / f"{deck[:-3]}-{corner}-{variant}-{run_key(files)}"
+        measured, runs = simulate(folder, files, self.spiceinit, self.env, retries=3)
+        self.count += runs
+        return measured
 
     def many(self, jobs):
         with concurrent.futures.ThreadPoolExecutor(JOBS) as pool:
@@ -165,6 +147,31 @@ def run_key(files):
     deck = "\n".join(line for line in files["deck.sp"].splitlines() if not line.startswith("*"))
     text = json.dumps({**files, "deck.sp": deck}, sort_keys=True)
     return hashlib.sha1(text.encode()).hexdigest()[:12]
+
+
+def simulate(folder, files, spiceinit, env, retries=1, reader=None):
+    """Run deck.sp in its own folder once; a folder with a good log is reused."""
+    log = folder / "ngspice.log"
+    runs = 0
+    if not log.exists() or "Timestep too small" in log.read_text():
+        folder.mkdir(parents=True, exist_ok=True)
+        for name, text in files.items():
+            (folder / name).write_text(text)
+        shutil.copy(spiceinit, folder / ".spiceinit")
+        text = files["deck.sp"]
+        for attempt in range(retries):
+            result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env,
+                                    capture_output=True, text=True)
+            runs += 1
+            if "Timestep too small" not in result.stdout + result.stderr:
+                break
+            # ngspice now and then stops at the corner of a slow ramp; another
+            # maximum step gets it through (the deck in the folder says which)
+            text = retry_step(text)
+            (folder / "deck.sp").write_text(text)
+        (folder / "ngspice.part").write_text(result.stdout + result.stderr)
+        (folder / "ngspice.part").rename(log)
+    return (reader or parse)(log.read_text(), folder), runs
 
 
 def retry_step(deck):

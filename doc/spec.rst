@@ -90,7 +90,9 @@ leave no room on a track.
 Pins are drawn on Metal1 only. Every signal pin covers at least
 pin_grid_points crossings of the block's routing grid, and the stick writer
 fails a cell where it does not. Each pin has one label on Metal1.text in the
-top cell. Rails carry the VDD and VSS labels.
+top cell. Rails carry the VDD and VSS labels. Every internal net with metal
+is named by a label on the text-only layer TEXT, for the hardening deck and
+the SEU probes.
 
 4. Layers
 =========
@@ -112,5 +114,6 @@ The writer uses the kit's layer names and numbers, listed in the table below.
    Metal2           10/0     internal straps over joined columns
    pSD              14/0     PMOS diffusion and ptap strip
    NWell            31/0     PMOS well
+   TEXT             63/0     internal net labels
    prBoundary       189/4    cell outline
    ===============  =======  =====================================

@@ -27,6 +27,7 @@ LAYERS = {
     "Metal1":      (8, 0),
     "Metal1.pin":  (8, 2),
     "Metal1.text": (8, 25),
+    "TEXT":        (63, 0),
     "Via1":        (19, 0),
     "Metal2":      (10, 0),
     "pSD":         (14, 0),
@@ -64,6 +65,7 @@ class Drawing:
         self.shapes   = {layer: [] for layer in LAYERS}
         self.metal    = {}          # net -> [(box, token)]
         self.labels   = []          # (text, x, y)
+        self.notes    = []          # internal net labels on TEXT
         self.metal2   = {}          # net -> [(box, token)]
         self.poly     = {}
         self.contacts = []          # (gate contact, x, y)
@@ -220,6 +222,7 @@ def draw(stick):
     _check_gates(stick, drawing)
     _check_gate_contacts(stick, drawing)
     _draw_pins(stick, drawing, t)
+    _draw_notes(stick, drawing)
     return drawing
 
 
@@ -435,6 +438,15 @@ def _draw_pins(stick, drawing, t):
         drawing.labels.append((net, x, y))
 
 
+def _draw_notes(stick, drawing):
+    """Internal nets are named on the text-only layer, for the hardening deck and probes."""
+    for net in sorted(drawing.metal):
+        if net in stick.cell.ports:
+            continue
+        x0, y0, x1, y1 = drawing.metal[net][0][0]
+        drawing.notes.append((net, (x0 + x1) / 2, (y0 + y1) / 2))
+
+
 def pin_points(t, boxes):
     found = set()
     for x0, y0, x1, y1 in boxes:
@@ -477,9 +489,10 @@ def write_gds(drawing, path):
         for box in boxes:
             region.insert(db.Box(*[round(v * 1000) for v in box]))
         top.shapes(index).insert(region.merged())
-    text_layer = layout.layer(*LAYERS["Metal1.text"])
-    for text, x, y in drawing.labels:
-        top.shapes(text_layer).insert(db.Text(text, db.Trans(round(x * 1000), round(y * 1000))))
+    for layer, texts in (("Metal1.text", drawing.labels), ("TEXT", drawing.notes)):
+        index = layout.layer(*LAYERS[layer])
+        for text, x, y in texts:
+            top.shapes(index).insert(db.Text(text, db.Trans(round(x * 1000), round(y * 1000))))
 
     options = db.SaveLayoutOptions()
     options.gds2_write_timestamps = False

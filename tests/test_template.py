@@ -96,3 +96,14 @@ def test_gates_on_columns(built):
         centre = gate.bbox().center().x / 1000
         column = (centre - t["column_offset"]) / t["site_width"]
         assert column == pytest.approx(round(column), abs=1e-6)
+
+
+def test_labels(built):
+    diagram, gds, cell = built
+    texts = {}
+    for name in ("Metal1.text", "TEXT"):
+        index = gds.find_layer(*layout.LAYERS[name])
+        texts[name] = {shape.text_string for shape in cell.shapes(index).each() if shape.is_text()}
+    assert texts["Metal1.text"] == set(diagram.cell.ports)
+    assert {"X1", "X1B", "X2", "QB", "CLKI", "CLKB", "CLKD"} <= texts["TEXT"]
+    assert not texts["TEXT"] & set(diagram.cell.ports)

@@ -49,6 +49,7 @@ test tests/test_template.py measures them again on the built GDS.
    m1_cont_endcap       0.05    um    Metal1 past Cont at a line end (M1.c1)
    m1_space             0.18    um    Metal1 to Metal1 (M1.b)
    gate_endcap          0.18    um    GatPoly past Activ (Gat.c)
+   poly_space           0.18    um    GatPoly to GatPoly (Gat.b)
    gate_activ_space     0.07    um    GatPoly to Activ (Gat.d)
    activ_gate_ext       0.23    um    Activ past a gate (Act.c)
    pin_grid_x_offset    0.24    um    routing grid x offset in the block

@@ -43,6 +43,7 @@ VIA_M1_SIDE  = 0.01
 VIA_M1_END   = 0.05
 VIA_M2_END   = 0.05
 M2_WIDTH     = 0.20
+M2_SPACE     = 0.21
 POLY_STRAP   = 0.13
 OUTPUT = ("Q", "QB", "Y")
 
@@ -216,9 +217,9 @@ def draw(stick):
     _draw_straps(stick, drawing, t)
     _draw_paths(stick, drawing, t, stacks)
     _close(drawing)
-    _check_shorts(stick, drawing, drawing.metal, 180, "Metal1", "M1.b")
-    _check_shorts(stick, drawing, drawing.metal2, 210, "Metal2", "M2.b")
-    _check_shorts(stick, drawing, drawing.poly, 180, "GatPoly", "Gat.b")
+    _check_shorts(stick, drawing, drawing.metal, t["m1_space"], "Metal1", "M1.b")
+    _check_shorts(stick, drawing, drawing.metal2, M2_SPACE, "Metal2", "M2.b")
+    _check_shorts(stick, drawing, drawing.poly, t["poly_space"], "GatPoly", "Gat.b")
     _check_gates(stick, drawing)
     _check_gate_contacts(stick, drawing)
     _draw_pins(stick, drawing, t)
@@ -256,22 +257,18 @@ def _draw_poly(stick, drawing, t):
             if strap.net in pieces and column in (strap.first, strap.last):
                 y = track_y(t, strap.track)
                 piece = pieces[strap.net]
-                piece[0], piece[1] = min(piece[0], y - length_half(strap)), max(piece[1], y + length_half(strap))
+                piece[0], piece[1] = min(piece[0], y - POLY_STRAP / 2), max(piece[1], y + POLY_STRAP / 2)
 
         for gc in contacts.get(column, []):
             y = track_y(t, gc.track)
             drawing.contacts.append((gc, x, y))
             piece = pieces.get(gc.net)
-            if piece is None and any(strap.net == gc.net and abs(strap.track - gc.track) <= 0.5 for strap in crossing):
-                drawing.gate(gc.net, x - pad, y - pad, x + pad, y + pad, gc.token)
-                drawing.box("Cont", x - cont / 2, y - cont / 2, x + cont / 2, y + cont / 2)
-                drawing.m1(gc.net, x - cont / 2 - t["m1_cont_endcap"], y - t["m1_width"] / 2,
-                           x + cont / 2 + t["m1_cont_endcap"], y + t["m1_width"] / 2, gc.token)
-                continue
-            if piece is None:
+            on_strap = any(strap.net == gc.net and abs(strap.track - gc.track) <= 0.5 for strap in crossing)
+            if piece is None and not on_strap:
                 raise LayoutError(f"{stick.path}:{gc.token.line}:{gc.token.column}: "
                                   f"gate contact of {gc.net} at column {column} is on no gate")
-            piece[0], piece[1] = min(piece[0], y - pad), max(piece[1], y + pad)
+            if piece is not None:
+                piece[0], piece[1] = min(piece[0], y - pad), max(piece[1], y + pad)
             drawing.gate(gc.net, x - pad, y - pad, x + pad, y + pad, gc.token)
             drawing.box("Cont", x - cont / 2, y - cont / 2, x + cont / 2, y + cont / 2)
             drawing.m1(gc.net, x - cont / 2 - t["m1_cont_endcap"], y - t["m1_width"] / 2,
@@ -288,14 +285,10 @@ def _draw_poly(stick, drawing, t):
 
         if len(pieces) > 1:
             spans = sorted(pieces.values())
-            if spans[0][1] + 0.18 > spans[1][0] + 1e-9:
+            if spans[0][1] + t["poly_space"] > spans[1][0] + 1e-9:
                 site = next(iter(gates.values()))
                 raise LayoutError(f"{stick.path}:{site.token.line}:{site.token.column}: "
                                   f"the two gates of column {column} leave no room to cut the poly")
-
-
-def length_half(strap):
-    return POLY_STRAP / 2
 
 
 def _draw_straps(stick, drawing, t):
@@ -355,7 +348,9 @@ def _boxes(region):
 
 def _close(drawing):
     """Fill same-net notches under M1.b and M2.b, so pads on adjacent tracks leave no slot."""
-    for metal, layer, gap in ((drawing.metal, "Metal1", 90), (drawing.metal2, "Metal2", 105)):
+    notches = ((drawing.metal, "Metal1", drawing.t["m1_space"]), (drawing.metal2, "Metal2", M2_SPACE))
+    for metal, layer, space in notches:
+        gap = round(space * 500)
         drawing.shapes[layer] = []
         for net, entries in metal.items():
             token = next((tok for _, tok in entries if tok is not None), None)
@@ -408,7 +403,7 @@ def _check_shorts(stick, drawing, metal, space, layer, rule):
     nets = sorted(regions)
     for i, first in enumerate(nets):
         for second in nets[i + 1:]:
-            close = regions[first].separation_check(regions[second], space)
+            close = regions[first].separation_check(regions[second], round(space * 1000))
             touching = regions[first] & regions[second]
             if not close.is_empty() or not touching.is_empty():
                 token = next((tok for _, tok in metal[second] if tok is not None), None) or \

@@ -55,7 +55,7 @@ test tests/test_template.py measures them again on the built GDS.
    pin_grid_x_offset    0.24    um    routing grid x offset in the block
    pin_grid_x_pitch     0.48    um    routing grid x pitch in the block
    pin_grid_y_pitch     0.42    um    routing grid y pitch in the block
-   pin_grid_points      2       \-    least routing grid crossings on every signal pin
+   pin_grid_points      2       \-    least reachable routing grid crossings on every signal pin
    ===================  ======  ====  ==================================================
 
 2. Columns and tracks
@@ -89,8 +89,10 @@ leave no room on a track.
 ==================
 
 Pins are drawn on Metal1 only. Every signal pin covers at least
-pin_grid_points crossings of the block's routing grid, and the stick writer
-fails a cell where it does not. Each pin has one label on Metal1.text in the
+pin_grid_points crossings of the block's routing grid at which a Via1, with
+its Metal1 and Metal2 end caps along the column, keeps M1.b from the cell's
+other nets and M2.b from the cell's own Metal2. The stick writer fails a cell
+where it does not. Each pin has one label on Metal1.text in the
 top cell. Rails carry the VDD and VSS labels. Every internal net with metal
 is named by a label on the text-only layer TEXT, for the hardening deck and
 the SEU probes.

@@ -37,7 +37,7 @@ MACRO ddff_1
     PORT
       LAYER Metal1 ;
         RECT 7.79 1.46 8.05 1.62 ;
-        RECT 7.84 0.78 8 1.46 ;
+        RECT 7.84 1.62 8 2.64 ;
     END
   END D
   PIN VDD
@@ -73,11 +73,11 @@ MACRO ddff_1
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 6.4 0.5 6.56 1.8 ;
-      RECT 6.4 1.8 6.56 3.28 ;
-      RECT 6.56 1.8 8.27 1.96 ;
+      RECT 6.4 0.5 6.56 1.28 ;
+      RECT 6.4 1.28 6.56 3.28 ;
+      RECT 6.56 1.12 8.27 1.28 ;
+      RECT 8.27 1.12 8.48 1.46 ;
       RECT 8.27 1.46 8.53 1.62 ;
-      RECT 8.27 1.62 8.48 1.96 ;
       RECT 3.52 0.5 3.68 3.28 ;
       RECT 3.68 1.8 5.17 1.96 ;
       RECT 5.375 1.435 5.44 1.645 ;
@@ -104,7 +104,7 @@ MACRO ddff_1
       RECT 1.76 1.8 2.29 1.96 ;
       RECT 15.04 0.5 15.2 3.275 ;
       RECT 15.2 1.8 16.69 1.96 ;
-      RECT 9.28 0.6 9.44 3.28 ;
+      RECT 9.28 0.6 9.44 3.275 ;
       RECT 9.44 1.46 10.93 1.62 ;
       RECT 9.71 2.14 11.2 2.3 ;
       RECT 11.135 0.755 11.425 0.965 ;

@@ -425,10 +425,10 @@ def _draw_pins(stick, drawing, t):
             y = 0.0 if net == "VSS" else t["cell_height"]
             drawing.labels.append((net, drawing.width / 2, y))
             continue
-        points = pin_points(t, boxes)
+        points = [point for point in pin_points(t, boxes) if _reachable(drawing, net, *point)]
         if len(points) < t["pin_grid_points"]:
-            raise LayoutError(f"{stick.path}: pin {net} covers {len(points)} routing grid crossings, "
-                              f"fewer than {int(t['pin_grid_points'])}")
+            raise LayoutError(f"{stick.path}: pin {net} covers {len(points)} routing grid crossings "
+                              f"that a Via1 can reach, fewer than {int(t['pin_grid_points'])}")
         x, y = points[len(points) // 2]
         drawing.labels.append((net, x, y))
 
@@ -440,6 +440,24 @@ def _draw_notes(stick, drawing):
             continue
         x0, y0, x1, y1 = drawing.metal[net][0][0]
         drawing.notes.append((net, (x0 + x1) / 2, (y0 + y1) / 2))
+
+
+def _reachable(drawing, net, x, y):
+    """A Via1 on the crossing, with its Metal1 and Metal2 end caps along the column,
+    keeps M1.b from the other nets' Metal1 and M2.b from the cell's Metal2."""
+    landing = {
+        "m1": (x - VIA / 2 - VIA_M1_SIDE, y - VIA / 2 - VIA_M1_END, x + VIA / 2 + VIA_M1_SIDE, y + VIA / 2 + VIA_M1_END),
+        "m2": (x - VIA / 2 - 0.005, y - VIA / 2 - VIA_M2_END, x + VIA / 2 + 0.005, y + VIA / 2 + VIA_M2_END),
+    }
+    others = [box for other, boxes in drawing.metal.items() if other != net for box, _ in boxes]
+    metal2 = [box for boxes in drawing.metal2.values() for box, _ in boxes]
+    for pad, wiring, space in ((landing["m1"], others, drawing.t["m1_space"]), (landing["m2"], metal2, M2_SPACE)):
+        pad_region, wiring_region = _region([pad]), _region(wiring)
+        if not (pad_region & wiring_region).is_empty():
+            return False
+        if not wiring_region.separation_check(pad_region, round(space * 1000)).is_empty():
+            return False
+    return True
 
 
 def pin_points(t, boxes):

@@ -117,8 +117,17 @@ def test_gate_contact_clearance(tmp_path):
 def test_pin_grid_points(tmp_path):
     root = case_root(tmp_path)
     read_and_draw("good", root)
-    with pytest.raises(layout.LayoutError, match="pin A covers 1 routing grid crossings, fewer than 2"):
+    with pytest.raises(layout.LayoutError, match="pin A covers 1 routing grid crossings that a Via1 can reach, fewer than 2"):
         read_and_draw("one_point", root)
+
+
+def test_pin_under_metal2(tmp_path):
+    # Metal2 on track 4 leaves both via sites of A (0.84 and 1.26 um); on track 3
+    # it comes within M2.b of the upper one
+    root = case_root(tmp_path)
+    read_and_draw("m2_clear", root)
+    with pytest.raises(layout.LayoutError, match="pin A covers 1 routing grid crossings that a Via1 can reach"):
+        read_and_draw("m2_near", root)
 
 
 def test_gate_contact_beside_wider_gate(tmp_path):

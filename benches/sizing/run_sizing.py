@@ -27,6 +27,12 @@ from scstick import table  # noqa: E402
 # corner: (model section, VDD, temperature)
 CORNERS = {"tt": ("mos_tt", 1.2, 25), "ss": ("mos_ss", 1.08, 125)}
 
+# process corners outside the sign-off pair, for the precharge against the keeper
+EXTRA = {"fs":      ("mos_fs", 1.2, 25),    "sf":      ("mos_sf", 1.2, 25),
+         "fs_cold": ("mos_fs", 1.08, -40),  "fs_hot":  ("mos_fs", 1.08, 125),
+         "ff_cold": ("mos_ff", 1.32, -40),  "sf_hot":  ("mos_sf", 1.08, 125)}
+CORNERS.update(EXTRA)
+
 # Estimated wiring load in fF (schematic runs, not extracted), by the span of
 # each net in a cell of this size: CLKI crosses the whole cell (2 fF), X1 and
 # CLKD join six and four devices across the evaluation part (1.5 fF), the other

@@ -144,7 +144,8 @@ such case has a row in signoff/pending.
      - Q of the DDFF cells dips when a one is captured over a one.
      - held, fixed
      - On the plan's original phases Q fell to 74 to 78 % of VDD with the
-       first sizes (benches/sizing/glitch.sp). ddff_1 pulls X2 down only
+       first sizes and to 60 to 66 % with the final ones
+       (benches/sizing/glitch.sp). ddff_1 pulls X2 down only
        after the CLKD rise (MN3D) and precharges X1 through MP0D and MP0, and
        Q stays at 100 %. The project row ddff_1_one_over_one (bench
        benches/ddff_1_glitch.sp, at least 90 %) measures 99.97 % on the
@@ -172,3 +173,72 @@ such case has a row in signoff/pending.
        further sleep devices on the chain that were not run, so the first
        capture after wake-up stays a bench of ddff_slp_1 (rule 2 of
        doc/cells/ddff_slp_1.rst).
+
+3. Review of the changed plan
+=============================
+
+Drawing ddff_1 changed the plan in six places: Metal2 inside cells (C1), poly
+straps on and between tracks (C2), gate-contact pads with their end caps
+along x (C3), the series phases of ddff_1 (C4), the width of 37 sites (C5)
+and the diffusion steps between columns of unequal width (C6). The change
+was written up after ddff_1 had been drawn, and one reviewer, given only the
+plan with its requirements and the write-up, looked for faults that it
+introduces. The reviewer read the platform files of ORFS and ran short
+ngspice runs on hand-written netlists with assumed sizes, and did not run
+ORFS, KLayout or an extraction. The findings and what was done about them
+are listed in the table below.
+
+.. list-table:: Findings of the review of the changed plan
+   :header-rows: 1
+   :widths: 6 30 8 56
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Outcome
+   * - F1
+     - Metal2 straps over a pin leave no Via1 site. No vertical Metal2 of
+       the block can cross columns 5 to 30, and the pin rule of two grid
+       crossings does not see either.
+     - high
+     - Held for D, whose pin lay under two straps. D now runs from track 3
+       to track 6 in a column free of Metal2 above track 3, and the stick
+       writer counts only crossings at which a Via1 with its end caps keeps
+       M1.b and M2.b (tests/test_stick.py, test_pin_under_metal2). The loss
+       of vertical Metal2 over the cell and the fill over it are judged in
+       the routed block, not built yet (signoff/pending).
+   * - F2
+     - The platform's track script puts Metal2 at a 0.42 um pitch and
+       offsets, so the block's tracks do not meet the cell columns.
+     - medium
+     - Held by reading. The block must set its own tracks (0.48 um in x on
+       the columns, 0.42 um in y). Listed in signoff/pending with the
+       routed block.
+   * - F3
+     - The series precharge is too weak against the X1 keeper at a fast NMOS
+       and slow PMOS corner, and no minimum CLK-low pulse is specified.
+     - high
+     - Held: with the sizes of that time the function failed at fs, -40 C,
+       1.08 V. MP0 went to 0.99 um and MNI2 to 0.15/0.50 um, and the function
+       and the slow falling edge pass at six corners outside sign-off
+       (doc/cells/ddff_1.rst, section 6). The CLK-low pulse width waits for
+       characterisation (signoff/pending).
+   * - F4
+     - Gating the X2 pull-down with CLKD adds two stages to D-to-Q for a
+       falling Q.
+     - medium
+     - Held: Q fall is the slower edge (D-to-Q 350 ps against 293 ps at tt,
+       schematic). A lighter tap for MN3D belongs to the timing work; the
+       D-to-Q row stays in signoff/pending.
+   * - F5
+     - The width miss makes the area goals of the other cells and of the
+       embedded-logic cells likely to be missed as well.
+     - medium
+     - Held by reasoning. The goals stay, and every cell's width is counted
+       from its stick diagram before it is drawn (signoff/pending).
+
+Checked by the reviewer and not held: the resistance of poly straps (about
+26 ohm per column) and their coupling onto X1 (about 25 mV), Metal2 density
+inside the cell (7 %), X2 floating between the CLKI and CLKD rises (only
+while X1 is high), the diffusion steps of C6, and a half-track poly strap
+near a gate-contact pad, which the kit's DRC passes on ddff_1.

@@ -79,9 +79,9 @@ bulk is VDD.
      - smallest; the chain sets the window
    * - MP0D, MP0
      - P0 / CLKD / VDD, X1 / CLKI / P0
-     - 0.86, 0.64
+     - 0.86, 0.99
      - 0.13
-     - precharge must overpower MNI2
+     - precharge must overpower MNI2 at fs and -40 C
    * - MN0, MN1, MN2
      - X1 / CLKI / S0, S0 / CLKB / S1, S1 / D / VSS
      - 0.84
@@ -94,8 +94,8 @@ bulk is VDD.
      - INV1
    * - MNI2, MPI2
      - X1 / X1B / rails
-     - 0.20
-     - 0.40
+     - 0.15, 0.20
+     - 0.50, 0.40
      - weak keeper
    * - MP1
      - X2 / X1 / VDD
@@ -209,16 +209,16 @@ decks are in benches/sizing/, and every figure comes from
      - ss
      - Limit of the plan
    * - Function, D = 1,0,1,1,0,0, largest distance of Q from its rail
+     - 0.9 mV
      - 0.8 mV
-     - 0.7 mV
      - rail to rail
    * - Window, CLKI rise to CLKB fall, slow CLK
-     - 163.6 ps
-     - 264.3 ps
+     - 164.7 ps
+     - 266.2 ps
      -
    * - Window margin, slow CLK
-     - 25.6 %
-     - 29.0 %
+     - 22.9 %
+     - 26.2 %
      - at least 20 %
    * - Lowest Q over a 1.263 ns CLK fall and 50 ns of CLK low, one stored
      - 99.9 %
@@ -229,36 +229,36 @@ decks are in benches/sizing/, and every figure comes from
      - 564 mV
      -
    * - Charge-sharing margin, lowest X1 above the INV1 threshold
-     - 365 mV
-     - 325 mV
+     - 381 mV
+     - 342 mV
      - at least 200 mV
    * - Lowest Q, one captured over one
      - 100.0 %
      - 100.0 %
      - at least 90 % (project row)
    * - Clock-to-Q, Q rise / Q fall
-     - 320 / 405 ps
-     - 503 / 631 ps
+     - 326 / 406 ps
+     - 513 / 634 ps
      -
    * - Hold, D = 1 kept / D = 0 kept
-     - 100 / 137 ps
-     - 152 / 211 ps
+     - 106 / 139 ps
+     - 162 / 211 ps
      - at most 120 ps (tt), 250 ps (ss)
    * - Least D-to-Q, Q rise / Q fall
-     - 290 / 353 ps
-     - 457 / 568 ps
+     - 293 / 350 ps
+     - 463 / 563 ps
      - at most 0.6 of the reference
    * - Setup at the least D-to-Q, Q rise / Q fall
-     - -70 / -59 ps
-     - -112 / -88 ps
+     - -70 / -67 ps
+     - -112 / -96 ps
      -
    * - VDD leakage, four states (Q, CLK)
      - 0.17 to 0.23 nA
-     - 1.01 to 1.48 nA
+     - 1.07 to 1.48 nA
      -
    * - Supply energy per cycle over the D pattern
-     - 76.6 fJ
-     - 59.7 fJ
+     - 74.2 fJ
+     - 58.5 fJ
      -
 
 Setup is negative, because D is sampled until CLKB falls. Hold is the
@@ -282,19 +282,19 @@ in the table below.
      - ddff_1 ss
      - reference ss
    * - Clock-to-Q rise / fall
-     - 320 / 405 ps
+     - 326 / 406 ps
      - 232 / 220 ps
-     - 503 / 631 ps
+     - 513 / 634 ps
      - 366 / 355 ps
    * - Least D-to-Q rise / fall
-     - 290 / 353 ps
+     - 293 / 350 ps
      - 406 / 383 ps
-     - 457 / 568 ps
+     - 463 / 563 ps
      - 661 / 618 ps
    * - Worst D-to-Q over the reference's worst
-     - 0.87
-     -
      - 0.86
+     -
+     - 0.85
      -
    * - Area
      - 67.13 um2
@@ -317,22 +317,67 @@ bench ddff_1_glitch of signoff/scstick.toml).
 The same bench on the plan's original phases (MN3D removed, so that MN3 and
 MN5 alone pull X2 down, and the precharge a single PMOS gated by CLKD) gave a
 lowest Q of 74 to 78 % of VDD with the first set of sizes (MP1 0.42 um, MN5
-0.64 um, keepers 0.30/0.40) and 92 to 94 % with the sizes above. The dip on
-the original phases therefore depends on the sizes, and the phases of ddff_1
-remove it at both.
+0.64 um, keepers 0.30/0.40), 92 to 94 % with an intermediate set (MP0 0.64
+um), and 60 to 66 % with the sizes above. The dip on the original phases
+depends on the sizes, and the phases of ddff_1 remove it at every set run.
 
-6. Open points
+6. Process corners outside sign-off
+===================================
+
+Sign-off runs tt and ss only. The precharge (MP0D and MP0 in series) must
+overpower the keeper MNI2 until X1 passes INV1's threshold, and the NMOS of
+this kit is about twice as strong as the PMOS of the same width, so this
+ratio is the narrowest of the cell. With MP0 at 0.64 um and MNI2 at
+0.20/0.40 the function failed at fs, -40 C and 1.08 V (Q off by a full
+rail). With the sizes above it passes at every corner run, which are listed
+in the table below (``python3 benches/sizing/run_sizing.py --corner fs sf
+fs_cold fs_hot ff_cold sf_hot -- func slowfall``).
+
+.. list-table:: Function and slow falling edge outside the sign-off corners (schematic)
+   :header-rows: 1
+   :widths: 30 20 25 25
+
+   * - Model
+     - Supply, temperature
+     - Function (Q from rail)
+     - Slow fall, lowest Q
+   * - fs
+     - 1.2 V, 25 C
+     - 0.9 mV
+     - 99.9 %
+   * - sf
+     - 1.2 V, 25 C
+     - 0.9 mV
+     - 99.9 %
+   * - fs
+     - 1.08 V, -40 C
+     - 0.6 mV
+     - 99.9 %
+   * - fs
+     - 1.08 V, 125 C
+     - 0.9 mV
+     - 99.9 %
+   * - ff
+     - 1.32 V, -40 C
+     - 1.1 mV
+     - 99.9 %
+   * - sf
+     - 1.08 V, 125 C
+     - 0.8 mV
+     - 99.9 %
+
+The shortest CLK low that still precharges X1 is not measured yet. It
+belongs in Liberty as the minimum pulse width of CLK low.
+
+7. Open points
 ==============
 
-* Hold at tt is 137 ps against 120 ps. A faster chain shortens it but costs
-  more window margin than it saves in hold (MPC1 at 0.50 um gives 117 ps and
-  a margin of 12.8 %). The extracted timing bench will give the signed-off
-  figure.
-* D-to-Q is 0.86 to 0.87 of the reference's, not 0.6. Q rise passes six
+* Hold at tt is 139 ps against 120 ps. A faster chain shortens it but costs
+  more window margin than it saves in hold (MPC1 at 0.50 um gave 117 ps and
+  a margin of 12.8 % with the intermediate sizes). The extracted timing bench
+  will give the signed-off figure.
+* D-to-Q is 0.85 to 0.86 of the reference's, not 0.6. Q rise passes six
   stages (CLKN, CLKI, X1, X1B, QB, Q) and Q fall seven (CLKN, CLKI, CLKC,
   CLKD, X2, QB, Q).
 * INV1 is balanced rather than skewed with a strong NMOS, because the
   charge-sharing margin is already above 300 mV.
-* The precharge must overpower MNI2. At tt with the first keeper size (0.30
-  um) the function failed with MP0 at 0.55 um and passed at 0.58 um. Only tt
-  and ss were run, and a fast-NMOS slow-PMOS corner would narrow this margin.

@@ -21,18 +21,18 @@ are listed in the table below.
 
 .. table:: Statements
 
-   =====================  ============================================================
-   Statement              Meaning
-   =====================  ============================================================
-   ``cell NAME``          the cell, whose size table is cells/NAME.toml
-   ``sites N``            cell width in sites, also the number of columns
-   ``pmos T0 T1 ...``     one token per column for the PMOS row
-   ``nmos T0 T1 ...``     one token per column for the NMOS row
-   ``gc NET C:T``         gate contact on column C, track T
-   ``m1 NET P0 P1 ...``   Metal1 path through points, each segment along a column or a track
-   ``m2 NET P0 P1 ...``   Metal2 path on tracks, with a Via1 at both ends
-   ``poly NET C0:T C1:T`` horizontal GatPoly strap on track T between two columns
-   =====================  ============================================================
+   ========================  ====================================================================================
+   Statement                 Meaning
+   ========================  ====================================================================================
+   ``cell NAME``             the cell, whose size table is cells/NAME.toml
+   ``sites N``               cell width in sites, also the number of columns
+   ``pmos T0 T1 ...``        one token per column for the PMOS row
+   ``nmos T0 T1 ...``        one token per column for the NMOS row
+   ``gc NET C:T``            gate contact on column C, track T
+   ``m1 NET P0 P1 ...``      Metal1 path through points, each segment along a column or a track
+   ``m2 NET P0 P1 ...``      Metal2 path on tracks, with a Via1 at both ends
+   ``poly NET C0:T C1:T``    horizontal GatPoly strap on track T between two columns (T+ is half a pitch above T)
+   ========================  ====================================================================================
 
 A row token is ``.`` (no diffusion), ``g:DEVICE`` (the gate of a device of
 the size table), ``c:NET`` (a diffusion contact stack) or ``c:NET/K`` (only
@@ -46,6 +46,7 @@ The writer derives the following from the statements:
 
 - Diffusion runs without a break from the first to the last non-empty token
   of a strip. A contact column takes the width of the wider gate beside it.
+  A wider diffusion ends Gat.d short of a narrower neighbour gate.
 - VSS contacts in the NMOS row and VDD contacts in the PMOS row are joined to
   their rail in their own column.
 - A gate's poly reaches every gate contact and poly strap of its net in its
@@ -69,9 +70,12 @@ file, on any of the following:
 - a device drawn twice, in the wrong row, or wider than its row;
 - a gate without diffusion on both sides, or whose neighbours are not the
   device's drain and source;
-- a gate contact closer than Cnt.e to a diffusion, or a gate that reaches no
-  gate contact or strap;
+- a gate contact closer than Cnt.e or Gat.d to any diffusion, or a gate that
+  reaches no gate contact or strap;
+- a diffusion step between columns of unequal width that cannot keep Gat.d,
+  Act.c and Cnt.c, or GatPoly that crosses Activ where no gate of the size
+  table stands;
 - Metal1, Metal2 or GatPoly of two nets that touch or come closer than the
   kit's spacing;
 - a signal pin that covers fewer than pin_grid_points crossings of the
-  block's routing grid.
+  block's routing grid at which a Via1 fits.

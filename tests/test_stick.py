@@ -100,7 +100,7 @@ def test_pmos_width_limit(tmp_path):
     template = spec.template(ROOT)
     widest = round(template["pmos_top"] - template["pmos_bottom_min"], 2)
     stick.read(CASES / "good.stk", root=case_root(tmp_path / "fits", {("tinv", "MP0"): widest}))
-    with pytest.raises(stick.StickError, match="does not fit the pmos row"):
+    with pytest.raises(stick.StickError, match=r"good\.stk:7:\d+: device MP0 w = [0-9.]+ um does not fit the pmos row"):
         stick.read(CASES / "good.stk", root=case_root(tmp_path / "past", {("tinv", "MP0"): round(widest + 0.01, 2)}))
 
 

@@ -269,7 +269,7 @@ def step_check(runner):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="schematic runs of the sleep review cases")
     parser.add_argument("cases", nargs="*", help="of s1 fix s6 step (default s1 fix s6)")
-    parser.add_argument("--out", default="/tmp/review", help="run folder (outside the repository)")
+    parser.add_argument("--out", default=str(ROOT / "build" / "review"), help="run folder")
     parser.add_argument("--table", default=str(table.table_path("ddff_1")))
     parser.add_argument("--set", action="append", default=[], metavar="DEV.w=VALUE",
                         help="override a width or length (um) of the table")

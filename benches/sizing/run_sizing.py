@@ -468,7 +468,7 @@ def main(argv=None):
     parser.add_argument("--table", default=str(table.table_path("ddff_1")))
     parser.add_argument("--set", action="append", default=[], metavar="DEV.w=VALUE",
                         help="override a width or length (um) of the table")
-    parser.add_argument("--out", default="/tmp/sizing")
+    parser.add_argument("--out", default=str(ROOT / "build" / "sizing"))
     parser.add_argument("--json", help="write the figures to this file")
     args = parser.parse_args(argv)
 

@@ -198,7 +198,7 @@ slow CLK ramp of 1.263 ns. Wiring load is estimated: 2 fF on CLKI, 1.5 fF on X1
 and CLKD, 1 fF on the other routed nets and 0.5 fF inside the stacks. The
 decks are in benches/sizing/, and every figure comes from
 ``python3 benches/sizing/run_sizing.py`` run from the repository root (runs in
-/tmp/sizing, four at a time, one thread each).
+build/sizing, four at a time, one thread each).
 
 .. list-table:: Schematic figures of ddff_1 (estimated wiring, not extracted)
    :header-rows: 1

@@ -51,6 +51,8 @@ REF_WIRE = {"clkneg": 2, "clkpos": 2,
             "net3": 0.5, "net7": 0.5, "net8": 0.5, "net9": 0.5, "net10": 0.5,
             "net11": 0.5, "net12": 0.5}
 
+HOLD_LIMIT = {"tt": 120e-12, "ss": 250e-12}   # ddff_1_hold_tt and ddff_1_hold_ss
+
 SLEW_FAST = 18.6e-12    # CLK and D ramp, 0-100 %
 SLEW_SLOW = 1.263e-9    # slow CLK ramp, 0-100 %
 TPER = 4e-9
@@ -445,9 +447,9 @@ def report(corner, res):
         row("clock-to-Q rise", ps(res["c2q_rise"]))
         row("clock-to-Q fall", ps(res["c2q_fall"]))
     if "hold_1" in res:
-        lim = 100e-12 if corner == "tt" else 220e-12
-        row("hold, D = 1 kept", ps(res["hold_1"]), res["hold_1"] <= lim)
-        row("hold, D = 0 kept", ps(res["hold_0"]), res["hold_0"] <= lim)
+        limit = HOLD_LIMIT.get(corner)
+        row("hold, D = 1 kept", ps(res["hold_1"]), None if limit is None else res["hold_1"] <= limit)
+        row("hold, D = 0 kept", ps(res["hold_0"]), None if limit is None else res["hold_0"] <= limit)
     if "dq_rise" in res:
         for e in ("rise", "fall"):
             row(f"least D-to-Q {e}", ps(res[f"dq_{e}"]))

@@ -14,7 +14,6 @@ import json
 import math
 import os
 import pathlib
-import re
 import sys
 
 HERE = pathlib.Path(__file__).resolve().parent
@@ -81,17 +80,10 @@ def variant_devices(cell, variant):
 
 def netlist(cell, variant):
     lines = [f"* {cell.name} from cells/{cell.name}.toml, review variant {variant}",
-             "* wiring load estimated (schematic, not extracted)",
-             ".subckt dut Q CLK D SLEEP_B VDD VSS"]
-    nets = set()
-    for dev in variant_devices(cell, variant):
-        lines.append(f"X{dev.name} {dev.d} {dev.g} {dev.s} {dev.bulk} {dev.model} "
-                     f"w={dev.w:.2f}u l={dev.l:.2f}u")
-        nets.update((dev.d, dev.g, dev.s))
-    for net, cap in WIRE.items():
-        if net in nets:
-            lines.append(f"CW_{net} {net} VSS {cap}f")
-    lines.append(".ends dut")
+             "* wiring load estimated (schematic, not extracted)"]
+    lines += run_sizing.subckt(["Q", "CLK", "D", "SLEEP_B", "VDD", "VSS"], variant_devices(cell, variant), WIRE,
+                               lambda dev: f"w={dev.w:.2f}u l={dev.l:.2f}u",
+                               lambda net, cap: f"{cap}f")
     return "\n".join(lines) + "\n"
 
 
@@ -123,13 +115,7 @@ class Runner:
 
 def parse(text, folder):
     values = {"folder": str(folder)}
-    for line in text.splitlines():
-        match = re.match(r"^(\w+)\s*=\s*(\S+)", line)
-        if match:
-            try:
-                values[match.group(1).lower()] = float(match.group(2))
-            except ValueError:
-                pass
+    values.update((name, value) for name, value in run_sizing.measurements(text).items() if value is not None)
     if "Timestep too small" in text or "simulation(s) aborted" in text:
         values["aborted"] = True
     return values
@@ -283,13 +269,7 @@ def main(argv=None):
 
     text = pathlib.Path(args.table).read_bytes()
     blob = hashlib.sha1(b"blob %d\0" % len(text) + text).hexdigest()
-    cell = table.load(args.table)
-    devices = {dev.name: dev for dev in cell.devices}
-    for item in args.set:
-        name, size = item.split("=")
-        dev, key = name.split(".")
-        devices[dev] = dataclasses.replace(devices[dev], **{key: float(size)})
-    cell = dataclasses.replace(cell, devices=tuple(devices.values()))
+    cell = run_sizing.with_sizes(table.load(args.table), args.set)
     print(f"size table {args.table} (git blob {blob[:12]}), overrides: {' '.join(args.set) or 'none'}")
 
     runner = Runner(cell, args.out)

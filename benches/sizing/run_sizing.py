@@ -106,17 +106,24 @@ def netlist(cell, variant):
     if variant == "orig":
         devices = original_phases(devices)
     lines.append(".param " + " ".join(f"cw_{net.lower()}={cap}f" for net, cap in WIRE.items()))
-    lines.append(".subckt dut " + " ".join(cell.ports))
+    lines += subckt(cell.ports, devices, WIRE,
+                    lambda dev: f"w={{w_{dev.name.lower()}}} l={{l_{dev.name.lower()}}}",
+                    lambda net, cap: f"{{cw_{net.lower()}}}")
+    return "\n".join(lines) + "\n"
+
+
+def subckt(ports, devices, wire, size, load):
+    """The cell as subcircuit dut, with a wiring capacitor on each listed net it uses."""
+    lines = [".subckt dut " + " ".join(ports)]
     nets = set()
     for dev in devices:
-        lines.append(f"X{dev.name} {dev.d} {dev.g} {dev.s} {dev.bulk} {dev.model} "
-                     f"w={{w_{dev.name.lower()}}} l={{l_{dev.name.lower()}}}")
+        lines.append(f"X{dev.name} {dev.d} {dev.g} {dev.s} {dev.bulk} {dev.model} {size(dev)}")
         nets.update((dev.d, dev.g, dev.s))
-    for net, cap in WIRE.items():
+    for net, cap in wire.items():
         if net in nets:
-            lines.append(f"CW_{net} {net} VSS {{cw_{net.lower()}}}")
+            lines.append(f"CW_{net} {net} VSS {load(net, cap)}")
     lines.append(".ends dut")
-    return "\n".join(lines) + "\n"
+    return lines
 
 
 # --- running ----------------------------------------------------------------
@@ -195,7 +202,8 @@ def retry_step(deck):
     return "\n".join(lines) + "\n"
 
 
-def parse(text, folder):
+def measurements(text):
+    """The name = number lines of an ngspice log; an unreadable number is None."""
     values = {}
     for line in text.splitlines():
         match = re.match(r"^(\w+)\s*=\s*(\S+)", line)
@@ -204,6 +212,11 @@ def parse(text, folder):
                 values[match.group(1).lower()] = float(match.group(2))
             except ValueError:
                 values[match.group(1).lower()] = None
+    return values
+
+
+def parse(text, folder):
+    values = measurements(text)
     if not values:
         raise RuntimeError(f"no measurement in {folder}/ngspice.log")
     return Measured(values)
@@ -459,6 +472,16 @@ def report(corner, res):
     print("\n".join(rows))
 
 
+def with_sizes(cell, overrides):
+    """The cell with --set DEV.w=VALUE and DEV.l=VALUE applied."""
+    devices = {dev.name: dev for dev in cell.devices}
+    for item in overrides:
+        name, value = item.split("=")
+        dev, key = name.split(".")
+        devices[dev] = dataclasses.replace(devices[dev], **{key: float(value)})
+    return dataclasses.replace(cell, devices=tuple(devices.values()))
+
+
 ALL = ["vm", "func", "window", "slowfall", "share", "glitch", "leak", "c2q", "hold", "dq"]
 
 
@@ -474,13 +497,7 @@ def main(argv=None):
     parser.add_argument("--json", help="write the figures to this file")
     args = parser.parse_args(argv)
 
-    cell = table.load(args.table)
-    devices = {d.name: d for d in cell.devices}
-    for item in args.set:
-        name, value = item.split("=")
-        dev, key = name.split(".")
-        devices[dev] = dataclasses.replace(devices[dev], **{key: float(value)})
-    cell = dataclasses.replace(cell, devices=tuple(devices.values()))
+    cell = with_sizes(table.load(args.table), args.set)
 
     benches = args.benches or ALL
     runner = Runner(cell, args.out)

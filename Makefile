@@ -9,13 +9,19 @@ PYTHON   := $(VENV)/bin/python
 SCSTICK  := $(PYTHON) -m scstick
 WRITER   := $(shell head -n 1 netlist_writer.txt 2>/dev/null)
 CONFIG   := signoff/scstick.toml
+comma    := ,
 
 CDL      := $(CELLS:%=build/cdl/%.cdl)
 GDS      := $(CELLS:%=build/gds/%.gds)
 LEF      := $(CELLS:%=build/lef/%.lef)
 SPICE    := $(CELLS:%=build/extracted/%.spice)
+CORNERS  := tt ss
+CELLLIB  := $(foreach corner,$(CORNERS),$(CELLS:%=build/lib/$(corner)/%.lib))
+LIBRARY  := $(CORNERS:%=build/lib/%/scstick_%.lib)
+MODELS   := $(CELLS:%=build/verilog/%.v)
+CHARSRC  := scstick/char.py scstick/liberty.py scstick/verilog.py scstick/spice.py scstick/search.py
 
-.PHONY: all setup views extract signoff check test copies choose-writer clean
+.PHONY: all setup views extract lib signoff check test copies choose-writer clean
 
 all: signoff
 
@@ -57,22 +63,39 @@ extract: $(SPICE)
 build/extracted/%.spice: build/gds/%.gds build/cdl/%.cdl
 	signoff extract $(CONFIG) $*
 
+# ---------------------------------------------------------------------------
+# Characterisation
+# ---------------------------------------------------------------------------
+
+lib: $(LIBRARY) $(MODELS)
+
+# One run characterises both corners and writes the Verilog model.
+build/lib/tt/%.lib build/lib/ss/%.lib build/verilog/%.v: build/extracted/%.spice build/lef/%.lef cells/%.toml $(CHARSRC) | setup
+	$(SCSTICK) char $* --corner $(subst $(eval) ,$(comma),$(CORNERS))
+
+$(LIBRARY): $(CELLLIB) $(CONFIG)
+	$(SCSTICK) char --merge --corner $(subst $(eval) ,$(comma),$(CORNERS))
+
 # Renew the committed copies after a change that is meant.
-copies: views
+copies: views lib
 	cp $(CDL) cdl/
 	cp $(LEF) lef/
+	for corner in $(CORNERS); do mkdir -p lib/$$corner; cp build/lib/$$corner/scstick_$$corner.lib lib/$$corner/; done
+	mkdir -p verilog
+	cp $(MODELS) verilog/
 
 # ---------------------------------------------------------------------------
 # Sign-off and tests
 # ---------------------------------------------------------------------------
 
-signoff: views extract
+signoff: views extract lib
 	signoff run $(CONFIG)
 
 check: views
 	$(SCSTICK) check all
 
-test: setup
+# The bench tests simulate the extracted netlist.
+test: setup extract
 	$(PYTHON) -m pytest -q tests
 
 clean:

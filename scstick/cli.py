@@ -21,6 +21,9 @@ def main(argv=None):
     if args.command == "check":
         from scstick import check
         return check.main(args.args)
+    if args.command == "char":
+        from scstick import char
+        return char.main(args.args)
     if args.command == "stick":
         from scstick import layout
         return layout.main(args.args)

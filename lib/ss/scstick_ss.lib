@@ -1,0 +1,291 @@
+/* scstick_ss: scstick cells at ss_1p08V_125C.
+   Written by scstick char and scstick char --merge from ngspice runs on the
+   netlists that signoff extract wrote; do not edit. */
+
+library (scstick_ss) {
+  delay_model : table_lookup;
+  capacitive_load_unit (1,pf);
+  current_unit : "1uA";
+  leakage_power_unit : "1pW";
+  pulling_resistance_unit : "1kohm";
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  default_cell_leakage_power : 0;
+  default_fanout_load : 1;
+  default_inout_pin_cap : 0.006;
+  default_input_pin_cap : 0.006;
+  default_leakage_power_density : 0;
+  default_max_capacitance : 0.18;
+  default_max_transition : 1.263;
+  default_output_pin_cap : 0;
+  in_place_swap_mode : match_footprint;
+  input_threshold_pct_fall : 50;
+  input_threshold_pct_rise : 50;
+  nom_process : 1;
+  nom_temperature : 125;
+  nom_voltage : 1.08;
+  output_threshold_pct_fall : 50;
+  output_threshold_pct_rise : 50;
+  slew_derate_from_library : 1;
+  slew_lower_threshold_pct_fall : 20;
+  slew_lower_threshold_pct_rise : 20;
+  slew_upper_threshold_pct_fall : 80;
+  slew_upper_threshold_pct_rise : 80;
+  operating_conditions (ss_1p08V_125C) {
+    process : 1;
+    temperature : 125;
+    voltage : 1.08;
+  }
+  default_operating_conditions : ss_1p08V_125C;
+  lu_table_template (delay_5x5) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+    index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
+  }
+  lu_table_template (constraint_3x3) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ("0.0186, 0.51636, 1.263");
+    index_2 ("0.0186, 0.51636, 1.263");
+  }
+  lu_table_template (width_3) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("0.0186, 0.51636, 1.263");
+  }
+  power_lut_template (energy_5x5) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+    index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
+  }
+  power_lut_template (energy_5) {
+    variable_1 : input_transition_time;
+    index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+  }
+  cell (ddff_1) {
+    area : 67.1328;
+    cell_footprint : "ddff";
+    cell_leakage_power : 2115.4;
+    leakage_power () {
+      value : 2535.9;
+      when : "!CLK&!D&!Q";
+    }
+    leakage_power () {
+      value : 2048.88;
+      when : "!CLK&!D&Q";
+    }
+    leakage_power () {
+      value : 2653.29;
+      when : "!CLK&D&!Q";
+    }
+    leakage_power () {
+      value : 2166.28;
+      when : "!CLK&D&Q";
+    }
+    leakage_power () {
+      value : 2251.62;
+      when : "CLK&!D&!Q";
+    }
+    leakage_power () {
+      value : 1458.46;
+      when : "CLK&!D&Q";
+    }
+    leakage_power () {
+      value : 2350.29;
+      when : "CLK&D&!Q";
+    }
+    leakage_power () {
+      value : 1458.46;
+      when : "CLK&D&Q";
+    }
+    ff (IQ,IQN) {
+      clocked_on : "CLK";
+      next_state : "D";
+    }
+    pin (Q) {
+      direction : "output";
+      function : "IQ";
+      max_capacitance : 0.18;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
+          values ( \
+            "0.394511, 0.511654, 0.719696, 0.935768, 1.29552", \
+            "0.427279, 0.544449, 0.752499, 0.968563, 1.32832", \
+            "0.478853, 0.596063, 0.804101, 1.02016, 1.37992", \
+            "0.514171, 0.631327, 0.839362, 1.05544, 1.4152", \
+            "0.54505, 0.662198, 0.870252, 1.08631, 1.44607" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
+          values ( \
+            "0.0501574, 0.204621, 0.494533, 0.797333, 1.30204", \
+            "0.0501251, 0.204627, 0.494536, 0.797322, 1.30204", \
+            "0.0503746, 0.204589, 0.494525, 0.797321, 1.30204", \
+            "0.049972, 0.204633, 0.494531, 0.797337, 1.30204", \
+            "0.049999, 0.204624, 0.49451, 0.797329, 1.30203" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
+          values ( \
+            "0.519778, 0.609956, 0.758992, 0.912895, 1.16879", \
+            "0.552541, 0.642752, 0.791793, 0.945692, 1.2016", \
+            "0.604435, 0.694651, 0.843695, 0.997593, 1.2535", \
+            "0.640204, 0.730392, 0.879436, 1.03334, 1.28924", \
+            "0.671831, 0.762023, 0.911068, 1.06497, 1.32088" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
+          values ( \
+            "0.0445513, 0.135386, 0.309023, 0.491421, 0.795798", \
+            "0.0445922, 0.135395, 0.30906, 0.491431, 0.795836", \
+            "0.0446391, 0.135418, 0.309057, 0.491421, 0.795848", \
+            "0.044707, 0.135336, 0.309019, 0.49143, 0.795844", \
+            "0.044574, 0.13539, 0.30905, 0.49142, 0.795852" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (energy_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
+          values ( \
+            "0.0314127, 0.0326679, 0.0341568, 0.0355887, 0.0379277", \
+            "0.0312741, 0.0325241, 0.0340128, 0.0354458, 0.0377848", \
+            "0.0311388, 0.0323871, 0.0338736, 0.0353065, 0.0376466", \
+            "0.0311911, 0.0324382, 0.033923, 0.035357, 0.0376981", \
+            "0.0314893, 0.0327269, 0.0342086, 0.0356404, 0.0379826" \
+          );
+        }
+        fall_power (energy_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
+          values ( \
+            "0.0275482, 0.0302396, 0.0338568, 0.0374811, 0.0434608", \
+            "0.0274133, 0.0301014, 0.0337184, 0.0373432, 0.0433248", \
+            "0.0273281, 0.0299967, 0.0336121, 0.0372359, 0.0432174", \
+            "0.0274142, 0.0300778, 0.0336907, 0.0373137, 0.0432948", \
+            "0.0277631, 0.0304108, 0.0340206, 0.0376424, 0.0436224" \
+          );
+        }
+      }
+    }
+    pin (CLK) {
+      clock : true;
+      direction : "input";
+      max_transition : 1.263;
+      capacitance : 0.002479;
+      rise_capacitance : 0.0024894;
+      fall_capacitance : 0.00246859;
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (width_3) {
+          index_1 ("0.0186, 0.51636, 1.263");
+          values ("0.23885, 0.209223, 0.216789");
+        }
+        fall_constraint (width_3) {
+          index_1 ("0.0186, 0.51636, 1.263");
+          values ("0.566712, 0.694313, 0.972445");
+        }
+      }
+      internal_power () {
+        when : "!D&!Q";
+        rise_power (energy_5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          values ("0.0133244, 0.0131885, 0.0130906, 0.0131809, 0.0135165");
+        }
+        fall_power (energy_5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          values ("0.0153753, 0.0152099, 0.0151568, 0.0152415, 0.0155457");
+        }
+      }
+      internal_power () {
+        when : "D&Q";
+        rise_power (energy_5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          values ("0.0214077, 0.021262, 0.0211302, 0.0211848, 0.0214765");
+        }
+        fall_power (energy_5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          values ("0.0260036, 0.025847, 0.0258077, 0.025908, 0.0262251");
+        }
+      }
+    }
+    pin (D) {
+      direction : "input";
+      nextstate_type : "data";
+      max_transition : 1.263;
+      capacitance : 0.00135971;
+      rise_capacitance : 0.00141132;
+      fall_capacitance : 0.0013081;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.0186, 0.51636, 1.263");
+          index_2 ("0.0186, 0.51636, 1.263");
+          values ( \
+            "-0.139719, -0.2581, -0.304647", \
+            "0.044195, -0.0821019, -0.132994", \
+            "0.354281, 0.206227, 0.146227" \
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.0186, 0.51636, 1.263");
+          index_2 ("0.0186, 0.51636, 1.263");
+          values ( \
+            "-0.142542, -0.25391, -0.29713", \
+            "-0.238404, -0.352725, -0.395155", \
+            "-0.320175, -0.440719, -0.482347" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.0186, 0.51636, 1.263");
+          index_2 ("0.0186, 0.51636, 1.263");
+          values ( \
+            "0.257721, 0.363665, 0.406366", \
+            "0.158574, 0.261456, 0.304316", \
+            "0.080818, 0.178703, 0.220936" \
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.0186, 0.51636, 1.263");
+          index_2 ("0.0186, 0.51636, 1.263");
+          values ( \
+            "0.209982, 0.314895, 0.356374", \
+            "0.406784, 0.503239, 0.540855", \
+            "0.718186, 0.793631, 0.821732" \
+          );
+        }
+      }
+      internal_power () {
+        when : "!CLK";
+        rise_power (energy_5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          values ("-0.00018881, -0.000189231, -0.000189011, -0.000188977, -0.000188906");
+        }
+        fall_power (energy_5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          values ("0.00039744, 0.000368988, 0.000352949, 0.000345419, 0.000338557");
+        }
+      }
+    }
+  }
+}

@@ -1,0 +1,106 @@
+# ---------------------------------------------------------------------------
+# search.py      bracketed secant search for constraints and limits
+# ---------------------------------------------------------------------------
+
+import math
+
+
+class NotBracketed(Exception):
+    pass
+
+
+class NotConverged(Exception):
+    pass
+
+
+def boundary(probe, passing, failing, resolution=1e-12, limit=30, guess=None, spread=20e-12):
+    """The last passing point between the two fixed ends of a bracket.
+
+    probe(t) returns a score: negative or zero passes, positive fails, and
+    None fails with no size (a wrong value). With no guess, both ends are
+    probed first. With a guess (a neighbour's result), the search starts
+    there and steps towards the end it has not yet found, doubling the step
+    from spread, and never beyond the bracket. Then the next point is the
+    secant (Illinois) point where both sides have a score, else the
+    midpoint. Returns (t, runs); t lies within resolution of a failing point.
+    """
+    runs = 0
+    direction = math.copysign(1.0, failing - passing)
+
+    def score(t):
+        nonlocal runs
+        if runs >= limit:
+            raise NotConverged(f"{runs} runs, no boundary found")
+        runs += 1
+        value = probe(t)
+        if value is not None and math.isnan(value):
+            raise NotConverged(f"probe gave nan at {t!r}")
+        return value
+
+    def passes(value):
+        return value is not None and value <= 0
+
+    def inside(t):
+        return (t - passing) * direction > 0 and (failing - t) * direction > 0
+
+    # bracket
+    if guess is None or not inside(guess):
+        a, fa = passing, score(passing)
+        if not passes(fa):
+            raise NotBracketed(f"the passing end {passing!r} fails")
+        b, fb = failing, score(failing)
+        if passes(fb):
+            raise NotBracketed(f"the failing end {failing!r} passes")
+    else:
+        first = score(guess)
+        step = spread
+        if passes(first):
+            a, fa = guess, first
+            while True:
+                t = a + direction * step
+                if not inside(t):
+                    b, fb = failing, score(failing)
+                    if passes(fb):
+                        raise NotBracketed(f"the failing end {failing!r} passes")
+                    break
+                value = score(t)
+                if not passes(value):
+                    b, fb = t, value
+                    break
+                a, fa, step = t, value, 2 * step
+        else:
+            b, fb = guess, first
+            while True:
+                t = b - direction * step
+                if not inside(t):
+                    a, fa = passing, score(passing)
+                    if not passes(fa):
+                        raise NotBracketed(f"the passing end {passing!r} fails")
+                    break
+                value = score(t)
+                if passes(value):
+                    a, fa = t, value
+                    break
+                b, fb, step = t, value, 2 * step
+
+    # narrow
+    kept = None
+    while abs(b - a) > resolution:
+        if fb is not None and fb != fa:
+            t = b - fb * (b - a) / (fb - fa)
+            edge = resolution / 2
+            t = min(max(t, min(a, b) + edge), max(a, b) - edge)
+        else:
+            t = (a + b) / 2
+        value = score(t)
+        if passes(value):
+            a, fa = t, value
+            if kept == "failing" and fb is not None:
+                fb /= 2
+            kept = "failing"
+        else:
+            b, fb = t, value
+            if kept == "passing":
+                fa /= 2
+            kept = "passing"
+    return a, runs

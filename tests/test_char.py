@@ -1,0 +1,323 @@
+# ---------------------------------------------------------------------------
+# test_char.py      characteriser: search, waveforms, Liberty and Verilog
+# ---------------------------------------------------------------------------
+
+import pathlib
+import re
+
+import pytest
+
+from scstick import char, liberty, search, spice, table, verilog
+
+ROOT = table.ROOT
+
+
+# ---------------------------------------------------------------------------
+# Search on synthetic functions
+# ---------------------------------------------------------------------------
+
+def edge_at(threshold, sense=1, wrong_beyond=None):
+    """Passes below threshold (sense 1) or above it (sense -1); the score is
+    the distance in ps, and None past wrong_beyond."""
+    calls = []
+
+    def probe(t):
+        calls.append(t)
+        distance = sense * (t - threshold)
+        if wrong_beyond is not None and distance > wrong_beyond:
+            return None
+        return distance * 1e12
+
+    return probe, calls
+
+
+@pytest.mark.parametrize("sense", [1, -1])
+def test_search_finds_the_edge_to_one_ps(sense):
+    probe, calls = edge_at(123.4e-12, sense, wrong_beyond=30e-12)
+    passing, failing = (-800e-12, 800e-12) if sense == 1 else (800e-12, -800e-12)
+    t, runs = search.boundary(probe, passing, failing)
+    assert 0 <= sense * (123.4e-12 - t) <= 1e-12
+    assert runs == len(calls) and runs <= 20
+
+
+@pytest.mark.parametrize("guess", [100e-12, 130e-12, 700e-12, -790e-12])
+def test_search_from_a_guess_gives_the_same_edge(guess):
+    probe, _ = edge_at(123.4e-12, 1, wrong_beyond=30e-12)
+    t, _ = search.boundary(probe, -800e-12, 800e-12, guess=guess)
+    assert 0 <= 123.4e-12 - t <= 1e-12
+
+
+def test_search_just_past_the_failing_end_fails():
+    probe, _ = edge_at(801e-12)
+    with pytest.raises(search.NotBracketed, match="failing end"):
+        search.boundary(probe, -800e-12, 800e-12)
+    probe, _ = edge_at(801e-12)
+    with pytest.raises(search.NotBracketed, match="failing end"):
+        search.boundary(probe, -800e-12, 800e-12, guess=790e-12)
+
+
+def test_search_just_past_the_passing_end_fails():
+    probe, _ = edge_at(-801e-12)
+    with pytest.raises(search.NotBracketed, match="passing end"):
+        search.boundary(probe, -800e-12, 800e-12)
+    probe, _ = edge_at(-801e-12)
+    with pytest.raises(search.NotBracketed, match="passing end"):
+        search.boundary(probe, -800e-12, 800e-12, guess=-790e-12)
+
+
+def test_search_just_inside_the_bracket_passes():
+    probe, _ = edge_at(799e-12)
+    t, _ = search.boundary(probe, -800e-12, 800e-12)
+    assert 0 <= 799e-12 - t <= 1e-12
+
+
+def test_search_stops_at_its_run_limit():
+    probe, _ = edge_at(123.4e-12, wrong_beyond=1e-12)
+    with pytest.raises(search.NotConverged):
+        search.boundary(probe, -800e-12, 800e-12, limit=5)
+
+
+def test_search_refuses_nan():
+    with pytest.raises(search.NotConverged, match="nan"):
+        search.boundary(lambda t: float("nan"), 0.0, 1e-9)
+
+
+# ---------------------------------------------------------------------------
+# Waveforms
+# ---------------------------------------------------------------------------
+
+def test_ramp_is_the_full_time_of_a_20_80_slew():
+    assert char.ramp(0.6) == pytest.approx(1e-9)
+
+
+def test_pwl_of_a_pulse_and_of_a_pulse_shorter_than_its_ramps():
+    full = 100e-12
+    points = char.pwl(0, [(1e-9, 1), (2e-9, 0)], full, 1.2)
+    assert points == [(0.0, 0.0), (0.95e-9, 0.0), (1.05e-9, 1.2), (1.95e-9, 1.2), (2.05e-9, 0.0)]
+
+    # 50 ps between the 50 % points of 100 ps ramps: a peak at 75 % of VDD
+    points = char.pwl(0, [(1e-9, 1), (1.05e-9, 0)], full, 1.2)
+    assert points[2][0] == pytest.approx(1.025e-9)
+    assert points[2][1] == pytest.approx(0.9)
+    points = char.pwl(1, [(1e-9, 0), (1.05e-9, 1)], full, 1.2)
+    assert points[2][1] == pytest.approx(0.3)
+
+
+def test_pwl_refuses_events_out_of_order_or_before_zero():
+    with pytest.raises(char.CharError, match="out of order"):
+        char.pwl(0, [(2e-9, 1), (1e-9, 0)], 100e-12, 1.2)
+    with pytest.raises(char.CharError, match="before 0"):
+        char.pwl(0, [(10e-12, 1)], 100e-12, 1.2)
+
+
+# ---------------------------------------------------------------------------
+# Inputs
+# ---------------------------------------------------------------------------
+
+def test_lef_area_and_a_lef_without_size(tmp_path):
+    good = tmp_path / "good.lef"
+    good.write_text("MACRO x\n  SIZE 17.76 BY 3.78 ;\nEND x\n")
+    assert char.lef_area(good) == pytest.approx(67.1328)
+    bad = tmp_path / "bad.lef"
+    bad.write_text("MACRO x\n  SIZE 17.76 3.78 ;\nEND x\n")
+    with pytest.raises(char.CharError, match="no SIZE"):
+        char.lef_area(bad)
+    with pytest.raises(char.CharError, match="no LEF"):
+        char.lef_area(tmp_path / "missing.lef")
+
+
+def test_a_table_without_char_or_with_a_missing_state_fails(tmp_path):
+    (tmp_path / "cells").mkdir()
+    text = (ROOT / "cells" / "ddff_1.toml").read_text()
+    (tmp_path / "cells" / "plain_1.toml").write_text(text.split("[char]")[0])
+    with pytest.raises(char.CharError, match=r"no \[char\]"):
+        char.load_cell("plain_1", tmp_path)
+    short = re.sub(r'\[char\.state\."CLK=1 Q=1"\][^\[]*', "", text)
+    (tmp_path / "cells" / "short_1.toml").write_text(short)
+    with pytest.raises(char.CharError, match="lacks"):
+        char.load_cell("short_1", tmp_path)
+
+
+def test_values_of_ngspice_output_and_fatal_lines():
+    text = ("tq                  =  5.219969e-10\n"
+            "charge              =  -3.36140e-14 from=  1.00000e-10 to=  1.16100e-09\n"
+            "ileak = 3.842765e-10\n"
+            "Error: measure  bad  when(WHEN) : out of interval\n"
+            " meas tran bad when v(q)=5 cross=1 failed!\n")
+    assert spice.values(text) == {"tq": 5.219969e-10, "charge": -3.3614e-14, "ileak": 3.842765e-10}
+    assert spice.fatal_lines(text) == []
+    assert spice.fatal_lines("doAnalyses: TRAN:  Timestep too small; time = 1e-9\n")
+    assert spice.fatal_lines("Error: unknown subckt: xdut q clk d vdd vss nokit_dff\n")
+
+
+class Canned(spice.Session):
+    """A session that returns a fixed ngspice output."""
+
+    def __init__(self, output):
+        self.output = output
+        self.runs = 0
+        self.folder = pathlib.Path("canned")
+
+    def command(self, text):
+        bad = spice.fatal_lines(self.output)
+        if bad:
+            raise spice.SpiceError(bad[0])
+        return self.output
+
+
+def test_a_missing_or_garbled_measurement_fails():
+    with pytest.raises(spice.SpiceError, match="no value of tq"):
+        Canned("").measure("tran 1p 1n", ["tq"])
+    with pytest.raises(spice.SpiceError, match="unreadable"):
+        Canned("tq = 5.2e-10.3e\n").measure("tran 1p 1n", ["tq"])
+    with pytest.raises(spice.SpiceError, match="Timestep too small"):
+        Canned("tq = 5.2e-10\ndoAnalyses: TRAN: Timestep too small\n").measure("tran 1p 1n", ["tq"])
+    assert Canned("").measure("tran 1p 1n", ["tq"], may_fail=("tq",)) == {"tq": None}
+
+
+def test_ngspice_on_a_deck_with_an_unknown_cell_fails(tmp_path):
+    deck = "\n".join(["nokit cell", spice.header("tt", 1.2, 25).rstrip(),
+                      "VDD VDD 0 1.2", "X1 Q VDD nokit_inv_1", ".end", ""])
+    with pytest.raises(spice.SpiceError):
+        with spice.Session(tmp_path / "run", deck) as session:
+            session.measure("tran 10p 100p\nmeas tran q find v(q) at=50p", ["q"])
+
+
+def test_an_unknown_process_fails():
+    with pytest.raises(spice.SpiceError, match="nokit"):
+        spice.header("nokit", 1.2, 25)
+
+
+# ---------------------------------------------------------------------------
+# Liberty and Verilog from a synthetic result
+# ---------------------------------------------------------------------------
+
+def synthetic(width_order=(0.1e-9, 0.3e-9)):
+    """A result with distinct entries, so that a swapped index shows."""
+    n, m, k = len(char.SLEWS), len(char.LOADS), len(char.CONSTRAINT)
+    result = {"cell": {"name": "ddff_1", "clock": "CLK", "data": "D", "output": "Q", "area": 67.1328},
+              "corner": {"name": "tt", "vdd": 1.2, "temp": 25}, "grid": char.grid(),
+              "delay": {}, "clock_energy": {}, "data_energy": {}, "setup": {}, "hold": {},
+              "width": {}, "leakage": {}}
+    for d in (0, 1):
+        for s in range(n):
+            for c in range(m):
+                result["delay"][(d, s, c)] = {"delay": (300 + 10 * s + c + 50 * d) * 1e-12,
+                                              "transition": (40 + s + 10 * c) * 1e-12,
+                                              "energy": 40e-15 + d * m * 1e-15, "window": 1e-9}
+        for s in range(n):
+            run = {"rise": 16e-15, "fall": 19e-15, "rise_window": 1e-9, "fall_window": 1e-9,
+                   "cap_rise": 2.6e-15, "cap_fall": 2.5e-15}
+            result["clock_energy"][(d, s)] = run
+            result["data_energy"][(d, s)] = run
+    for d in (0, 1):
+        for i in range(k):
+            for j in range(k):
+                result["setup"][(d, i, j)] = (-80 + 100 * i - 40 * j + 5 * d) * 1e-12
+                result["hold"][(d, i, j)] = (150 - 50 * i + 30 * j + 5 * d) * 1e-12
+    for level in (0, 1):
+        for j in range(k):
+            for d in (0, 1):
+                result["width"][(level, d, j)] = width_order[d] + j * 1e-12 + level * 1e-9
+    for clk in (0, 1):
+        for d in (0, 1):
+            for q in (0, 1):
+                result["leakage"][(clk, d, q)] = (400 + 10 * clk + 20 * d + 40 * q) * 1e-12
+    return result
+
+
+def width_values(text, constraint):
+    block = re.search(r"timing_type : min_pulse_width;.*?" + constraint + r".*?values \(\"([^\"]*)\"", text, re.S)
+    return [float(value) for value in block.group(1).split(",")]
+
+
+@pytest.mark.parametrize("order", [(0.1e-9, 0.3e-9), (0.3e-9, 0.1e-9)])
+def test_pulse_width_takes_the_greater_of_the_two_stored_values(order):
+    text = liberty.flip_flop(synthetic(order))
+    assert width_values(text, "rise_constraint") == pytest.approx([1.3, 1.301, 1.302])
+    assert width_values(text, "fall_constraint") == pytest.approx([0.3, 0.301, 0.302])
+
+
+@pytest.mark.parametrize("values", [[1.0, 2.0], [2.0, 1.0]])
+def test_worst_in_both_orders(values):
+    assert liberty.worst(values) == 2.0
+
+
+def test_worst_refuses_a_missing_value():
+    with pytest.raises(liberty.LibertyError):
+        liberty.worst([1.0, None])
+    with pytest.raises(liberty.LibertyError):
+        liberty.worst([])
+
+
+def test_a_missing_table_entry_fails():
+    result = synthetic()
+    del result["delay"][(1, 2, 3)]
+    with pytest.raises(KeyError):
+        liberty.flip_flop(result)
+    result = synthetic()
+    result["setup"][(1, 0, 0)] = None
+    with pytest.raises(TypeError):
+        liberty.flip_flop(result)
+
+
+def test_tables_keep_slew_in_rows_and_load_in_columns():
+    text = liberty.flip_flop(synthetic())
+    rise = re.search(r"cell_rise \(delay_5x5\) \{.*?values \( \\\n\s*\"([^\"]*)\"", text, re.S)
+    first_row = [float(value) for value in rise.group(1).split(",")]
+    assert first_row == pytest.approx([0.35, 0.351, 0.352, 0.353, 0.354])
+    energy = re.search(r"rise_power \(energy_5x5\) \{.*?values \( \\\n\s*\"([^\"]*)\"", text, re.S)
+    first = float(energy.group(1).split(",")[0])
+    # 45 fJ from VDD, less 460 pW over 1 ns and the 1 fF load's CV2
+    assert first == pytest.approx((45e-15 - 460e-12 * 1e-9 - 1e-15 * 1.44) * 1e12, rel=1e-5)
+
+
+def test_verilog_takes_the_stated_grid_point():
+    text = liberty.flip_flop(synthetic())
+    found = verilog.figures(text, "CLK", "D", "Q")
+    assert found["rise"] == pytest.approx(0.351)      # smallest slew, 23.4 fF
+    assert found["fall"] == pytest.approx(0.301)
+    assert found["setup_rise"] == pytest.approx(-0.075)
+    assert found["hold_fall"] == pytest.approx(0.150)
+    assert found["width_high"] == pytest.approx(1.3)
+    model = verilog.flip_flop("ddff_1", "CLK", "D", "Q", text, "tt_1p20V_25C")
+    assert "(posedge CLK => (Q : D)) = (0.3510, 0.3010);" in model
+
+
+def test_verilog_from_a_cell_without_setup_fails():
+    text = liberty.flip_flop(synthetic()).replace("setup_rising", "setup_falling")
+    with pytest.raises(verilog.VerilogError, match="setup_rising"):
+        verilog.figures(text, "CLK", "D", "Q")
+
+
+# ---------------------------------------------------------------------------
+# Merged library
+# ---------------------------------------------------------------------------
+
+def write_cell(folder, name):
+    result = synthetic()
+    result["cell"]["name"] = name
+    text = liberty.library_text(name, result["corner"], result["grid"], [liberty.flip_flop(result)])
+    path = folder / f"{name}.lib"
+    path.write_text(text)
+    return path
+
+
+def test_merge_takes_only_the_listed_cells(tmp_path):
+    paths = {name: write_cell(tmp_path, name) for name in ("ddff_1", "old_1")}
+    text = liberty.merge("scstick_tt", char.corner_dict("tt"), char.grid(), paths, ["ddff_1"])
+    assert list(liberty.cells_of(text)) == ["ddff_1"]
+    assert "old_1" not in text
+    assert text.count("library (") == 1 and text.rstrip().endswith("}")
+
+
+def test_merge_of_a_listed_cell_without_liberty_fails(tmp_path):
+    paths = {"ddff_1": write_cell(tmp_path, "ddff_1"), "ddff_2": tmp_path / "ddff_2.lib"}
+    with pytest.raises(liberty.LibertyError, match="ddff_2"):
+        liberty.merge("scstick_tt", char.corner_dict("tt"), char.grid(), paths, ["ddff_1", "ddff_2"])
+
+
+def test_condition_names():
+    assert liberty.condition_name(char.corner_dict("tt")) == "tt_1p20V_25C"
+    assert liberty.condition_name(char.corner_dict("ss")) == "ss_1p08V_125C"
+    assert liberty.condition_name({"name": "ff", "vdd": 1.32, "temp": -40}) == "ff_1p32V_m40C"

@@ -48,7 +48,8 @@ tests/test_netlist.py holds it to the hdl21 output kept in tests/cases/hdl21.
 | `scstick net CELL` | writes build/cdl/CELL.cdl from cells/CELL.toml | built |
 | `scstick stick cells/CELL.stk` | writes build/gds/CELL.gds and build/lef/CELL.lef | built |
 | `scstick check all` | runs `signoff run` on drc, lvs, abutment and spec, and prints the verdict | built |
-| `scstick char CELL --corner tt,ss` | Liberty and Verilog from ngspice runs on the extracted netlist | not built yet |
+| `scstick char CELL --corner tt,ss` | writes build/lib/CORNER/CELL.lib and build/verilog/CELL.v from ngspice runs on build/extracted/CELL.spice | built |
+| `scstick char --merge --corner tt,ss` | writes build/lib/CORNER/scstick_CORNER.lib from the cells that signoff/scstick.toml lists | built |
 | `scstick seu CELL` | critical charge per node and sensitive-pair spacing | not built yet |
 | `scstick synth DESIGN.v` | kit alone against kit plus scstick | not built yet |
 
@@ -57,11 +58,13 @@ tests/test_netlist.py holds it to the hdl21 output kept in tests/cases/hdl21.
 | Folder | Holds |
 |---|---|
 | cells/ | size tables (CELL.toml) and stick diagrams (CELL.stk) |
-| cdl/, lef/ | committed copies of the built views, compared by `[[rebuilt]]` |
+| cdl/, lef/, lib/, verilog/ | committed copies of the built views, compared by `[[rebuilt]]` |
 | doc/ | template (spec.rst), stick format (stick.rst), cell pages, review table |
 | benches/ | ngspice benches |
 | signoff/ | configuration, locked limits, pending list |
 | tests/ | pytest tests, their cases and the planted faults |
 
 Built files go under build/, which is not committed. `make copies` renews
-cdl/ and lef/ after a change that is meant.
+cdl/, lef/, lib/ and verilog/ after a change that is meant. `make lib` runs
+the characterisation of every listed cell at tt and ss and prints its
+core-seconds per cell and corner.

@@ -35,14 +35,15 @@ signoff/pending.
      - Internal clock buffer. In ddff_1 the X2 pull-down (MN3, MN3D) stops at
        the CLKI fall, and the precharge (MP0D, MP0) starts only after the
        CLKD fall.
-     - Schematic run benches/sizing/slowfall.sp (doc/cells/ddff_1.rst). The
-       signed-off row ddff_1_slow_fall needs the timing bench, not built yet.
+     - Row ddff_1_slow_fall of the bench ddff_1_timing, met at tt and ss on
+       the extracted netlist (doc/cells/ddff_1.rst, section 3).
    * - R3
      - The window fails at ss with a 1.263 ns CLK slew.
      - high
      - Internal clock buffer. Liberty limits of 1.263 ns and 0.18 pF.
-     - Schematic run benches/sizing/window.sp. The row ddff_1_window_margin
-       and the arcs check need characterisation, not built yet.
+     - Row ddff_1_window_margin, met at 23.1 % (tt) and 27.4 % (ss) on the
+       extracted netlist, and the arcs check of the Liberty up to 1.263 ns
+       and 0.18 pF, which passes.
    * - R4
      - The DICE write paths could store only one of the two values.
      - high
@@ -70,7 +71,9 @@ signoff/pending.
      - medium
      - Retention bench at 125 C over tt, ss, fs, sf and ff with a 100 us
        ceiling.
-     - Row ddff_1_retention and a test of the search, not built yet.
+     - Row ddff_1_retention of the bench ddff_1_retention, met (least 14.6
+       us, at fs), and tests/test_benches.py at a bracketed and an
+       unbracketed case.
    * - R9
      - The fallback writer broke its own comparison and the rebuilt check.
      - medium
@@ -83,15 +86,17 @@ signoff/pending.
      - Rebuilding overwrote the committed views.
      - medium
      - Views are built under build/ and compared with the committed copies.
-     - signoff rebuilt on cdl/ and lef/. The test that a cell removed from
-       the configuration leaves the merged Liberty needs the merge, not
-       built yet.
+     - signoff rebuilt on cdl/, lef/, lib/ and verilog/, and
+       tests/test_char.py (a cell left out of the configuration is left out
+       of the merged Liberty).
    * - R11
      - Characterisation needed 1.7 to 4.4 times its budget.
      - high
      - Secant search in a fixed bracket, one process per worker, budget per
        constrained pin.
-     - Core-seconds printed by scstick char, not built yet.
+     - Core-seconds printed by scstick char. ddff_1 takes about eight runs
+       a constraint and misses the budget of 120 per corner (listed in
+       signoff/pending).
    * - R12
      - CI could not end within 60 minutes on two cores.
      - high
@@ -102,8 +107,8 @@ signoff/pending.
      - The hold limit failed at the slow-D grid point.
      - medium
      - Hold is judged at the smallest slews.
-     - Row ddff_1_hold_tt and ddff_1_hold_ss, which need the timing bench,
-       not built yet.
+     - Rows ddff_1_hold_tt and ddff_1_hold_ss of the bench ddff_1_timing,
+       measured at 152 ps (tt) and 258 ps (ss), both missed and listed.
 
 2. Second review (cases S1 to S6)
 =================================
@@ -221,15 +226,17 @@ are listed in the table below.
      - Held: with the sizes of that time the function failed at fs, -40 C,
        1.08 V. MP0 went to 0.99 um and MNI2 to 0.15/0.50 um, and the function
        and the slow falling edge pass at six corners outside sign-off
-       (doc/cells/ddff_1.rst, section 6). The CLK-low pulse width waits for
-       characterisation (signoff/pending).
+       (doc/cells/ddff_1_design.rst, section 6). The minimum CLK-low pulse
+       is in the Liberty (342 ps at tt, 567 ps at ss) and is checked by the
+       arcs check.
    * - F4
      - Gating the X2 pull-down with CLKD adds two stages to D-to-Q for a
        falling Q.
      - medium
      - Held: Q fall is the slower edge (D-to-Q 350 ps against 293 ps at tt,
-       schematic). A lighter tap for MN3D belongs to the timing work; the
-       D-to-Q row stays in signoff/pending.
+       schematic; 285 ps against 237 ps extracted, bench ddff_1_timing). A
+       lighter tap for MN3D is not tried yet; the D-to-Q row stays in
+       signoff/pending.
    * - F5
      - The width miss makes the area goals of the other cells and of the
        embedded-logic cells likely to be missed as well.

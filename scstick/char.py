@@ -158,14 +158,17 @@ def instance(cell):
     return f"XDUT {nets} {cell.name}"
 
 
-def transient_deck(cell, corner, clk, q, netlist):
-    """The cell with PWL inputs, a load and .ic levels of one state."""
+def transient_deck(cell, corner, clk, q, netlist, header=None):
+    """The cell with PWL inputs, a load and .ic levels of one state. The
+    models come from header (a file, such as the one signoff hands a bench)
+    or from the corner."""
     process, vdd, temp = corner
     state = cell.states[(clk, q)]
     ic = " ".join(f"v(xdut.{node.lower()})={level * vdd:g}" for node, level in state.items())
+    models = f".include {header}" if header else spice.header(process, vdd, temp).rstrip()
     return "\n".join([
         f"{cell.name} characterisation",
-        spice.header(process, vdd, temp).rstrip(),
+        models,
         f".include {netlist}",
         "VDD VDD 0 {vdd}",
         "VSS VSS 0 0",
@@ -206,12 +209,12 @@ class Bench:
     """One session of the cell in one stored state; each run sets the input
     waveforms and the load with alter, so the deck is read once."""
 
-    def __init__(self, folder, cell, corner, clk, q, netlist):
+    def __init__(self, folder, cell, corner, clk, q, netlist, header=None):
         self.cell = cell
         self.vdd = corner[1]
         self.settled = {}
         self.last = {}
-        self.session = spice.Session(folder, transient_deck(cell, corner, clk, q, netlist))
+        self.session = spice.Session(folder, transient_deck(cell, corner, clk, q, netlist, header))
 
     def run(self, clk, data, load, tstop, lines, names, may_fail=()):
         """clk and data are (start level, events, slew in ns)."""

@@ -227,7 +227,7 @@ are listed in the table below.
        1.08 V. MP0 went to 0.99 um and MNI2 to 0.15/0.50 um, and the function
        and the slow falling edge pass at six corners outside sign-off
        (doc/cells/ddff_1_design.rst, section 6). The minimum CLK-low pulse
-       is in the Liberty (342 ps at tt, 567 ps at ss) and is checked by the
+       is in the Liberty (343 ps at tt, 567 ps at ss) and is checked by the
        arcs check.
    * - F4
      - Gating the X2 pull-down with CLKD adds two stages to D-to-Q for a

@@ -41,6 +41,10 @@ BRACKET = {
     "width_low":  (1.6e-9, 1e-12),
 }
 
+# First point of the first search of a bench; later searches start from the
+# bench's last result.
+START = {"setup": 0.0, "hold": 0.15e-9, "width_high": 0.15e-9, "width_low": 0.4e-9}
+
 
 class CharError(Exception):
     pass
@@ -68,11 +72,9 @@ class Cell:
 def load_cell(name, root=ROOT):
     path = table.table_path(name, root)
     try:
-        data = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise CharError(f"{path}: no such size table")
-    except tomllib.TOMLDecodeError as error:
-        raise CharError(f"{path}: {error}")
+        data = table.read(path)
+    except table.TableError as error:
+        raise CharError(str(error))
     char = data.get("char")
     if not char:
         raise CharError(f"{path}: no [char] table")
@@ -382,7 +384,7 @@ def constraint_task(bench, kind, d_new, d_slew, clk_slew):
     probe = capture_probe(bench, target, waveforms, settled_delay(bench, target, clk_slew, False))
     passing, failing = BRACKET[kind]
     t, runs = search.boundary(probe, passing, failing, RESOLUTION, SEARCH_LIMIT,
-                              bench.last.get(kind))
+                              bench.last.get(kind, START[kind]))
     bench.last[kind] = t
     return {"value": -t if kind == "setup" else t, "runs": runs}
 
@@ -401,7 +403,8 @@ def width_task(bench, level, d, clk_slew):
     probe = capture_probe(bench, d, waveforms, settled_delay(bench, d, clk_slew, not level))
     kind = "width_high" if level else "width_low"
     passing, failing = BRACKET[kind]
-    w, runs = search.boundary(probe, passing, failing, RESOLUTION, SEARCH_LIMIT, bench.last.get(kind))
+    w, runs = search.boundary(probe, passing, failing, RESOLUTION, SEARCH_LIMIT,
+                              bench.last.get(kind, START[kind]))
     bench.last[kind] = w
     return {"value": w, "runs": runs}
 
@@ -493,7 +496,7 @@ def run_job(job, cell, corner, netlist, folder, progress):
             progress.step(bench.session.runs - before)
     finally:
         seconds = bench.close()
-    return results, seconds
+    return results, seconds, bench.session.runs
 
 
 def run_leakage(cell, corner, netlist, folder, progress):
@@ -507,7 +510,7 @@ def run_leakage(cell, corner, netlist, folder, progress):
                     progress.step(1)
     finally:
         seconds = session.close()
-    return results, seconds
+    return results, seconds, session.runs
 
 
 def characterise(cell, corner_name, root=ROOT, workers=None):
@@ -519,14 +522,17 @@ def characterise(cell, corner_name, root=ROOT, workers=None):
     progress = Progress(f"{cell.name} {corner_name}", sum(len(job.tasks) for job in jobs) + 8)
     workers = workers or os.cpu_count() or 1
 
-    found, seconds = {}, 0.0
+    found, seconds, lines = {}, 0.0, []
     with concurrent.futures.ThreadPoolExecutor(workers) as pool:
-        futures = [pool.submit(run_leakage, cell, corner, netlist, folder, progress)]
-        futures += [pool.submit(run_job, job, cell, corner, netlist, folder, progress) for job in jobs]
-        for future in futures:
-            results, used = future.result()
+        futures = {"leakage": pool.submit(run_leakage, cell, corner, netlist, folder, progress)}
+        futures.update((job.name, pool.submit(run_job, job, cell, corner, netlist, folder, progress))
+                       for job in jobs)
+        for name, future in futures.items():
+            results, used, runs = future.result()
             found.update(results)
             seconds += used
+            lines.append(f"{name:<12} {runs:>5} {used:>8.1f}")
+    write_atomic(folder / "jobs.txt", f"{'job':<12} {'runs':>5} {'core-s':>8}\n" + "\n".join(lines) + "\n")
 
     result = {"cell": {"name": cell.name, "clock": cell.clock, "data": cell.data,
                        "output": cell.output, "area": cell.area},

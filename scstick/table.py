@@ -58,14 +58,19 @@ def table_path(cell, root=ROOT):
     return pathlib.Path(root) / "cells" / f"{cell}.toml"
 
 
-def load(path):
-    path = pathlib.Path(path)
+def read(path):
+    """The TOML of a size table."""
     try:
-        data = tomllib.loads(path.read_text())
+        return tomllib.loads(pathlib.Path(path).read_text())
     except FileNotFoundError:
         raise TableError(f"{path}: no such size table")
     except tomllib.TOMLDecodeError as error:
         raise TableError(f"{path}: {error}")
+
+
+def load(path):
+    path = pathlib.Path(path)
+    data = read(path)
 
     for key in ("cell", "ports", "device"):
         if key not in data:

@@ -10,7 +10,7 @@ import shutil
 
 import pytest
 
-from scstick import cellbench, char, spice
+from scstick import cellbench, char, spice, verilog
 
 ROOT  = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "benches"
@@ -261,22 +261,14 @@ def fake_ngspice(tmp_path, monkeypatch):
 
 
 @pytest.mark.parametrize("mode", ["silent", "garbled", "nan", "exit"])
-def test_timing_fails_on_broken_output(mode, fake_ngspice, tmp_path, capsys):
+@pytest.mark.parametrize("bench", ["timing", "retention"])
+def test_bench_fails_on_broken_output(bench, mode, fake_ngspice, tmp_path, capsys):
+    module = {"timing": timing, "retention": retention}[bench]
     fake_ngspice.setenv("FAKE_NGSPICE", mode)
-    status = timing.main(["--corner", "tt", "--folder", str(tmp_path / "runs")])
+    status = module.main(["--corner", "tt", "--folder", str(tmp_path / "runs")])
     out = capsys.readouterr()
     assert status == 1
-    assert "ddff_1_timing: " in out.err
-    assert [line.split()[0] for line in out.out.splitlines()] == ["core_seconds"]
-
-
-@pytest.mark.parametrize("mode", ["silent", "garbled", "nan", "exit"])
-def test_retention_fails_on_broken_output(mode, fake_ngspice, tmp_path, capsys):
-    fake_ngspice.setenv("FAKE_NGSPICE", mode)
-    status = retention.main(["--corner", "tt", "--folder", str(tmp_path / "runs")])
-    out = capsys.readouterr()
-    assert status == 1
-    assert "ddff_1_retention: " in out.err
+    assert f"ddff_1_{bench}: " in out.err
     assert [line.split()[0] for line in out.out.splitlines()] == ["core_seconds"]
 
 
@@ -499,3 +491,32 @@ def test_bench_reads_the_corner_header(cell, tt):
         deck = (folder / "deck.sp").read_text()
     assert f".include {tt.header}\n" in deck
     assert "cornerMOSlv" not in deck
+
+
+# ---------------------------------------------------------------------------
+# Reference of the D-to-Q ratio
+# ---------------------------------------------------------------------------
+
+def test_reference_against_the_kit_liberty(tt):
+    """Setup and clock-to-Q of sg13g2_dfrbpq_1 from the bench against the
+    kit's own Liberty at the same grid point (18.6 ps slews, 23.4 fF, tt),
+    a second source for the denominator of d_q_ratio. The kit's tables come
+    from its own characterisation, and the two agreed within 7 % when this
+    was written. 15 % is allowed, which catches a factor of two; the kit's
+    rise and fall differ by only 6 %, so a swapped edge would pass here."""
+    results = {}
+    for d, word in timing.EDGES.items():
+        results[f"reference_{word}"] = timing.edge(timing.REFERENCE, timing.reference_netlist(), tt, d,
+                                                   False, RUNS / f"reference_{word}", cellbench.Ledger())
+    bench = timing.d_to_q(results, "ref_", "reference")
+
+    library = spice.kit_dir() / "libs.ref" / "sg13g2_stdcell" / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib"
+    text = library.read_text()
+    start = text.index("cell (sg13g2_dfrbpq_1)")
+    kit = verilog.figures(verilog.group(text[start:], "cell (sg13g2_dfrbpq_1)"), "CLK", "D", "Q")
+    pairs = {"ref_clk_q_rise_ps": kit["rise"], "ref_clk_q_fall_ps": kit["fall"],
+             "ref_setup_rise_ps": kit["setup_rise"], "ref_setup_fall_ps": kit["setup_fall"],
+             "ref_d_q_rise_ps": kit["setup_rise"] + kit["rise"],
+             "ref_d_q_fall_ps": kit["setup_fall"] + kit["fall"]}
+    for name, nanoseconds in pairs.items():
+        assert bench[name] == pytest.approx(nanoseconds * 1e3, rel=0.15), name

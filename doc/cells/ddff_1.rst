@@ -72,7 +72,7 @@ are listed in the table below.
    * - Setup, D rise / D fall
      - -85 / -94 ps
      - 113 / 113 ps
-     - -140 / -143 ps
+     - -140 / -142 ps
      - 191 / 179 ps
    * - Hold, D rise / D fall
      - 152 / 133 ps
@@ -80,7 +80,7 @@ are listed in the table below.
      - 258 / 210 ps
      - -98 / -49 ps
    * - Minimum CLK pulse, high / low
-     - 145 / 342 ps
+     - 145 / 343 ps
      - 93 / 131 ps
      - 239 / 567 ps
      - 144 / 214 ps
@@ -198,8 +198,8 @@ found to 1 ps in a fixed bracket. The Verilog model verilog/ddff_1.v takes
 its delays, setup, hold and widths from the tt Liberty at the grid point of
 section 2.
 
-``scstick char`` prints its runs and core-seconds per corner. The run of
-``make copies`` that wrote the committed Liberty took 535 runs at tt and 554
-at ss, and 137 and 170 core-seconds on an 8-core machine shared with other
-simulations, against a budget of 120 per corner. The miss is listed in
-signoff/pending.
+``scstick char`` prints its runs and core-seconds per corner, and writes
+them per job in build/char/ddff_1/CORNER/jobs.txt. The run of ``make
+copies`` that wrote the committed Liberty took 488 runs at tt and 528 at ss,
+and 150 and 185 core-seconds with eight workers on an 8-core machine,
+against a budget of 120 per corner. The miss is listed in signoff/pending.

@@ -194,11 +194,11 @@ library (scstick_ss) {
         timing_type : min_pulse_width;
         rise_constraint (width_3) {
           index_1 ("0.0186, 0.51636, 1.263");
-          values ("0.23885, 0.209223, 0.216789");
+          values ("0.239358, 0.209233, 0.216789");
         }
         fall_constraint (width_3) {
           index_1 ("0.0186, 0.51636, 1.263");
-          values ("0.566712, 0.694313, 0.972445");
+          values ("0.566563, 0.694309, 0.972444");
         }
       }
       internal_power () {
@@ -238,18 +238,18 @@ library (scstick_ss) {
           index_1 ("0.0186, 0.51636, 1.263");
           index_2 ("0.0186, 0.51636, 1.263");
           values ( \
-            "-0.139719, -0.2581, -0.304647", \
-            "0.044195, -0.0821019, -0.132994", \
-            "0.354281, 0.206227, 0.146227" \
+            "-0.1395, -0.258101, -0.304648", \
+            "0.0442548, -0.0828323, -0.132965", \
+            "0.354374, 0.206196, 0.146196" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.0186, 0.51636, 1.263");
           index_2 ("0.0186, 0.51636, 1.263");
           values ( \
-            "-0.142542, -0.25391, -0.29713", \
-            "-0.238404, -0.352725, -0.395155", \
-            "-0.320175, -0.440719, -0.482347" \
+            "-0.141743, -0.253914, -0.297131", \
+            "-0.238536, -0.352724, -0.395154", \
+            "-0.320531, -0.440719, -0.482347" \
           );
         }
       }
@@ -260,18 +260,18 @@ library (scstick_ss) {
           index_1 ("0.0186, 0.51636, 1.263");
           index_2 ("0.0186, 0.51636, 1.263");
           values ( \
-            "0.257721, 0.363665, 0.406366", \
-            "0.158574, 0.261456, 0.304316", \
-            "0.080818, 0.178703, 0.220936" \
+            "0.25763, 0.363664, 0.406368", \
+            "0.158508, 0.261457, 0.304318", \
+            "0.0808096, 0.178703, 0.220936" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.0186, 0.51636, 1.263");
           index_2 ("0.0186, 0.51636, 1.263");
           values ( \
-            "0.209982, 0.314895, 0.356374", \
-            "0.406784, 0.503239, 0.540855", \
-            "0.718186, 0.793631, 0.821732" \
+            "0.21, 0.314895, 0.356374", \
+            "0.406719, 0.503238, 0.540854", \
+            "0.718169, 0.793633, 0.821732" \
           );
         }
       }

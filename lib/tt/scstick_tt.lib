@@ -194,11 +194,11 @@ library (scstick_tt) {
         timing_type : min_pulse_width;
         rise_constraint (width_3) {
           index_1 ("0.0186, 0.51636, 1.263");
-          values ("0.144584, 0.116498, 0.0769781");
+          values ("0.145237, 0.116061, 0.0769806");
         }
         fall_constraint (width_3) {
           index_1 ("0.0186, 0.51636, 1.263");
-          values ("0.34242, 0.48242, 0.72742");
+          values ("0.3427, 0.4822, 0.727762");
         }
       }
       internal_power () {
@@ -238,18 +238,18 @@ library (scstick_tt) {
           index_1 ("0.0186, 0.51636, 1.263");
           index_2 ("0.0186, 0.51636, 1.263");
           values ( \
-            "-0.0848054, -0.15933, -0.163362", \
-            "0.0822971, -0.00252276, -0.00996716", \
-            "0.362147, 0.255095, 0.241966" \
+            "-0.0851632, -0.159329, -0.163361", \
+            "0.0823173, -0.00252293, -0.00996733", \
+            "0.36235, 0.255569, 0.242355" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.0186, 0.51636, 1.263");
           index_2 ("0.0186, 0.51636, 1.263");
           values ( \
-            "-0.094305, -0.163667, -0.167083", \
-            "-0.160974, -0.233172, -0.233172", \
-            "-0.220652, -0.297044, -0.293759" \
+            "-0.0944002, -0.163664, -0.167085", \
+            "-0.161177, -0.233161, -0.233161", \
+            "-0.22044, -0.297046, -0.293755" \
           );
         }
       }
@@ -260,18 +260,18 @@ library (scstick_tt) {
           index_1 ("0.0186, 0.51636, 1.263");
           index_2 ("0.0186, 0.51636, 1.263");
           values ( \
-            "0.151993, 0.218649, 0.223025", \
-            "0.0811223, 0.145457, 0.149962", \
-            "0.0321263, 0.0912341, 0.100056" \
+            "0.152041, 0.218651, 0.223027", \
+            "0.0811195, 0.145456, 0.149962", \
+            "0.0313526, 0.0913526, 0.100058" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.0186, 0.51636, 1.263");
           index_2 ("0.0186, 0.51636, 1.263");
           values ( \
-            "0.133007, 0.198621, 0.202719", \
-            "0.312782, 0.367536, 0.368096", \
-            "0.59256, 0.625194, 0.621137" \
+            "0.133456, 0.198798, 0.202729", \
+            "0.312828, 0.367536, 0.368096", \
+            "0.592472, 0.625194, 0.621137" \
           );
         }
       }

@@ -121,10 +121,9 @@ The figures of the specification are measured by the benches ddff_1_timing,
 ddff_1_retention and ddff_1_glitch inside ``signoff run
 signoff/scstick.toml`` on the extracted netlist, with sg13g2_dfrbpq_1 read in
 place from the kit's SPICE netlist for the D-to-Q ratio. The values were read
-from build/signoff/scstick/spec/values.csv and the bench logs of a local
-``signoff run signoff/scstick.toml`` on the sources of this page's commit
-(2026-12-20), whose verdict was SIGNOFF OPEN with every failing item listed.
-They are listed in the table below.
+from build/signoff/scstick/spec/values.csv and the bench logs of the signoff
+step of .ci/run on a fresh clone (2026-12-20), whose verdict was SIGNOFF
+OPEN with every failing item listed. They are listed in the table below.
 
 .. list-table:: Specification rows of ddff_1
    :header-rows: 1
@@ -136,8 +135,8 @@ They are listed in the table below.
      - Limit
      - Status
    * - D to Q over the reference's (setup plus clock-to-Q)
-     - 0.871 (285 / 327 ps)
-     - 0.882 (467 / 530 ps)
+     - 0.872 (285 / 327 ps)
+     - 0.884 (468 / 530 ps)
      - at most 0.6
      - pending
    * - Hold at the smallest slews
@@ -201,5 +200,6 @@ section 2.
 ``scstick char`` prints its runs and core-seconds per corner, and writes
 them per job in build/char/ddff_1/CORNER/jobs.txt. The run of ``make
 copies`` that wrote the committed Liberty took 488 runs at tt and 528 at ss,
-and 150 and 185 core-seconds with eight workers on an 8-core machine,
-against a budget of 120 per corner. The miss is listed in signoff/pending.
+and 150 and 185 core-seconds with eight workers on an 8-core machine
+(155 and 199 in the lib step of .ci/run), against a budget of 120 per
+corner. The miss is listed in signoff/pending.

@@ -11,7 +11,7 @@ installed command `signoff`.
 Two commands build and check everything:
 
     make          # builds every view of every listed cell and runs signoff run signoff/scstick.toml
-    make test     # the project's tests (pytest); this is what .ci/run calls
+    make test     # the project's tests (pytest), after the views and signoff extract; .ci/run calls it
 
 `make` makes the virtual environment .venv (klayout, pytest) and, where the
 netlist writer is hdl21, .venv-hdl21 (hdl21 and ihp-hdl21).

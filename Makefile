@@ -15,13 +15,13 @@ CDL      := $(CELLS:%=build/cdl/%.cdl)
 GDS      := $(CELLS:%=build/gds/%.gds)
 LEF      := $(CELLS:%=build/lef/%.lef)
 SPICE    := $(CELLS:%=build/extracted/%.spice)
-CORNERS  := tt ss
+CORNERS  := tt ss ff
 CELLLIB  := $(foreach corner,$(CORNERS),$(CELLS:%=build/lib/$(corner)/%.lib))
 LIBRARY  := $(CORNERS:%=build/lib/%/scstick_%.lib)
 MODELS   := $(CELLS:%=build/verilog/%.v)
 CHARSRC  := scstick/char.py scstick/liberty.py scstick/verilog.py scstick/spice.py scstick/search.py
 
-.PHONY: all setup views extract lib signoff check test copies choose-writer clean
+.PHONY: all setup views extract lib block signoff check test copies choose-writer clean
 
 all: signoff
 
@@ -70,11 +70,38 @@ build/extracted/%.spice: build/gds/%.gds build/cdl/%.cdl
 lib: $(LIBRARY) $(MODELS)
 
 # One run characterises both corners and writes the Verilog model.
-build/lib/tt/%.lib build/lib/ss/%.lib build/verilog/%.v: build/extracted/%.spice build/lef/%.lef cells/%.toml $(CHARSRC) | setup
+build/lib/tt/%.lib build/lib/ss/%.lib build/lib/ff/%.lib build/verilog/%.v: build/extracted/%.spice build/lef/%.lef cells/%.toml $(CHARSRC) | setup
 	$(SCSTICK) char $* --corner $(subst $(eval) ,$(comma),$(CORNERS))
 
 $(LIBRARY): $(CELLLIB) $(CONFIG)
 	$(SCSTICK) char --merge --corner $(subst $(eval) ,$(comma),$(CORNERS))
+
+# ---------------------------------------------------------------------------
+# Routed block
+# ---------------------------------------------------------------------------
+
+BLOCK    := build/block/results/ihp-sg13g2/scstick_block/base
+KITV     := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+
+block: $(BLOCK)/6_final.gds build/block/sim/tb.log
+
+# The flow starts afresh, so that no step of an older run is reused.
+$(BLOCK)/6_final.gds: block/scstick_block.v block/config.mk block/constraint.sdc block/make_tracks.tcl $(LEF) $(GDS) $(LIBRARY)
+	rm -rf build/block/results build/block/logs build/block/objects build/block/reports
+	$(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk \
+	    WORK_HOME=$(CURDIR)/build/block NUM_CORES=$(shell nproc)
+
+# The routed netlist with the kit's models and the scstick models, with
+# their specify delays; the log must end in the testbench's PASS line.
+build/block/sim/tb.log: block/tb_scstick_block.v $(BLOCK)/6_final.gds $(MODELS)
+	mkdir -p build/block/sim
+	iverilog -g2012 -gspecify -o build/block/sim/tb.vvp -s tb_scstick_block \
+	    block/tb_scstick_block.v $(BLOCK)/6_final.v $(MODELS) $(KITV)/sg13g2_stdcell.v $(KITV)/sg13g2_udp.v \
+	    2> build/block/sim/iverilog.txt
+	vvp -n build/block/sim/tb.vvp > build/block/sim/tb.part
+	grep -q '^PASS' build/block/sim/tb.part
+	mv build/block/sim/tb.part $@
+	cat $@
 
 # Renew the committed copies after a change that is meant.
 copies: views lib
@@ -88,7 +115,7 @@ copies: views lib
 # Sign-off and tests
 # ---------------------------------------------------------------------------
 
-signoff: views extract lib
+signoff: views extract lib block
 	signoff run $(CONFIG)
 
 check: views

@@ -211,14 +211,15 @@ are listed in the table below.
        writer counts only crossings at which a Via1 with its end caps keeps
        M1.b and M2.b (tests/test_stick.py, test_pin_under_metal2). The loss
        of vertical Metal2 over the cell and the fill over it are judged in
-       the routed block, not built yet (signoff/pending).
+       the routed block, which routes clean with four ddff_1 at 3 %
+       utilisation. A dense block is not tried yet (signoff/pending).
    * - F2
      - The platform's track script puts Metal2 at a 0.42 um pitch and
        offsets, so the block's tracks do not meet the cell columns.
      - medium
-     - Held by reading. The block must set its own tracks (0.48 um in x on
-       the columns, 0.42 um in y). Listed in signoff/pending with the
-       routed block.
+     - Held by reading. block/make_tracks.tcl sets the block's tracks
+       (0.48 um in x on the columns, 0.42 um in y), and the routed check
+       passes.
    * - F3
      - The series precharge is too weak against the X1 keeper at a fast NMOS
        and slow PMOS corner, and no minimum CLK-low pulse is specified.

@@ -403,8 +403,18 @@ def width_task(bench, level, d, clk_slew):
     probe = capture_probe(bench, d, waveforms, settled_delay(bench, d, clk_slew, not level))
     kind = "width_high" if level else "width_low"
     passing, failing = BRACKET[kind]
-    w, runs = search.boundary(probe, passing, failing, RESOLUTION, SEARCH_LIMIT,
-                              bench.last.get(kind, START[kind]))
+    try:
+        w, runs = search.boundary(probe, passing, failing, RESOLUTION, SEARCH_LIMIT,
+                                  bench.last.get(kind, START[kind]))
+    except search.NotBracketed as error:
+        # The failing end is the shortest pulse a ramp can make. Where even
+        # that captures, the cell has no width limit to find, and the
+        # shortest pulse tried is what Liberty states.
+        if error.end != "failing":
+            raise
+        print(f"scstick char: {bench.cell.name}: a CLK {'high' if level else 'low'} pulse of "
+              f"{failing * 1e12:g} ps captures {d} at slew {clk_slew} ns; stated as the width", flush=True)
+        w, runs = failing, None
     bench.last[kind] = w
     return {"value": w, "runs": runs}
 

@@ -6,7 +6,9 @@ import math
 
 
 class NotBracketed(Exception):
-    pass
+    def __init__(self, message, end):
+        super().__init__(message)
+        self.end = end      # "passing" or "failing"
 
 
 class NotConverged(Exception):
@@ -47,10 +49,10 @@ def boundary(probe, passing, failing, resolution=1e-12, limit=30, guess=None, sp
     if guess is None or not inside(guess):
         a, fa = passing, score(passing)
         if not passes(fa):
-            raise NotBracketed(f"the passing end {passing!r} fails")
+            raise NotBracketed(f"the passing end {passing!r} fails", "passing")
         b, fb = failing, score(failing)
         if passes(fb):
-            raise NotBracketed(f"the failing end {failing!r} passes")
+            raise NotBracketed(f"the failing end {failing!r} passes", "failing")
     else:
         first = score(guess)
         step = spread
@@ -61,7 +63,7 @@ def boundary(probe, passing, failing, resolution=1e-12, limit=30, guess=None, sp
                 if not inside(t):
                     b, fb = failing, score(failing)
                     if passes(fb):
-                        raise NotBracketed(f"the failing end {failing!r} passes")
+                        raise NotBracketed(f"the failing end {failing!r} passes", "failing")
                     break
                 value = score(t)
                 if not passes(value):
@@ -75,7 +77,7 @@ def boundary(probe, passing, failing, resolution=1e-12, limit=30, guess=None, sp
                 if not inside(t):
                     a, fa = passing, score(passing)
                     if not passes(fa):
-                        raise NotBracketed(f"the passing end {passing!r} fails")
+                        raise NotBracketed(f"the passing end {passing!r} fails", "passing")
                     break
                 value = score(t)
                 if passes(value):

@@ -11,8 +11,9 @@ import subprocess
 # model sections of cornerMOSlv.lib
 SECTIONS = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff", "fs": "mos_fs", "sf": "mos_sf"}
 
-# corner: process, VDD, temperature (the locked limits file holds tt and ss)
-CORNERS = {"tt": ("tt", 1.2, 25), "ss": ("ss", 1.08, 125)}
+# corner: process, VDD, temperature (the locked limits file holds tt and ss;
+# ff is the fast corner of the routed block, as the kit's fast Liberty)
+CORNERS = {"tt": ("tt", 1.2, 25), "ss": ("ss", 1.08, 125), "ff": ("ff", 1.32, -40)}
 
 END = "@@end"
 

@@ -49,8 +49,9 @@ def test_search_from_a_guess_gives_the_same_edge(guess):
 
 def test_search_just_past_the_failing_end_fails():
     probe, _ = edge_at(801e-12)
-    with pytest.raises(search.NotBracketed, match="failing end"):
+    with pytest.raises(search.NotBracketed, match="failing end") as caught:
         search.boundary(probe, -800e-12, 800e-12)
+    assert caught.value.end == "failing"
     probe, _ = edge_at(801e-12)
     with pytest.raises(search.NotBracketed, match="failing end"):
         search.boundary(probe, -800e-12, 800e-12, guess=790e-12)
@@ -58,8 +59,9 @@ def test_search_just_past_the_failing_end_fails():
 
 def test_search_just_past_the_passing_end_fails():
     probe, _ = edge_at(-801e-12)
-    with pytest.raises(search.NotBracketed, match="passing end"):
+    with pytest.raises(search.NotBracketed, match="passing end") as caught:
         search.boundary(probe, -800e-12, 800e-12)
+    assert caught.value.end == "passing"
     probe, _ = edge_at(-801e-12)
     with pytest.raises(search.NotBracketed, match="passing end"):
         search.boundary(probe, -800e-12, 800e-12, guess=-790e-12)

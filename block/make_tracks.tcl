@@ -1,0 +1,13 @@
+# ---------------------------------------------------------------------------
+# make_tracks.tcl      routing tracks on the scstick column grid
+# ---------------------------------------------------------------------------
+
+# The core starts on a multiple of 0.48 um, so vertical tracks at an offset
+# of 0.24 um stand on the cell columns, where the Metal1 pins are.
+make_tracks Metal1    -x_offset 0.24 -x_pitch 0.48 -y_offset 0.21 -y_pitch 0.42
+make_tracks Metal2    -x_offset 0.24 -x_pitch 0.48 -y_offset 0.21 -y_pitch 0.42
+make_tracks Metal3    -x_offset 0.24 -x_pitch 0.48 -y_offset 0.21 -y_pitch 0.42
+make_tracks Metal4    -x_offset 0.24 -x_pitch 0.48 -y_offset 0.21 -y_pitch 0.42
+make_tracks Metal5    -x_offset 0.24 -x_pitch 0.48 -y_offset 0.21 -y_pitch 0.42
+make_tracks TopMetal1 -x_offset 1.46 -x_pitch 2.28 -y_offset 1.46 -y_pitch 2.28
+make_tracks TopMetal2 -x_offset 2.0  -x_pitch 4.0  -y_offset 2.0  -y_pitch 4.0

@@ -1,0 +1,291 @@
+/* scstick_ff: scstick cells at ff_1p32V_m40C.
+   Written by scstick char and scstick char --merge from ngspice runs on the
+   netlists that signoff extract wrote; do not edit. */
+
+library (scstick_ff) {
+  delay_model : table_lookup;
+  capacitive_load_unit (1,pf);
+  current_unit : "1uA";
+  leakage_power_unit : "1pW";
+  pulling_resistance_unit : "1kohm";
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  default_cell_leakage_power : 0;
+  default_fanout_load : 1;
+  default_inout_pin_cap : 0.006;
+  default_input_pin_cap : 0.006;
+  default_leakage_power_density : 0;
+  default_max_capacitance : 0.18;
+  default_max_transition : 1.263;
+  default_output_pin_cap : 0;
+  in_place_swap_mode : match_footprint;
+  input_threshold_pct_fall : 50;
+  input_threshold_pct_rise : 50;
+  nom_process : 1;
+  nom_temperature : -40;
+  nom_voltage : 1.32;
+  output_threshold_pct_fall : 50;
+  output_threshold_pct_rise : 50;
+  slew_derate_from_library : 1;
+  slew_lower_threshold_pct_fall : 20;
+  slew_lower_threshold_pct_rise : 20;
+  slew_upper_threshold_pct_fall : 80;
+  slew_upper_threshold_pct_rise : 80;
+  operating_conditions (ff_1p32V_m40C) {
+    process : 1;
+    temperature : -40;
+    voltage : 1.32;
+  }
+  default_operating_conditions : ff_1p32V_m40C;
+  lu_table_template (delay_5x5) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+    index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
+  }
+  lu_table_template (constraint_3x3) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ("0.0186, 0.51636, 1.263");
+    index_2 ("0.0186, 0.51636, 1.263");
+  }
+  lu_table_template (width_3) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("0.0186, 0.51636, 1.263");
+  }
+  power_lut_template (energy_5x5) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+    index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
+  }
+  power_lut_template (energy_5) {
+    variable_1 : input_transition_time;
+    index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+  }
+  cell (ddff_1) {
+    area : 67.1328;
+    cell_footprint : "ddff";
+    cell_leakage_power : 899.389;
+    leakage_power () {
+      value : 655.24;
+      when : "!CLK&!D&!Q";
+    }
+    leakage_power () {
+      value : 837.172;
+      when : "!CLK&!D&Q";
+    }
+    leakage_power () {
+      value : 799.255;
+      when : "!CLK&D&!Q";
+    }
+    leakage_power () {
+      value : 981.186;
+      when : "!CLK&D&Q";
+    }
+    leakage_power () {
+      value : 787.02;
+      when : "CLK&!D&!Q";
+    }
+    leakage_power () {
+      value : 1172.12;
+      when : "CLK&!D&Q";
+    }
+    leakage_power () {
+      value : 790.999;
+      when : "CLK&D&!Q";
+    }
+    leakage_power () {
+      value : 1172.12;
+      when : "CLK&D&Q";
+    }
+    ff (IQ,IQN) {
+      clocked_on : "CLK";
+      next_state : "D";
+    }
+    pin (Q) {
+      direction : "output";
+      function : "IQ";
+      max_capacitance : 0.18;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
+          values ( \
+            "0.16521, 0.213153, 0.297868, 0.385779, 0.532092", \
+            "0.182586, 0.230645, 0.315335, 0.403261, 0.549588", \
+            "0.195028, 0.242967, 0.327678, 0.415594, 0.561911", \
+            "0.191456, 0.239553, 0.324299, 0.4122, 0.558521", \
+            "0.162714, 0.210843, 0.295585, 0.383487, 0.529817" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
+          values ( \
+            "0.0231, 0.0860027, 0.206413, 0.332137, 0.541722", \
+            "0.0229088, 0.0861208, 0.206397, 0.332128, 0.541741", \
+            "0.0230932, 0.0860432, 0.20641, 0.332143, 0.541732", \
+            "0.022967, 0.0860817, 0.206342, 0.332127, 0.541733", \
+            "0.022946, 0.086093, 0.206335, 0.332089, 0.541744" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
+          values ( \
+            "0.205323, 0.244006, 0.306385, 0.370485, 0.476948", \
+            "0.22246, 0.261184, 0.323567, 0.387673, 0.494132", \
+            "0.23545, 0.274126, 0.336516, 0.400623, 0.507091", \
+            "0.232147, 0.270701, 0.33309, 0.397195, 0.503656", \
+            "0.202466, 0.24105, 0.30344, 0.367547, 0.474012" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
+          values ( \
+            "0.0216789, 0.0589247, 0.131853, 0.208728, 0.337305", \
+            "0.0214605, 0.0589153, 0.131848, 0.208748, 0.337308", \
+            "0.0216803, 0.0588865, 0.131827, 0.208711, 0.337313", \
+            "0.0209738, 0.0585957, 0.131739, 0.2088, 0.337281", \
+            "0.02063, 0.058652, 0.131748, 0.208801, 0.337285" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (energy_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
+          values ( \
+            "0.0475236, 0.0496449, 0.0521812, 0.0546235, 0.0586134", \
+            "0.0476101, 0.0498615, 0.0524187, 0.0548728, 0.0588654", \
+            "0.0484202, 0.0504801, 0.0530137, 0.0554547, 0.059442", \
+            "0.0498273, 0.0520744, 0.0546263, 0.0570699, 0.0610586", \
+            "0.0538373, 0.0559882, 0.0585274, 0.0609684, 0.0649557" \
+          );
+        }
+        fall_power (energy_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
+          values ( \
+            "0.0417152, 0.046898, 0.0538894, 0.0608629, 0.0723556", \
+            "0.0419588, 0.0469515, 0.0539407, 0.0609148, 0.0724065", \
+            "0.042573, 0.0476918, 0.0546774, 0.0616502, 0.0731429", \
+            "0.0443976, 0.0494276, 0.0564183, 0.0633912, 0.0748832", \
+            "0.0481783, 0.0531623, 0.0601453, 0.0671167, 0.0786077" \
+          );
+        }
+      }
+    }
+    pin (CLK) {
+      clock : true;
+      direction : "input";
+      max_transition : 1.263;
+      capacitance : 0.00267325;
+      rise_capacitance : 0.00270617;
+      fall_capacitance : 0.00264033;
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (width_3) {
+          index_1 ("0.0186, 0.51636, 1.263");
+          values ("0.0905, 0.0412372, 0.001");
+        }
+        fall_constraint (width_3) {
+          index_1 ("0.0186, 0.51636, 1.263");
+          values ("0.211998, 0.355415, 0.587915");
+        }
+      }
+      internal_power () {
+        when : "!D&!Q";
+        rise_power (energy_5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          values ("0.0193297, 0.0193102, 0.0201117, 0.0218023, 0.0255248");
+        }
+        fall_power (energy_5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          values ("0.0229304, 0.0229107, 0.0238328, 0.0255961, 0.0291003");
+        }
+      }
+      internal_power () {
+        when : "D&Q";
+        rise_power (energy_5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          values ("0.0326051, 0.032544, 0.0332385, 0.0349169, 0.0386724");
+        }
+        fall_power (energy_5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          values ("0.0399439, 0.03993, 0.0408638, 0.0426484, 0.0461629");
+        }
+      }
+    }
+    pin (D) {
+      direction : "input";
+      nextstate_type : "data";
+      max_transition : 1.263;
+      capacitance : 0.00156796;
+      rise_capacitance : 0.00170277;
+      fall_capacitance : 0.00143315;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.0186, 0.51636, 1.263");
+          index_2 ("0.0186, 0.51636, 1.263");
+          values ( \
+            "-0.0491398, -0.0806657, -0.0465433", \
+            "0.0957461, 0.0530228, 0.0925844", \
+            "0.341651, 0.280979, 0.328099" \
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.0186, 0.51636, 1.263");
+          index_2 ("0.0186, 0.51636, 1.263");
+          values ( \
+            "-0.0642937, -0.0940333, -0.0602735", \
+            "-0.0985885, -0.128521, -0.0865253", \
+            "-0.126558, -0.156465, -0.102492" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.0186, 0.51636, 1.263");
+          index_2 ("0.0186, 0.51636, 1.263");
+          values ( \
+            "0.0863589, 0.116025, 0.0842814", \
+            "0.0523245, 0.0807297, 0.0537444", \
+            "0.0361738, 0.0645724, 0.0517894" \
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.0186, 0.51636, 1.263");
+          index_2 ("0.0186, 0.51636, 1.263");
+          values ( \
+            "0.0895, 0.117833, 0.0876147", \
+            "0.24802, 0.26567, 0.239925", \
+            "0.493808, 0.493808, 0.477017" \
+          );
+        }
+      }
+      internal_power () {
+        when : "!CLK";
+        rise_power (energy_5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          values ("0.000621831, 0.000618754, 0.000625659, 0.000626355, 0.000626519");
+        }
+        fall_power (energy_5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          values ("0.000576102, 0.00054455, 0.000521879, 0.000511742, 0.000502929");
+        }
+      }
+    }
+  }
+}

@@ -23,6 +23,8 @@ netlist writer is hdl21, .venv-hdl21 (hdl21 and ihp-hdl21).
 | `signoff` | sign-off of the library: DRC, LVS, extraction, abutment, LEF, logic, Liberty, arcs and the specification |
 | ngspice 45 | sizing and characterisation benches |
 | KLayout 0.30 (Python module `klayout`) | the stick writer |
+| OpenROAD-flow-scripts in $FLOW_HOME, with Yosys and OpenROAD | the routed block (`make block`) |
+| Icarus Verilog | the testbench of the routed block |
 | python3 3.11 | the scstick package |
 | the kit ihp-sg13g2 under $PDK_ROOT | models, rules and the reference cells |
 
@@ -58,6 +60,7 @@ tests/test_netlist.py holds it to the hdl21 output kept in tests/cases/hdl21.
 | Folder | Holds |
 |---|---|
 | cells/ | size tables (CELL.toml) and stick diagrams (CELL.stk) |
+| block/ | the routed block: RTL, ORFS configuration, tracks, constraints, testbench |
 | cdl/, lef/, lib/, verilog/ | committed copies of the built views, compared by `[[rebuilt]]` |
 | doc/ | template (spec.rst), stick format (stick.rst), cell pages, review table |
 | benches/ | ngspice benches |
@@ -67,4 +70,5 @@ tests/test_netlist.py holds it to the hdl21 output kept in tests/cases/hdl21.
 Built files go under build/, which is not committed. `make copies` renews
 cdl/, lef/, lib/ and verilog/ after a change that is meant. `make lib` runs
 the characterisation of every listed cell at tt and ss and prints its
-core-seconds per cell and corner.
+core-seconds per cell and corner. `make block` places and routes the block
+(doc/block.rst) and simulates its routed netlist.

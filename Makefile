@@ -17,7 +17,7 @@ LEF      := $(CELLS:%=build/lef/%.lef)
 SPICE    := $(CELLS:%=build/extracted/%.spice)
 CORNERS  := tt ss ff
 CELLLIB  := $(foreach corner,$(CORNERS),$(CELLS:%=build/lib/$(corner)/%.lib))
-LIBRARY  := $(CORNERS:%=build/lib/%/scstick_%.lib)
+LIBRARY  := $(foreach corner,$(CORNERS),build/lib/$(corner)/scstick_$(corner).lib)
 MODELS   := $(CELLS:%=build/verilog/%.v)
 CHARSRC  := scstick/char.py scstick/liberty.py scstick/verilog.py scstick/spice.py scstick/search.py
 
@@ -73,7 +73,7 @@ lib: $(LIBRARY) $(MODELS)
 build/lib/tt/%.lib build/lib/ss/%.lib build/lib/ff/%.lib build/verilog/%.v: build/extracted/%.spice build/lef/%.lef cells/%.toml $(CHARSRC) | setup
 	$(SCSTICK) char $* --corner $(subst $(eval) ,$(comma),$(CORNERS))
 
-$(LIBRARY): $(CELLLIB) $(CONFIG)
+$(LIBRARY) &: $(CELLLIB) $(CONFIG)
 	$(SCSTICK) char --merge --corner $(subst $(eval) ,$(comma),$(CORNERS))
 
 # ---------------------------------------------------------------------------

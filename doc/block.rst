@@ -84,6 +84,7 @@ on its output. They are listed in the table below.
    * - Testbench on the routed netlist
      - 16 counts up and down, no error
 
-The block's core-seconds are printed by the block step of .ci/run. At 3 %
+The block step of .ci/run (ORFS and the testbench) took 110.9 core-seconds
+on a fresh clone on an 8-core machine (2026-12-20). At 3 %
 utilisation the Metal2 inside ddff_1 costs the router nothing, so a dense
 block is still to be tried (signoff/pending, review finding F1).

@@ -63,6 +63,7 @@ class Cell:
     output: str
     states: dict = field(default_factory=dict)    # (clk, q) -> {node: share of VDD}
     area:   float = 0.0
+    ties:   dict = field(default_factory=dict)    # input held at a level: pin -> 0 or 1
 
     @property
     def inputs(self):
@@ -91,8 +92,12 @@ def load_cell(name, root=ROOT):
         raise CharError(f"{path}: [char.state] lacks {sorted(missing)}")
 
     lef = pathlib.Path(root) / "build" / "lef" / f"{name}.lef"
+    ties = dict(char.get("ties", {}))
+    for pin, level in ties.items():
+        if pin not in data["ports"] or level not in (0, 1):
+            raise CharError(f"{path}: [char] ties {pin} = {level!r}, not a port at 0 or 1")
     return Cell(name, tuple(data["ports"]), char["clock"], char["data"], char["output"],
-                states, lef_area(lef))
+                states, lef_area(lef), ties)
 
 
 def lef_area(path):
@@ -156,8 +161,10 @@ def netlist_path(cell, root=ROOT):
 
 
 def instance(cell):
+    """The cell, and a source on each input held at a level."""
     nets = " ".join(cell.ports)
-    return f"XDUT {nets} {cell.name}"
+    lines = [f"V{pin} {pin} 0 {{{level}*vdd}}" for pin, level in sorted(cell.ties.items())]
+    return "\n".join(lines + [f"XDUT {nets} {cell.name}"])
 
 
 def transient_deck(cell, corner, clk, q, netlist, header=None):

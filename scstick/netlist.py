@@ -95,6 +95,20 @@ def plain_cdl(cell_name, cell):
     return cdl_text(cell_name, cell.name, cell.ports, lines)
 
 
+def simulation_text(cell, extra=()):
+    """The table as an ngspice subcircuit with no wiring, for schematic
+    benches: the kit's MOS models are subcircuits, so devices are X lines.
+    extra holds further lines (wiring capacitors, say) placed inside."""
+    lines = [f"* {cell.name} from cells/{cell.name}.toml, schematic, no wiring",
+             f".subckt {cell.name} {' '.join(cell.ports)}"]
+    for device in cell.devices:
+        lines.append(f"X{device.name} {device.d} {device.g} {device.s} {device.bulk} {device.model} "
+                     f"w={device.w:.2f}u l={device.l:.2f}u")
+    lines += list(extra)
+    lines.append(f".ends {cell.name}")
+    return "\n".join(lines) + "\n"
+
+
 # ---------------------------------------------------------------------------
 # hdl21 writer
 # ---------------------------------------------------------------------------

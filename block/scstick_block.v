@@ -10,6 +10,7 @@ module scstick_block (
     input  wire       CLK,
     input  wire       UP,
     input  wire       CLEAR_B,
+    input  wire       SLEEP_B,
     output wire [3:0] Q
 );
 
@@ -24,6 +25,6 @@ module scstick_block (
     ddff_1 bit0 (.Q(Q[0]), .CLK(CLK), .D(next[0]));
     ddff_1 bit1 (.Q(Q[1]), .CLK(CLK), .D(next[1]));
     ddff_1 bit2 (.Q(Q[2]), .CLK(CLK), .D(next[2]));
-    ddff_1 bit3 (.Q(Q[3]), .CLK(CLK), .D(next[3]));
+    ddff_slp_1 bit3 (.Q(Q[3]), .CLK(CLK), .D(next[3]), .SLEEP_B(SLEEP_B));
 
 endmodule

@@ -11,13 +11,14 @@ module tb_scstick_block;
     reg        clk = 1'b0;
     reg        up = 1'b1;
     reg        clear_b = 1'b0;
+    reg        sleep_b = 1'b1;
     wire [3:0] q;
 
     reg [3:0]  expected [0:7];
     integer    step;
     integer    errors = 0;
 
-    scstick_block dut (.CLK(clk), .UP(up), .CLEAR_B(clear_b), .Q(q));
+    scstick_block dut (.CLK(clk), .UP(up), .CLEAR_B(clear_b), .SLEEP_B(sleep_b), .Q(q));
 
     always #(PERIOD / 2) clk = ~clk;
 

@@ -8,9 +8,11 @@ scstick_block
 scstick_block is the routed block of the library. It is the 4-bit Johnson
 up/down counter of "Design of Low Power Dual Dynamic Node Flip-Flop Using
 Sleep Transistor with NMOS", section 5, with its four bits on ddff_1 and its
-next-state logic on kit cells. ddff_1 has no reset, so a synchronous clear is
-added. Every row cell of signoff/scstick.toml is used, and the block grows as
-cells are added. The ports are listed in the table below.
+next-state logic on kit cells. Bits 0 to 2 are ddff_1 and bit 3 is
+ddff_slp_1, whose SLEEP_B comes from a port. ddff_1 has no reset, so a
+synchronous clear is added. Every row cell of signoff/scstick.toml is used,
+and the block grows as cells are added. The ports are listed in the table
+below.
 
 .. list-table:: Ports of scstick_block
    :header-rows: 1
@@ -28,6 +30,9 @@ cells are added. The ports are listed in the table below.
    * - CLEAR_B
      - input
      - 0 loads 0000 at the next rising edge
+   * - SLEEP_B
+     - input
+     - SLEEP_B of bit 3; CLK must be low while it is low
    * - Q[3:0]
      - output
      - count
@@ -55,14 +60,15 @@ router's seed is OR_SEED = 1. Outputs are under build/block/, and the
 with the kit's models and verilog/ddff_1.v, with their specify delays
 (block/tb_scstick_block.v). The testbench clears the counter, counts up
 through all eight states back to 0000 and down again, and reads Q in the CLK
-low phase after every edge. The step fails unless the log ends in its PASS
+low phase after every edge, with SLEEP_B high. The Verilog model of
+ddff_slp_1 does not model sleep, so the testbench does not exercise it. The step fails unless the log ends in its PASS
 line.
 
 3. Results
 ==========
 
-The figures below come from the run of ``make block`` beside this page's
-commit (build/block/reports and logs) and from ``signoff run --only routed``
+The figures below come from the run of ``make block`` on the sources of
+this page's commit (build/block/reports and logs) and from ``signoff run --only routed``
 on its output. They are listed in the table below.
 
 .. list-table:: scstick_block after routing
@@ -72,19 +78,19 @@ on its output. They are listed in the table below.
    * - Figure
      - Value
    * - Cells after synthesis
-     - 4 ddff_1 and 13 kit cells, 382.8 um2 (ddff_1 70 %)
+     - 3 ddff_1, 1 ddff_slp_1 and 13 kit cells, 397.4 um2
    * - Placed instances after routing, with clock buffers and fill
-     - 3653
+     - 3645
    * - Design area after routing
-     - 470 um2, 3 % of the core
+     - 499 um2, 4 % of the core
    * - Worst setup slack at 5 ns, slow and fast corners
-     - 3.06 ns, shortest period 1.94 ns
+     - 2.96 ns, shortest period 2.04 ns
    * - routed check (kit DRC and LVS of the block)
-     - no DRC violation, 220 devices match
+     - no DRC violation, 233 devices match
    * - Testbench on the routed netlist
      - 16 counts up and down, no error
 
 The block step of .ci/run (ORFS and the testbench) took 110.9 core-seconds
-on a fresh clone on an 8-core machine (2026-12-20). At 3 %
+on a fresh clone on an 8-core machine (2026-12-20, with ddff_1 alone). At 4 %
 utilisation the Metal2 inside ddff_1 costs the router nothing, so a dense
 block is still to be tried (signoff/pending, review finding F1).

@@ -60,12 +60,16 @@ signoff/pending.
      - high
      - Footers under INV2 and INV4 only. See also case S1 below, which
        removes the footer under INV4 as well.
-     - Sleep bench of ddff_slp_1, not built yet.
+     - Bench ddff_slp_1_sleep: both values kept through 1 ms of sleep at
+       125 C over five models, Q driven (doc/cells/ddff_slp_1.rst).
    * - R7
      - A sleep/awake leakage ratio of 0.2 is out of reach.
      - high
      - Sleep devices on the clock buffer and chain, limit 0.5, footer study.
-     - Footer study and row ddff_slp_1_sleep_leakage, not built yet.
+     - Footer study (benches/footer/results.rst) and row
+       ddff_slp_1_sleep_leakage: 0.941 at tt and 0.958 at ss, missed and
+       listed. The sleep devices that the cell's rules allow reach under 5 %
+       of the leakage.
    * - R8
      - Retention was measured where X2 does not decay.
      - medium
@@ -131,13 +135,15 @@ such case has a row in signoff/pending.
    * - S1
      - In ddff_slp_1 nothing holds a stored one in sleep, and a 1 us sleep
        bench hides it.
-     - held, not built yet
+     - held, fixed
      - Variant of ddff_1 with footers under INV2 and INV4, 125 C, five models
        (benches/review, ``python3 benches/review/run_review.py``): a stored
        one flips after 0.43 us (ff) to 13.3 us (ss), so a 1 us bench catches
        it at ff only. With INV4 on VSS and a PMOS gated by CLKN in series
-       with MP2, both values are held through 1 ms in all 20 runs. The rule
-       and a 1 ms sleep bench are in doc/cells/ddff_slp_1.rst.
+       with MP2, both values are held through 1 ms in all 20 runs. The cell
+       as drawn keeps INV4 on VSS and holds X2 high with CLK low through MPK
+       (gate CLKD); the bench ddff_slp_1_sleep keeps both values through 1 ms
+       at 125 C over five models on the extracted netlist, at tt and ss.
    * - S2
      - One strike on a shared write-enable, CLKI or reset net rewrites the
        DICE cell, and no bench strikes these nets.
@@ -170,14 +176,15 @@ such case has a row in signoff/pending.
        doc/cells/dice_ddff_1.rst.
    * - S6
      - No limit says how long SLEEP_B must be high before CLK rises.
-     - wrong for the variant run
+     - wrong for the variant run and for the final cell
      - Variant of ddff_1 with a sleep NMOS under MNB0 (benches/review): the
        node under MNB0 stays within 35 mV of VSS in sleep, and the first
        clock-to-Q after wake-up is within 1.3 % of the settled one even with
        CLK rising together with SLEEP_B, at tt and ss. The final cell has
-       further sleep devices on the chain that were not run, so the first
-       capture after wake-up stays a bench of ddff_slp_1 (rule 2 of
-       doc/cells/ddff_slp_1.rst).
+       further sleep devices on the chain, and the bench ddff_slp_1_sleep
+       captures with CLK rising together with SLEEP_B and 50 to 500 ps later:
+       clock-to-Q within 0.4 % of the settled one at tt and ss (extracted),
+       so no delay is needed.
 
 3. Review of the changed plan
 =============================
@@ -211,7 +218,7 @@ are listed in the table below.
        writer counts only crossings at which a Via1 with its end caps keeps
        M1.b and M2.b (tests/test_stick.py, test_pin_under_metal2). The loss
        of vertical Metal2 over the cell and the fill over it are judged in
-       the routed block, which routes clean with four ddff_1 at 3 %
+       the routed block, which routes clean with four registers at 3 to 4 %
        utilisation. A dense block is not tried yet (signoff/pending).
    * - F2
      - The platform's track script puts Metal2 at a 0.42 um pitch and

@@ -6,6 +6,7 @@ import argparse
 import concurrent.futures
 import contextlib
 import dataclasses
+import decimal
 import math
 import os
 import pathlib
@@ -14,8 +15,9 @@ import resource
 import sys
 import threading
 import traceback
+import unittest.mock
 
-from scstick import char, search, spice
+from scstick import char, netlist, search, spice, table
 
 ROOT = char.ROOT
 
@@ -66,9 +68,10 @@ def from_signoff(environ=None):
     return corner
 
 
-def local(name, folder, cell="ddff_1", root=ROOT):
-    """A corner of spice.CORNERS for a run outside signoff, on the netlist
-    of build/extracted, with a header of the same form as signoff's."""
+def local(name, folder, cell="ddff_1", root=ROOT, netlist=None):
+    """A corner of spice.CORNERS for a run outside signoff, with a header of
+    the same form as signoff's, on the given netlist or else on the one of
+    build/extracted."""
     if name not in spice.CORNERS:
         raise BenchError(f"unknown corner {name!r} (known: {', '.join(spice.CORNERS)})")
     process, vdd, temp = spice.CORNERS[name]
@@ -76,9 +79,13 @@ def local(name, folder, cell="ddff_1", root=ROOT):
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "header.spice"
     header.write_text(f"* {name}, written by scstick/cellbench.py\n" + spice.header(process, vdd, temp))
-    netlist = (pathlib.Path(root) / "build" / "extracted" / f"{cell}.spice").resolve()
+    if netlist is None:
+        netlist = (pathlib.Path(root) / "build" / "extracted" / f"{cell}.spice").resolve()
+        if not netlist.is_file():
+            raise BenchError(f"{netlist}: no extracted netlist (run make extract)")
+    netlist = pathlib.Path(netlist).resolve()
     if not netlist.is_file():
-        raise BenchError(f"{netlist}: no extracted netlist (run make extract)")
+        raise BenchError(f"{netlist}: no such file")
     return Corner(name, process, vdd, temp, header, netlist, folder)
 
 
@@ -106,8 +113,32 @@ def with_process(corner, process, temp, folder):
 
 
 # ---------------------------------------------------------------------------
-# Netlists
+# Cells and netlists
 # ---------------------------------------------------------------------------
+
+def load_cell(name, root=ROOT):
+    """The [char] description of a cell. The benches use no area, so a cell
+    whose layout is not drawn yet (no LEF) is loaded with an area of 0."""
+    lef = pathlib.Path(root) / "build" / "lef" / f"{name}.lef"
+    if lef.is_file():
+        return char.load_cell(name, root)
+    with unittest.mock.patch.object(char, "lef_area", return_value=0.0):
+        return char.load_cell(name, root)
+
+
+def schematic(name, folder, root=ROOT):
+    """The size table of a cell as a simulation netlist with no wiring,
+    written in folder."""
+    try:
+        text = netlist.simulation_text(table.load(table.table_path(name, root)))
+    except table.TableError as error:
+        raise BenchError(str(error))
+    folder = pathlib.Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}_schematic.spice"
+    path.write_text(text)
+    return path
+
 
 def subckt(text, name):
     """Port line and body of one subcircuit of a netlist."""
@@ -197,6 +228,16 @@ def figure_lines(figures):
     return lines, errors
 
 
+def upward(value, digits=6):
+    """value rounded up to the digits that figure_lines prints, so that a
+    figure just past a maximum is not printed at it."""
+    if value == 0 or not math.isfinite(value):
+        return value
+    exponent = decimal.Decimal(repr(abs(value))).adjusted()
+    step = decimal.Decimal(1).scaleb(exponent - digits + 1)
+    return float(decimal.Decimal(repr(value)).quantize(step, rounding=decimal.ROUND_CEILING))
+
+
 def own_core_seconds():
     usage = resource.getrusage(resource.RUSAGE_SELF)
     return usage.ru_utime + usage.ru_stime
@@ -248,19 +289,29 @@ def run_jobs(jobs, folder, ledger, workers=None):
     return results, errors
 
 
-def arguments(prog, argv):
+def arguments(prog, argv, cell="ddff_1"):
     parser = argparse.ArgumentParser(prog=prog)
     parser.add_argument("--corner", help="run outside signoff at this corner of scstick/spice.py")
     parser.add_argument("--folder", help="run folder outside signoff (default build/benches/NAME/CORNER)")
-    parser.add_argument("--cell", default="ddff_1")
+    parser.add_argument("--cell", default=cell)
+    source = parser.add_mutually_exclusive_group()
+    source.add_argument("--netlist", help="netlist outside signoff (default build/extracted/CELL.spice)")
+    source.add_argument("--schematic", action="store_true",
+                        help="outside signoff, simulate the size table of cells/CELL.toml with no wiring")
     parser.add_argument("--jobs", type=int, default=None)
-    return parser.parse_args(argv)
+    args = parser.parse_args(argv)
+    if (args.netlist or args.schematic) and not args.corner:
+        parser.error("--netlist and --schematic need --corner; signoff hands the netlist")
+    return args
 
 
 def corner_of(args, bench, root=ROOT):
     if args.corner:
         folder = args.folder or pathlib.Path(root) / "build" / "benches" / bench / args.corner
-        return local(args.corner, folder, args.cell, root)
+        path = args.netlist
+        if args.schematic:
+            path = schematic(args.cell, folder, root)
+        return local(args.corner, folder, args.cell, root, path)
     return from_signoff()
 
 

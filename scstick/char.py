@@ -161,9 +161,11 @@ def netlist_path(cell, root=ROOT):
 
 
 def instance(cell):
-    """The cell, and a source on each input held at a level."""
+    """The cell, and a source on each input held at a level (PWL, so that a
+    run can move it)."""
     nets = " ".join(cell.ports)
-    lines = [f"V{pin} {pin} 0 {{{level}*vdd}}" for pin, level in sorted(cell.ties.items())]
+    lines = [f"V{pin} {pin} 0 PWL(0 {{{level}*vdd}} 1 {{{level}*vdd}})"
+             for pin, level in sorted(cell.ties.items())]
     return "\n".join(lines + [f"XDUT {nets} {cell.name}"])
 
 
@@ -223,15 +225,20 @@ class Bench:
         self.vdd = corner[1]
         self.settled = {}
         self.last = {}
+        self.state_q = q
         self.session = spice.Session(folder, transient_deck(cell, corner, clk, q, netlist, header))
 
-    def run(self, clk, data, load, tstop, lines, names, may_fail=()):
-        """clk and data are (start level, events, slew in ns)."""
+    def run(self, clk, data, load, tstop, lines, names, may_fail=(), tie=None):
+        """clk and data are (start level, events, slew in ns); tie moves one
+        tied input as (pin, events, slew), and the others stay at their level."""
         vdd = self.vdd
         text = [f"alter @v{self.cell.clock.lower()}[pwl] = [ {pwl_text(pwl(clk[0], clk[1], ramp(clk[2]), vdd))} ]",
                 f"alter @v{self.cell.data.lower()}[pwl] = [ {pwl_text(pwl(data[0], data[1], ramp(data[2]), vdd))} ]",
-                f"alter cl {load * 1e-12:.6g}",
-                f"tran {TSTEP:g} {tstop:.6g}"]
+                f"alter cl {load * 1e-12:.6g}"]
+        for pin, level in sorted(self.cell.ties.items()):
+            events, slew = (tie[1], tie[2]) if tie and tie[0] == pin else ([], clk[2])
+            text.append(f"alter @v{pin.lower()}[pwl] = [ {pwl_text(pwl(level, events, ramp(slew), vdd))} ]")
+        text.append(f"tran {TSTEP:g} {tstop:.6g}")
         text += [line.format(vdd=vdd, half=vdd / 2, low=0.2 * vdd, high=0.8 * vdd, tstop=tstop - 1e-12)
                  for line in lines]
         return self.session.measure("\n".join(text), names, may_fail)
@@ -315,6 +322,26 @@ def toggle_task(bench, pin, slew, state):
     return {"rise": -found["erise"] * vdd, "fall": -found["efall"] * vdd,
             "rise_window": middle - (rise - full / 2), "fall_window": tstop - middle,
             "cap_rise": -found["crise"] / vdd, "cap_fall": found["cfall"] / vdd}
+
+
+def tie_task(bench, pin, slew):
+    """A tied input away from its level and back with CLK low: the charge
+    drawn from its source on each edge, as a capacitance."""
+    cell = bench.cell
+    level = cell.ties[pin]
+    full = ramp(slew)
+    first = LEAD + full / 2
+    second = first + full + SETTLE
+    tstop = second + full / 2 + SETTLE
+    middle = second - full / 2
+    source = f"v{pin.lower()}"
+    lines = [f"meas tran cfirst integ i({source}) from={first - full / 2:.6g} to={middle:.6g}",
+             f"meas tran csecond integ i({source}) from={middle:.6g} to={{tstop}}"]
+    found = bench.run((0, [], slew), (bench.state_q, [], slew), LOADS[0], tstop, lines,
+                      ["cfirst", "csecond"], tie=(pin, [(first, 1 - level), (second, level)], slew))
+    vdd = bench.vdd
+    charges = {1 - level: found["cfirst"], level: found["csecond"]}
+    return {"cap_rise": -charges[1] / vdd, "cap_fall": charges[0] / vdd}
 
 
 SETTLED_LOW = 2.5e-9    # CLK low before the reference edge of a low pulse
@@ -474,6 +501,7 @@ def plan(cell):
                   for s in range(n)]
         if d:
             tasks += [(("data_energy", (0, s)), toggle_task, (cell.data, SLEWS[s], 0)) for s in range(n)]
+            tasks += [(("tie", pin), tie_task, (pin, SLEWS[0])) for pin in sorted(cell.ties)]
         jobs.append(Job(f"edge_{d}", 0, 1 - d, tasks))
     for kind in ("setup", "hold"):
         for d_new in (1, 0):
@@ -556,7 +584,7 @@ def characterise(cell, corner_name, root=ROOT, workers=None):
               "corner": {"name": corner_name, "vdd": corner[1], "temp": corner[2]},
               "grid": grid(),
               "delay": {}, "clock_energy": {}, "data_energy": {}, "setup": {}, "hold": {},
-              "width": {}, "leakage": {}, "runs": progress.runs}
+              "width": {}, "leakage": {}, "tie": {}, "ties": dict(cell.ties), "runs": progress.runs}
     for (kind, key), value in found.items():
         result[kind][key] = value["value"] if kind in ("setup", "hold", "width") else value
     return result, seconds
@@ -620,7 +648,7 @@ def write_verilog(cell, root=ROOT, corner="tt"):
         raise CharError(f"{path}: no typical Liberty of {cell.name}")
     groups = liberty.cells_of(path.read_text(), path)
     text = verilog.flip_flop(cell.name, cell.clock, cell.data, cell.output, groups[cell.name],
-                             liberty.condition_name(corner_dict(corner)))
+                             liberty.condition_name(corner_dict(corner)), cell.ties)
     out = pathlib.Path(root) / "build" / "verilog" / f"{cell.name}.v"
     write_atomic(out, text)
     return out

@@ -160,6 +160,8 @@ def flip_flop(result):
     vdd = result["corner"]["vdd"]
     n, m, k = len(slews), len(loads), len(constraint)
     leak = result["leakage"]      # (clk, d, q): W
+    ties = result.get("ties", {})
+    tie_when = "".join(f"{pin if level else '!' + pin}&" for pin, level in sorted(ties.items()))
 
     def ns(value):
         return value * 1e9
@@ -206,7 +208,8 @@ def flip_flop(result):
     for (c_level, d_level, q_level), value in sorted(leak.items()):
         lines += ["    leakage_power () {",
                   f"      value : {number(value * 1e12)};",
-                  f"      when : \"{when_text((clock, data, output), (c_level, d_level, q_level))}\";",
+                  f"      when : \"{when_text((clock, data), (c_level, d_level))}&{tie_when}"
+                  f"{when_text((output,), (q_level,))}\";",
                   "    }"]
     lines += ["    ff (IQ,IQN) {",
               f"      clocked_on : \"{clock}\";",
@@ -275,7 +278,20 @@ def flip_flop(result):
               f"        when : \"!{clock}\";"]
     lines += table1("rise_power", f"energy_{n}", pin_energy("data_energy", 0, "rise"), 8, slews)
     lines += table1("fall_power", f"energy_{n}", pin_energy("data_energy", 0, "fall"), 8, slews)
-    lines += ["      }", "    }", "  }"]
+    lines += ["      }", "    }"]
+
+    # inputs held at a level (the cell's legal states)
+    for pin in sorted(ties):
+        caps = result["tie"][pin]
+        rise, fall = caps["cap_rise"] * 1e12, caps["cap_fall"] * 1e12
+        lines += [f"    pin ({pin}) {{",
+                  "      direction : \"input\";",
+                  f"      max_transition : {number(grid['max_transition'])};",
+                  f"      capacitance : {number((rise + fall) / 2)};",
+                  f"      rise_capacitance : {number(rise)};",
+                  f"      fall_capacitance : {number(fall)};",
+                  "    }"]
+    lines += ["  }"]
     return "\n".join(lines) + "\n"
 
 

@@ -73,17 +73,20 @@ def figures(cell_text, clock, data, output):
     }
 
 
-def flip_flop(name, clock, data, output, cell_text, condition):
+def flip_flop(name, clock, data, output, cell_text, condition, ties=()):
     value = {key: f"{number:.4f}" for key, number in figures(cell_text, clock, data, output).items()}
+    inputs = ", ".join([clock, data] + list(ties))
+    held = ("".join(f"\n// {pin} must be held at {level}; the model does not use it."
+                    for pin, level in sorted(dict(ties).items())) if ties else "")
     return f"""// {name}: rising-edge flip-flop of scstick.
 // Written by scstick char from the Liberty of {condition}; delays, setup, hold
-// and widths are its entries at CLK and D slew 18.6 ps and 23.4 fF on {output}.
+// and widths are its entries at CLK and D slew 18.6 ps and 23.4 fF on {output}.{held}
 `timescale 1ns/1ps
 `celldefine
-module {name} ({output}, {clock}, {data});
+module {name} ({output}, {inputs});
 
 	output {output};
-	input {clock}, {data};
+	input {inputs};
 	reg notifier;
 	reg IQ;
 

@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# test_benches.py      signoff benches of ddff_1 and their second methods
+# test_benches.py      signoff benches of ddff cells and their second methods
 # ---------------------------------------------------------------------------
 
 import importlib.util
@@ -278,6 +278,88 @@ def test_signoff_run_fails_on_broken_output(fake_ngspice, tmp_path, capsys):
     fake_ngspice.setenv("FAKE_NGSPICE", "silent")
     assert retention.main([]) == 1
     assert "clk_low_ns" not in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("mode", ["garbled", "exit"])
+@pytest.mark.parametrize("bench", ["timing", "retention"])
+def test_sleep_cell_bench_fails_on_broken_output(bench, mode, fake_ngspice, tmp_path, capsys):
+    module = {"timing": timing, "retention": retention}[bench]
+    fake_ngspice.setenv("FAKE_NGSPICE", mode)
+    status = module.main(["--cell", "ddff_slp_1", "--corner", "tt", "--schematic",
+                          "--folder", str(tmp_path / "runs")])
+    out = capsys.readouterr()
+    assert status == 1
+    assert f"ddff_slp_1_{bench}: " in out.err and "ddff_1_" not in out.err
+    assert [line.split()[0] for line in out.out.splitlines() if " = " in line] == ["core_seconds"]
+
+
+# ---------------------------------------------------------------------------
+# ddff_slp_1 on the same benches, schematic
+# ---------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def slp_cell():
+    return cellbench.load_cell("ddff_slp_1")
+
+
+@pytest.fixture(scope="module")
+def slp_tt():
+    folder = RUNS / "slp_tt"
+    return cellbench.local("tt", folder, netlist=cellbench.schematic("ddff_slp_1", folder))
+
+
+def test_cell_loads_without_a_lef(tmp_path):
+    (tmp_path / "cells").mkdir()
+    shutil.copy(ROOT / "cells" / "ddff_slp_1.toml", tmp_path / "cells")
+    with pytest.raises(char.CharError, match="no LEF"):
+        char.load_cell("ddff_slp_1", tmp_path)
+    cell = cellbench.load_cell("ddff_slp_1", tmp_path)
+    assert cell.area == 0.0 and cell.ties == {"SLEEP_B": 1}
+    assert char.lef_area(ROOT / "build" / "lef" / "ddff_1.lef") > 0
+
+
+def test_local_corner_on_a_given_netlist(tmp_path):
+    netlist = cellbench.schematic("ddff_slp_1", tmp_path)
+    corner = cellbench.local("tt", tmp_path / "run", "ddff_slp_1", netlist=netlist)
+    assert corner.netlist == netlist and ".subckt ddff_slp_1 " in netlist.read_text()
+    with pytest.raises(cellbench.BenchError, match="no such file"):
+        cellbench.local("tt", tmp_path / "run", "ddff_slp_1", netlist=tmp_path / "none.spice")
+
+
+def test_netlist_only_outside_signoff():
+    with pytest.raises(SystemExit):
+        cellbench.arguments("bench", ["--netlist", "cell.spice"])
+    with pytest.raises(SystemExit):
+        cellbench.arguments("bench", ["--corner", "tt", "--netlist", "cell.spice", "--schematic"])
+
+
+def test_threshold_deck_of_ddff_1_unchanged(cell, tt, tmp_path):
+    """The deck as it was before the bench took other cells."""
+    assert timing.threshold_deck(cell, tt, tmp_path) == "\n".join([
+        "ddff_1 INV1 threshold", f".include {tt.header}", ".include exposed.spice", "VDD VDD 0 {vdd}",
+        "VSS VSS 0 0", "VCLK CLK 0 0", "VD D 0 0", "VX1 x1 0 0", "XDUT Q CLK D VDD VSS x1 ddff_1_x1",
+        ".end", ""])
+    assert (tmp_path / "exposed.spice").read_text().startswith(
+        "* ddff_1 with X1 as a port, written by ddff_1_timing\n.subckt ddff_1_x1 Q CLK D VDD VSS x1\n")
+
+
+def test_sleep_b_held_high_in_the_decks(slp_cell, slp_tt, tmp_path):
+    deck = timing.threshold_deck(slp_cell, slp_tt, tmp_path)
+    assert "\nVSLEEP_B SLEEP_B 0 PWL(0 {1*vdd} 1 {1*vdd})\nXDUT Q CLK D SLEEP_B VDD VSS x1 ddff_slp_1_x1\n" in deck
+    assert "\n.subckt ddff_slp_1_x1 Q CLK D SLEEP_B VDD VSS x1\n" in (tmp_path / "exposed.spice").read_text()
+    deck = char.transient_deck(slp_cell, (slp_tt.process, slp_tt.vdd, slp_tt.temp), 0, 1, slp_tt.netlist,
+                               slp_tt.header)
+    assert "\nVSLEEP_B SLEEP_B 0 PWL(0 {1*vdd} 1 {1*vdd})\nXDUT Q CLK D SLEEP_B VDD VSS ddff_slp_1\n" in deck
+
+
+def test_sleep_cell_keeps_a_one_to_the_ceiling(slp_cell, slp_tt):
+    """At fs, where ddff_1 loses a stored one after about 15 us of CLK low,
+    MPK holds X2 in ddff_slp_1 and the run reaches the ceiling."""
+    found, notes, _, errors = retention.run(slp_cell, slp_tt, processes=("fs",))
+    assert errors == []
+    assert found["clk_low_ns"] == found["clk_low_fs_ns"] == retention.CEILING * 1e9
+    assert found["x2_after_fall_fs_mv"] > 0.99e3 * slp_tt.vdd
+    assert any("fs kept Q for the whole ceiling" in note for note in notes)
 
 
 # ---------------------------------------------------------------------------

@@ -14,9 +14,10 @@ def simulate(root, folder):
     """The testbench on the block's RTL and the Verilog model of ddff_1;
     returns the exit status and what vvp printed."""
     folder.mkdir(parents=True, exist_ok=True)
+    models = sorted(str(path) for path in (ROOT / "verilog").glob("*.v"))
     compiled = subprocess.run(["iverilog", "-g2012", "-gspecify", "-o", str(folder / "tb.vvp"),
                                "-s", "tb_scstick_block", str(root / "block" / "tb_scstick_block.v"),
-                               str(root / "block" / "scstick_block.v"), str(ROOT / "verilog" / "ddff_1.v")],
+                               str(root / "block" / "scstick_block.v"), *models],
                               capture_output=True, text=True)
     assert compiled.returncode == 0, compiled.stderr
     run = subprocess.run(["vvp", "-n", str(folder / "tb.vvp")], capture_output=True, text=True)

@@ -323,3 +323,58 @@ def test_condition_names():
     assert liberty.condition_name(char.corner_dict("tt")) == "tt_1p20V_25C"
     assert liberty.condition_name(char.corner_dict("ss")) == "ss_1p08V_125C"
     assert liberty.condition_name({"name": "ff", "vdd": 1.32, "temp": -40}) == "ff_1p32V_m40C"
+
+
+# ---------------------------------------------------------------------------
+# Inputs held at a level
+# ---------------------------------------------------------------------------
+
+def test_a_tied_input_gets_a_pin_and_enters_the_leakage_states():
+    result = synthetic()
+    result["ties"] = {"SLEEP_B": 1}
+    result["tie"] = {"SLEEP_B": {"cap_rise": 1.2e-15, "cap_fall": 1.0e-15}}
+    text = liberty.flip_flop(result)
+    pin = verilog.group(text, "pin (SLEEP_B)")
+    assert 'direction : "input";' in pin
+    assert "capacitance : 0.0011;" in pin and "rise_capacitance : 0.0012;" in pin
+    whens = re.findall(r'when : "([^"]*)";', text.split("ff (IQ,IQN)")[0])
+    assert len(whens) == 8 and all("&SLEEP_B&" in when for when in whens)
+
+    model = verilog.flip_flop("ddff_slp_1", "CLK", "D", "Q", text, "tt_1p20V_25C", {"SLEEP_B": 1})
+    assert "module ddff_slp_1 (Q, CLK, D, SLEEP_B);" in model
+    assert "input CLK, D, SLEEP_B;" in model
+
+
+def test_a_tie_that_is_no_port_fails(tmp_path):
+    (tmp_path / "cells").mkdir()
+    text = (ROOT / "cells" / "ddff_slp_1.toml").read_text().replace("ties   = {SLEEP_B = 1}",
+                                                                      "ties   = {SLEEP = 1}")
+    (tmp_path / "cells" / "ddff_slp_1.toml").write_text(text)
+    with pytest.raises(char.CharError, match="ties SLEEP"):
+        char.load_cell("ddff_slp_1", tmp_path)
+
+
+def test_sleep_b_capacitance_against_an_ac_run(tmp_path):
+    """signoff does not simulate SLEEP_B's capacitance (no legal sequence
+    moves it), so the committed typical Liberty is held to a second method:
+    the small-signal input capacitance of the extracted cell at SLEEP_B high,
+    CLK and D low, from an AC run (Im(Y) / omega at 10 MHz). The Liberty
+    value is charge over swing on a full edge, which also counts the gates
+    that switch; they agreed within 20 % when this was written, and a
+    factor of 1.5 is allowed, tight enough to catch a factor of two."""
+    netlist = ROOT / "build" / "extracted" / "ddff_slp_1.spice"
+    assert netlist.exists(), "run make extract first"
+    library = (ROOT / "lib" / "tt" / "scstick_tt.lib").read_text()
+    pin = verilog.group(verilog.group(library, "cell (ddff_slp_1)"), "pin (SLEEP_B)")
+    stated = float(re.search(r"\n\s*capacitance : ([0-9.e+-]+);", pin).group(1)) * 1e-12
+
+    deck = "\n".join(["ddff_slp_1 SLEEP_B capacitance", spice.header("tt", 1.2, 25).rstrip(),
+                      f".include {netlist}", "VDD VDD 0 1.2", "VSS VSS 0 0", "VCLK CLK 0 0", "VD D 0 0",
+                      "VS SLEEP_B 0 DC 1.2 AC 1", "XDUT Q CLK D SLEEP_B VDD VSS ddff_slp_1",
+                      "CL Q 0 1f", ".end", ""])
+    with spice.Session(tmp_path / "ac", deck) as session:
+        found = session.measure("ac lin 1 10meg 10meg\nlet cin = -imag(i(vs)) / (2 * pi * 10e6)\nprint cin",
+                                ["cin"])
+    measured = found["cin"]
+    assert measured > 0
+    assert 1 / 1.5 < stated / measured < 1.5, (stated, measured)

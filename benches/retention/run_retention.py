@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ---------------------------------------------------------------------------
-# run_retention.py      CLK-low retention bench of ddff_1
+# run_retention.py      CLK-low retention bench of ddff cells
 # ---------------------------------------------------------------------------
 
 import functools
@@ -12,7 +12,8 @@ sys.path.insert(0, str(ROOT))
 
 from scstick import cellbench, char  # noqa: E402
 
-NAME = "ddff_1_retention"
+KIND = "retention"
+NAME = f"ddff_1_{KIND}"      # with --cell, CELL_retention
 
 PROCESSES  = ("tt", "ss", "fs", "sf", "ff")
 TEMP       = 125                      # C, for every process
@@ -58,6 +59,9 @@ def waveforms(vdd, stored, ceiling):
 # longest CLK low that keeps Q within 10 % of its rail is the first time
 # after the CLK fall (50 %) at which Q falls through 90 % of VDD. A run that
 # keeps Q to the end reports the ceiling, and says so.
+#
+# In ddff_slp_1 the keeper MPK holds X2 up while a one is stored, so every
+# process is expected to reach the ceiling there.
 
 def hold_run(cell, corner, process, stored, folder, ledger, ceiling=CEILING):
     """One CLK-low run with a one (or a zero) captured. Returns the levels
@@ -155,15 +159,16 @@ def run(cell, corner, workers=None, processes=PROCESSES, ceiling=CEILING):
 
 def main(argv=None):
     args = cellbench.arguments(NAME, argv)
+    name = f"{args.cell}_{KIND}"
     try:
-        corner = cellbench.corner_of(args, NAME)
-        cell = char.load_cell(args.cell)
+        corner = cellbench.corner_of(args, name)
+        cell = cellbench.load_cell(args.cell)
         found, notes, seconds, errors = run(cell, corner, args.jobs)
     except cellbench.FAILURES as error:
-        print(f"{NAME}: {error}", file=sys.stderr)
+        print(f"{name}: {error}", file=sys.stderr)
         return 1
     found["core_seconds"] = seconds + cellbench.own_core_seconds()
-    return cellbench.report(NAME, found, notes, errors)
+    return cellbench.report(name, found, notes, errors)
 
 
 if __name__ == "__main__":

@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
 # ---------------------------------------------------------------------------
-# run_timing.py      timing, window and charge-sharing bench of ddff_1
+# run_timing.py      timing, window and charge-sharing bench of ddff cells
 # ---------------------------------------------------------------------------
 
+import dataclasses
 import functools
 import math
 import pathlib
@@ -13,7 +14,8 @@ sys.path.insert(0, str(ROOT))
 
 from scstick import cellbench, char, spice  # noqa: E402
 
-NAME = "ddff_1_timing"
+KIND = "timing"
+NAME = f"ddff_1_{KIND}"      # with --cell, CELL_timing
 
 # ---------------------------------------------------------------------------
 # Conditions
@@ -144,21 +146,24 @@ def share(cell, corner, folder, ledger):
 
 
 def threshold_deck(cell, corner, folder):
-    """The extracted cell with X1 held by a source, CLK and D low: X1B is
-    driven by INV1 alone and loaded only by gates."""
+    """The extracted cell with X1 held by a source, CLK and D low and the
+    tied inputs at their levels: X1B is driven by INV1 alone and loaded only
+    by gates."""
     exposed = cellbench.expose(corner.netlist.read_text(), cell.name, ["x1"], f"{cell.name}_x1")
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "exposed.spice").write_text(f"* {cell.name} with X1 as a port, written by {NAME}\n" + exposed)
+    (folder / "exposed.spice").write_text(f"* {cell.name} with X1 as a port, written by {cell.name}_{KIND}\n"
+                                          + exposed)
+    probe = dataclasses.replace(cell, name=f"{cell.name}_x1", ports=tuple(cell.ports) + ("x1",))
     return "\n".join([
         f"{cell.name} INV1 threshold",
         f".include {corner.header}",
         ".include exposed.spice",
         "VDD VDD 0 {vdd}",
         "VSS VSS 0 0",
-        "VCLK CLK 0 0",
-        "VD D 0 0",
+        f"V{cell.clock} {cell.clock} 0 0",
+        f"V{cell.data} {cell.data} 0 0",
         "VX1 x1 0 0",
-        f"XDUT Q CLK D VDD VSS x1 {cell.name}_x1",
+        char.instance(probe),
         ".end", ""])
 
 
@@ -272,15 +277,16 @@ def run(cell, corner, workers=None):
 
 def main(argv=None):
     args = cellbench.arguments(NAME, argv)
+    name = f"{args.cell}_{KIND}"
     try:
-        corner = cellbench.corner_of(args, NAME)
-        cell = char.load_cell(args.cell)
+        corner = cellbench.corner_of(args, name)
+        cell = cellbench.load_cell(args.cell)
         found, seconds, errors = run(cell, corner, args.jobs)
     except cellbench.FAILURES as error:
-        print(f"{NAME}: {error}", file=sys.stderr)
+        print(f"{name}: {error}", file=sys.stderr)
         return 1
     found["core_seconds"] = seconds + cellbench.own_core_seconds()
-    return cellbench.report(NAME, found, [], errors)
+    return cellbench.report(name, found, [], errors)
 
 
 if __name__ == "__main__":

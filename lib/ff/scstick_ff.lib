@@ -288,4 +288,236 @@ library (scstick_ff) {
       }
     }
   }
+  cell (ddff_slp_1) {
+    area : 81.648;
+    cell_footprint : "ddff";
+    cell_leakage_power : 960.337;
+    leakage_power () {
+      value : 699.916;
+      when : "!CLK&!D&SLEEP_B&!Q";
+    }
+    leakage_power () {
+      value : 907.593;
+      when : "!CLK&!D&SLEEP_B&Q";
+    }
+    leakage_power () {
+      value : 843.93;
+      when : "!CLK&D&SLEEP_B&!Q";
+    }
+    leakage_power () {
+      value : 1051.61;
+      when : "!CLK&D&SLEEP_B&Q";
+    }
+    leakage_power () {
+      value : 858.464;
+      when : "CLK&!D&SLEEP_B&!Q";
+    }
+    leakage_power () {
+      value : 1229.37;
+      when : "CLK&!D&SLEEP_B&Q";
+    }
+    leakage_power () {
+      value : 862.442;
+      when : "CLK&D&SLEEP_B&!Q";
+    }
+    leakage_power () {
+      value : 1229.38;
+      when : "CLK&D&SLEEP_B&Q";
+    }
+    ff (IQ,IQN) {
+      clocked_on : "CLK";
+      next_state : "D";
+    }
+    pin (Q) {
+      direction : "output";
+      function : "IQ";
+      max_capacitance : 0.18;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
+          values ( \
+            "0.16982, 0.217919, 0.30265, 0.390563, 0.536914", \
+            "0.187802, 0.235675, 0.320451, 0.408367, 0.554709", \
+            "0.200345, 0.248453, 0.333197, 0.42111, 0.567451", \
+            "0.197568, 0.245558, 0.33026, 0.418199, 0.56454", \
+            "0.169648, 0.217667, 0.302365, 0.390308, 0.536664" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
+          values ( \
+            "0.0230786, 0.0861311, 0.206323, 0.332091, 0.541743", \
+            "0.0231193, 0.0859795, 0.206371, 0.332118, 0.541749", \
+            "0.0230166, 0.0860638, 0.20634, 0.332098, 0.541742", \
+            "0.0230232, 0.0860977, 0.206395, 0.332099, 0.54178", \
+            "0.022941, 0.086118, 0.206383, 0.33214, 0.541773" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
+          values ( \
+            "0.248185, 0.28703, 0.349531, 0.413687, 0.520183", \
+            "0.265975, 0.304682, 0.367187, 0.431339, 0.537835", \
+            "0.279021, 0.317806, 0.380312, 0.444467, 0.550966", \
+            "0.276032, 0.314868, 0.377367, 0.441516, 0.548016", \
+            "0.247362, 0.286194, 0.348692, 0.412841, 0.519346" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
+          values ( \
+            "0.0214914, 0.0589435, 0.131861, 0.208782, 0.337286", \
+            "0.020892, 0.0586901, 0.131756, 0.208809, 0.337254", \
+            "0.0208707, 0.0587778, 0.131791, 0.208807, 0.337269", \
+            "0.0218309, 0.0590131, 0.131893, 0.208754, 0.337295", \
+            "0.021836, 0.059009, 0.131892, 0.208728, 0.337295" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (energy_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
+          values ( \
+            "0.0491348, 0.0513384, 0.0538997, 0.0563525, 0.0603516", \
+            "0.0492694, 0.0513781, 0.0539233, 0.0563801, 0.0603752", \
+            "0.0498317, 0.0517937, 0.0543388, 0.056785, 0.0607788", \
+            "0.0515173, 0.0537623, 0.0563263, 0.0587778, 0.0627742", \
+            "0.0552159, 0.0572206, 0.0597574, 0.0622023, 0.0661961" \
+          );
+        }
+        fall_power (energy_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
+          values ( \
+            "0.0439201, 0.0488874, 0.0559206, 0.0629129, 0.0744203", \
+            "0.0435589, 0.0488143, 0.0558527, 0.0628466, 0.0743536", \
+            "0.0442542, 0.0495469, 0.0565863, 0.0635803, 0.0750892", \
+            "0.04615, 0.0512955, 0.058328, 0.0653189, 0.0768254", \
+            "0.0497172, 0.0549324, 0.0619665, 0.0689574, 0.0804642" \
+          );
+        }
+      }
+    }
+    pin (CLK) {
+      clock : true;
+      direction : "input";
+      max_transition : 1.263;
+      capacitance : 0.00267997;
+      rise_capacitance : 0.00271233;
+      fall_capacitance : 0.00264761;
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (width_3) {
+          index_1 ("0.0186, 0.51636, 1.263");
+          values ("0.124109, 0.0522757, 0.001");
+        }
+        fall_constraint (width_3) {
+          index_1 ("0.0186, 0.51636, 1.263");
+          values ("0.222246, 0.363496, 0.594746");
+        }
+      }
+      internal_power () {
+        when : "!D&!Q";
+        rise_power (energy_5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          values ("0.0251137, 0.0250512, 0.0257711, 0.0275316, 0.0311708");
+        }
+        fall_power (energy_5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          values ("0.0282717, 0.0282753, 0.0292169, 0.0308951, 0.0345637");
+        }
+      }
+      internal_power () {
+        when : "D&Q";
+        rise_power (energy_5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          values ("0.0357854, 0.0356924, 0.036313, 0.0380536, 0.0416839");
+        }
+        fall_power (energy_5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          values ("0.0424056, 0.0424116, 0.0433824, 0.0450678, 0.0487332");
+        }
+      }
+    }
+    pin (D) {
+      direction : "input";
+      nextstate_type : "data";
+      max_transition : 1.263;
+      capacitance : 0.0015603;
+      rise_capacitance : 0.001695;
+      fall_capacitance : 0.00142559;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.0186, 0.51636, 1.263");
+          index_2 ("0.0186, 0.51636, 1.263");
+          values ( \
+            "-0.0538898, -0.0877056, -0.0533834", \
+            "0.0855458, 0.0406465, 0.080061", \
+            "0.323267, 0.258657, 0.307752" \
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.0186, 0.51636, 1.263");
+          index_2 ("0.0186, 0.51636, 1.263");
+          values ( \
+            "-0.0749782, -0.105478, -0.073761", \
+            "-0.116023, -0.146793, -0.109766", \
+            "-0.138645, -0.169768, -0.125906" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.0186, 0.51636, 1.263");
+          index_2 ("0.0186, 0.51636, 1.263");
+          values ( \
+            "0.121817, 0.151942, 0.121002", \
+            "0.0830484, 0.112334, 0.0846603", \
+            "0.0718288, 0.102069, 0.0820693" \
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.0186, 0.51636, 1.263");
+          index_2 ("0.0186, 0.51636, 1.263");
+          values ( \
+            "0.0943203, 0.123469, 0.0937066", \
+            "0.247669, 0.266351, 0.242142", \
+            "0.485374, 0.484363, 0.470241" \
+          );
+        }
+      }
+      internal_power () {
+        when : "!CLK";
+        rise_power (energy_5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          values ("0.000604917, 0.000601525, 0.000608597, 0.00060928, 0.000609426");
+        }
+        fall_power (energy_5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          values ("0.000592145, 0.000560438, 0.000537768, 0.000527643, 0.000518829");
+        }
+      }
+    }
+    pin (SLEEP_B) {
+      direction : "input";
+      max_transition : 1.263;
+      capacitance : 0.00475052;
+      rise_capacitance : 0.0046991;
+      fall_capacitance : 0.00480195;
+    }
+  }
 }

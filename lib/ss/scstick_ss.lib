@@ -288,4 +288,236 @@ library (scstick_ss) {
       }
     }
   }
+  cell (ddff_slp_1) {
+    area : 81.648;
+    cell_footprint : "ddff";
+    cell_leakage_power : 2245.91;
+    leakage_power () {
+      value : 2611.18;
+      when : "!CLK&!D&SLEEP_B&!Q";
+    }
+    leakage_power () {
+      value : 2169.38;
+      when : "!CLK&!D&SLEEP_B&Q";
+    }
+    leakage_power () {
+      value : 2728.58;
+      when : "!CLK&D&SLEEP_B&!Q";
+    }
+    leakage_power () {
+      value : 2286.77;
+      when : "!CLK&D&SLEEP_B&Q";
+    }
+    leakage_power () {
+      value : 2467.87;
+      when : "CLK&!D&SLEEP_B&!Q";
+    }
+    leakage_power () {
+      value : 1568.46;
+      when : "CLK&!D&SLEEP_B&Q";
+    }
+    leakage_power () {
+      value : 2566.55;
+      when : "CLK&D&SLEEP_B&!Q";
+    }
+    leakage_power () {
+      value : 1568.46;
+      when : "CLK&D&SLEEP_B&Q";
+    }
+    ff (IQ,IQN) {
+      clocked_on : "CLK";
+      next_state : "D";
+    }
+    pin (Q) {
+      direction : "output";
+      function : "IQ";
+      max_capacitance : 0.18;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
+          values ( \
+            "0.406982, 0.524032, 0.732102, 0.948197, 1.30798", \
+            "0.43998, 0.557014, 0.765089, 0.981201, 1.34099", \
+            "0.492323, 0.609358, 0.81745, 1.03356, 1.39335", \
+            "0.528262, 0.64532, 0.853395, 1.06949, 1.42929", \
+            "0.560365, 0.677435, 0.885506, 1.1016, 1.4614" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
+          values ( \
+            "0.0503733, 0.20461, 0.494487, 0.797316, 1.30202", \
+            "0.0502019, 0.204643, 0.494522, 0.797326, 1.30204", \
+            "0.0499517, 0.204651, 0.494532, 0.797318, 1.30205", \
+            "0.050296, 0.204589, 0.494526, 0.797319, 1.30205", \
+            "0.050405, 0.204573, 0.494519, 0.797318, 1.30205" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
+          values ( \
+            "0.629775, 0.720143, 0.869375, 1.02336, 1.27933", \
+            "0.662719, 0.753119, 0.902368, 1.05635, 1.31231", \
+            "0.715236, 0.805643, 0.954892, 1.10887, 1.36484", \
+            "0.751593, 0.841979, 0.991226, 1.14521, 1.40118", \
+            "0.78426, 0.874639, 1.02388, 1.17786, 1.43384" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
+          values ( \
+            "0.0447868, 0.135476, 0.309066, 0.491418, 0.795785", \
+            "0.0447992, 0.13549, 0.309097, 0.491437, 0.795807", \
+            "0.044845, 0.1355, 0.309108, 0.491433, 0.795819", \
+            "0.044869, 0.135489, 0.309072, 0.491411, 0.795822", \
+            "0.04493, 0.13546, 0.309094, 0.491429, 0.795816" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (energy_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
+          values ( \
+            "0.032285, 0.0335302, 0.0350271, 0.0364632, 0.0388063", \
+            "0.0321384, 0.033385, 0.0348809, 0.0363192, 0.0386623", \
+            "0.0320167, 0.0332584, 0.0347524, 0.0361907, 0.0385349", \
+            "0.0320692, 0.0333132, 0.034805, 0.0362433, 0.0385896", \
+            "0.0323655, 0.0335982, 0.0350862, 0.0365234, 0.0388698" \
+          );
+        }
+        fall_power (energy_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
+          values ( \
+            "0.0286477, 0.0313638, 0.0350083, 0.0386432, 0.0446327", \
+            "0.0285181, 0.0312239, 0.0348685, 0.0385036, 0.0444932", \
+            "0.0284236, 0.0311204, 0.0347624, 0.0383967, 0.0443861", \
+            "0.0285378, 0.031207, 0.034846, 0.0384796, 0.0444685", \
+            "0.0288706, 0.0315379, 0.0351726, 0.0388039, 0.0447924" \
+          );
+        }
+      }
+    }
+    pin (CLK) {
+      clock : true;
+      direction : "input";
+      max_transition : 1.263;
+      capacitance : 0.00248594;
+      rise_capacitance : 0.00249671;
+      fall_capacitance : 0.00247517;
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (width_3) {
+          index_1 ("0.0186, 0.51636, 1.263");
+          values ("0.328779, 0.244258, 0.224528");
+        }
+        fall_constraint (width_3) {
+          index_1 ("0.0186, 0.51636, 1.263");
+          values ("0.59411, 0.720232, 0.990732");
+        }
+      }
+      internal_power () {
+        when : "!D&!Q";
+        rise_power (energy_5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          values ("0.016986, 0.016852, 0.0167681, 0.0168694, 0.0172115");
+        }
+        fall_power (energy_5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          values ("0.0189251, 0.0187507, 0.0186836, 0.0187653, 0.0190784");
+        }
+      }
+      internal_power () {
+        when : "D&Q";
+        rise_power (energy_5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          values ("0.0234104, 0.0232649, 0.0231406, 0.0231989, 0.0234923");
+        }
+        fall_power (energy_5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          values ("0.0276407, 0.0274743, 0.0274287, 0.0275207, 0.0278334");
+        }
+      }
+    }
+    pin (D) {
+      direction : "input";
+      nextstate_type : "data";
+      max_transition : 1.263;
+      capacitance : 0.00135204;
+      rise_capacitance : 0.00140354;
+      fall_capacitance : 0.00130054;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.0186, 0.51636, 1.263");
+          index_2 ("0.0186, 0.51636, 1.263");
+          values ( \
+            "-0.1467, -0.268554, -0.317991", \
+            "0.034619, -0.0953967, -0.148299", \
+            "0.342712, 0.189649, 0.126582" \
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.0186, 0.51636, 1.263");
+          index_2 ("0.0186, 0.51636, 1.263");
+          values ( \
+            "-0.167453, -0.278948, -0.322959", \
+            "-0.280663, -0.393854, -0.438158", \
+            "-0.369681, -0.487387, -0.53073" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.0186, 0.51636, 1.263");
+          index_2 ("0.0186, 0.51636, 1.263");
+          values ( \
+            "0.350008, 0.457549, 0.501529", \
+            "0.245875, 0.351125, 0.394506", \
+            "0.161524, 0.263069, 0.30634" \
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.0186, 0.51636, 1.263");
+          index_2 ("0.0186, 0.51636, 1.263");
+          values ( \
+            "0.220447, 0.326635, 0.369627", \
+            "0.416705, 0.515121, 0.553798", \
+            "0.725584, 0.801401, 0.830607" \
+          );
+        }
+      }
+      internal_power () {
+        when : "!CLK";
+        rise_power (energy_5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          values ("-0.000199751, -0.000200167, -0.000199956, -0.000199915, -0.00019985");
+        }
+        fall_power (energy_5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          values ("0.000408137, 0.000379621, 0.000363581, 0.000356053, 0.000349193");
+        }
+      }
+    }
+    pin (SLEEP_B) {
+      direction : "input";
+      max_transition : 1.263;
+      capacitance : 0.00455193;
+      rise_capacitance : 0.00450889;
+      fall_capacitance : 0.00459497;
+    }
+  }
 }

@@ -288,4 +288,236 @@ library (scstick_tt) {
       }
     }
   }
+  cell (ddff_slp_1) {
+    area : 81.648;
+    cell_footprint : "ddff";
+    cell_leakage_power : 480.527;
+    leakage_power () {
+      value : 461.093;
+      when : "!CLK&!D&SLEEP_B&!Q";
+    }
+    leakage_power () {
+      value : 476.37;
+      when : "!CLK&!D&SLEEP_B&Q";
+    }
+    leakage_power () {
+      value : 503.225;
+      when : "!CLK&D&SLEEP_B&!Q";
+    }
+    leakage_power () {
+      value : 518.504;
+      when : "!CLK&D&SLEEP_B&Q";
+    }
+    leakage_power () {
+      value : 473.711;
+      when : "CLK&!D&SLEEP_B&!Q";
+    }
+    leakage_power () {
+      value : 461.272;
+      when : "CLK&!D&SLEEP_B&Q";
+    }
+    leakage_power () {
+      value : 488.767;
+      when : "CLK&D&SLEEP_B&!Q";
+    }
+    leakage_power () {
+      value : 461.273;
+      when : "CLK&D&SLEEP_B&Q";
+    }
+    ff (IQ,IQN) {
+      clocked_on : "CLK";
+      next_state : "D";
+    }
+    pin (Q) {
+      direction : "output";
+      function : "IQ";
+      max_capacitance : 0.18;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
+          values ( \
+            "0.255016, 0.329852, 0.462781, 0.600758, 0.830456", \
+            "0.281048, 0.355883, 0.488819, 0.626796, 0.856487", \
+            "0.312446, 0.387276, 0.520163, 0.658146, 0.887847", \
+            "0.327964, 0.402847, 0.535751, 0.673749, 0.903452", \
+            "0.328911, 0.403772, 0.536699, 0.674676, 0.904368" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
+          values ( \
+            "0.0330569, 0.132605, 0.320146, 0.516112, 0.84278", \
+            "0.0331076, 0.132603, 0.320157, 0.516119, 0.842773", \
+            "0.0329211, 0.132587, 0.320143, 0.516108, 0.842791", \
+            "0.033155, 0.132585, 0.320146, 0.516131, 0.842804", \
+            "0.033143, 0.132594, 0.320147, 0.516122, 0.842786" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
+          values ( \
+            "0.390814, 0.448596, 0.542141, 0.638275, 0.797933", \
+            "0.416952, 0.474762, 0.568305, 0.664432, 0.824089", \
+            "0.448381, 0.506218, 0.599765, 0.695904, 0.855561", \
+            "0.464142, 0.522, 0.615538, 0.711679, 0.871337", \
+            "0.464898, 0.52274, 0.616282, 0.712411, 0.872069" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
+          values ( \
+            "0.0301892, 0.0850806, 0.191166, 0.302822, 0.489149", \
+            "0.0301316, 0.0851428, 0.191143, 0.302829, 0.489104", \
+            "0.0301192, 0.0850649, 0.191207, 0.302814, 0.48917", \
+            "0.029886, 0.085134, 0.191216, 0.302828, 0.489198", \
+            "0.03002, 0.085165, 0.191167, 0.302836, 0.489156" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (energy_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
+          values ( \
+            "0.0400881, 0.0417231, 0.0436869, 0.0455763, 0.0486592", \
+            "0.0397849, 0.0414445, 0.0434132, 0.045305, 0.0483891", \
+            "0.0398591, 0.0415043, 0.043467, 0.0453552, 0.0484393", \
+            "0.0402198, 0.0418799, 0.0438424, 0.0457317, 0.0488158", \
+            "0.0412287, 0.0428532, 0.0448103, 0.046696, 0.0497765" \
+          );
+        }
+        fall_power (energy_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
+          values ( \
+            "0.0361763, 0.0400067, 0.0452425, 0.0504532, 0.0590319", \
+            "0.0358569, 0.0397357, 0.0449713, 0.0501813, 0.0587584", \
+            "0.0359982, 0.0398632, 0.0450969, 0.0503068, 0.0588849", \
+            "0.0363925, 0.0402559, 0.0454898, 0.050699, 0.0592761", \
+            "0.0374731, 0.0413004, 0.0465308, 0.0517383, 0.0603139" \
+          );
+        }
+      }
+    }
+    pin (CLK) {
+      clock : true;
+      direction : "input";
+      max_transition : 1.263;
+      capacitance : 0.00258945;
+      rise_capacitance : 0.00262033;
+      fall_capacitance : 0.00255858;
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (width_3) {
+          index_1 ("0.0186, 0.51636, 1.263");
+          values ("0.200808, 0.134408, 0.0831645");
+        }
+        fall_constraint (width_3) {
+          index_1 ("0.0186, 0.51636, 1.263");
+          values ("0.359, 0.496053, 0.738053");
+        }
+      }
+      internal_power () {
+        when : "!D&!Q";
+        rise_power (energy_5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          values ("0.020877, 0.0206096, 0.0207409, 0.0211363, 0.0221821");
+        }
+        fall_power (energy_5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          values ("0.0231797, 0.0230368, 0.0231817, 0.0235859, 0.0245886");
+        }
+      }
+      internal_power () {
+        when : "D&Q";
+        rise_power (energy_5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          values ("0.0290968, 0.02882, 0.0289079, 0.029252, 0.0302502");
+        }
+        fall_power (energy_5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          values ("0.0347049, 0.0345616, 0.0347092, 0.0351218, 0.0361222");
+        }
+      }
+    }
+    pin (D) {
+      direction : "input";
+      nextstate_type : "data";
+      max_transition : 1.263;
+      capacitance : 0.00143899;
+      rise_capacitance : 0.00151778;
+      fall_capacitance : 0.00136021;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.0186, 0.51636, 1.263");
+          index_2 ("0.0186, 0.51636, 1.263");
+          values ( \
+            "-0.0900456, -0.167005, -0.172702", \
+            "0.0755589, -0.0130379, -0.0217608", \
+            "0.35227, 0.240396, 0.226016" \
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.0186, 0.51636, 1.263");
+          index_2 ("0.0186, 0.51636, 1.263");
+          values ( \
+            "-0.11, -0.1795, -0.18447", \
+            "-0.189975, -0.261846, -0.264339", \
+            "-0.24985, -0.324839, -0.325452" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.0186, 0.51636, 1.263");
+          index_2 ("0.0186, 0.51636, 1.263");
+          values ( \
+            "0.208331, 0.275713, 0.28103", \
+            "0.133397, 0.199145, 0.204792", \
+            "0.0814436, 0.144014, 0.151133" \
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.0186, 0.51636, 1.263");
+          index_2 ("0.0186, 0.51636, 1.263");
+          values ( \
+            "0.140049, 0.206414, 0.21164", \
+            "0.318272, 0.374125, 0.376049", \
+            "0.595303, 0.626977, 0.624373" \
+          );
+        }
+      }
+      internal_power () {
+        when : "!CLK";
+        rise_power (energy_5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          values ("-9.14295e-06, -1.14894e-05, -8.61879e-06, -8.69638e-06, -8.66957e-06");
+        }
+        fall_power (energy_5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          values ("0.00049473, 0.000467977, 0.000449391, 0.000440756, 0.000432994");
+        }
+      }
+    }
+    pin (SLEEP_B) {
+      direction : "input";
+      max_transition : 1.263;
+      capacitance : 0.00464973;
+      rise_capacitance : 0.00460678;
+      fall_capacitance : 0.00469268;
+    }
+  }
 }

@@ -289,6 +289,21 @@ def run_jobs(jobs, folder, ledger, workers=None):
     return results, errors
 
 
+def main(kind, run, argv=None, cell="ddff_1"):
+    """A bench's command line: run(cell, corner, workers) gives the figures,
+    notes, core-seconds and errors of one corner; returns the exit status."""
+    args = arguments(f"{cell}_{kind}", argv, cell)
+    name = f"{args.cell}_{kind}"
+    try:
+        corner = corner_of(args, name)
+        found, notes, seconds, errors = run(load_cell(args.cell), corner, args.jobs)
+    except FAILURES as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+    found["core_seconds"] = seconds + own_core_seconds()
+    return report(name, found, notes, errors)
+
+
 def arguments(prog, argv, cell="ddff_1"):
     parser = argparse.ArgumentParser(prog=prog)
     parser.add_argument("--corner", help="run outside signoff at this corner of scstick/spice.py")

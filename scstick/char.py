@@ -4,7 +4,6 @@
 
 import argparse
 import concurrent.futures
-import math
 import os
 import pathlib
 import sys

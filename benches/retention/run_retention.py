@@ -158,17 +158,7 @@ def run(cell, corner, workers=None, processes=PROCESSES, ceiling=CEILING):
 
 
 def main(argv=None):
-    args = cellbench.arguments(NAME, argv)
-    name = f"{args.cell}_{KIND}"
-    try:
-        corner = cellbench.corner_of(args, name)
-        cell = cellbench.load_cell(args.cell)
-        found, notes, seconds, errors = run(cell, corner, args.jobs)
-    except cellbench.FAILURES as error:
-        print(f"{name}: {error}", file=sys.stderr)
-        return 1
-    found["core_seconds"] = seconds + cellbench.own_core_seconds()
-    return cellbench.report(name, found, notes, errors)
+    return cellbench.main(KIND, run, argv)
 
 
 if __name__ == "__main__":

@@ -389,17 +389,7 @@ def run(cell, corner, workers=None, processes=PROCESSES):
 
 
 def main(argv=None):
-    args = cellbench.arguments(NAME, argv, cell="ddff_slp_1")
-    name = f"{args.cell}_{KIND}"
-    try:
-        corner = cellbench.corner_of(args, name)
-        cell = cellbench.load_cell(args.cell)
-        found, notes, seconds, errors = run(cell, corner, args.jobs)
-    except cellbench.FAILURES as error:
-        print(f"{name}: {error}", file=sys.stderr)
-        return 1
-    found["core_seconds"] = seconds + cellbench.own_core_seconds()
-    return cellbench.report(name, found, notes, errors)
+    return cellbench.main(KIND, run, argv, cell="ddff_slp_1")
 
 
 if __name__ == "__main__":

@@ -269,24 +269,14 @@ def figures(results):
 # ---------------------------------------------------------------------------
 
 def run(cell, corner, workers=None):
-    """Figures, core-seconds of ngspice and errors of one corner."""
+    """Figures, notes (none), core-seconds of ngspice and errors of one corner."""
     ledger = cellbench.Ledger()
     results, errors = cellbench.run_jobs(plan(cell, corner), corner.folder, ledger, workers)
-    return figures(results), ledger.seconds, errors
+    return figures(results), [], ledger.seconds, errors
 
 
 def main(argv=None):
-    args = cellbench.arguments(NAME, argv)
-    name = f"{args.cell}_{KIND}"
-    try:
-        corner = cellbench.corner_of(args, name)
-        cell = cellbench.load_cell(args.cell)
-        found, seconds, errors = run(cell, corner, args.jobs)
-    except cellbench.FAILURES as error:
-        print(f"{name}: {error}", file=sys.stderr)
-        return 1
-    found["core_seconds"] = seconds + cellbench.own_core_seconds()
-    return cellbench.report(name, found, [], errors)
+    return cellbench.main(KIND, run, argv)
 
 
 if __name__ == "__main__":

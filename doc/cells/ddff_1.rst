@@ -200,7 +200,7 @@ section 2.
 ``scstick char`` prints its runs and core-seconds per corner, and writes
 them per job in build/char/ddff_1/CORNER/jobs.txt. The run of ``make
 copies`` that wrote the committed Liberty took 488 runs at tt and 528 at ss,
-and 150 and 185 core-seconds with eight workers on an 8-core machine
+and 139 and 180 core-seconds with eight workers on an 8-core machine
 (144 and 167 in the lib step of .ci/run, which also characterises ff at
 1.32 V and -40 C for the routed block in 128), against a budget of 120 per
 corner. The miss is listed in signoff/pending.

@@ -21,7 +21,7 @@ LIBRARY  := $(foreach corner,$(CORNERS),build/lib/$(corner)/scstick_$(corner).li
 MODELS   := $(CELLS:%=build/verilog/%.v)
 CHARSRC  := scstick/char.py scstick/liberty.py scstick/verilog.py scstick/spice.py scstick/search.py
 
-.PHONY: all setup views extract lib block signoff check test copies choose-writer clean
+.PHONY: all setup views extract lib block signoff seu check test copies choose-writer clean
 
 all: signoff
 
@@ -117,6 +117,11 @@ copies: views lib
 
 signoff: views extract lib block
 	signoff run $(CONFIG)
+
+# Reports of the seu benches; they read the logs that signoff run leaves and
+# run no simulation.
+seu:
+	for cell in $(CELLS); do $(SCSTICK) seu $$cell || exit 1; done
 
 check: views
 	$(SCSTICK) check all

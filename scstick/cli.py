@@ -24,6 +24,9 @@ def main(argv=None):
     if args.command == "char":
         from scstick import char
         return char.main(args.args)
+    if args.command == "seu":
+        from scstick import seu
+        return seu.main(args.args)
     if args.command == "stick":
         from scstick import layout
         return layout.main(args.args)

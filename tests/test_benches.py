@@ -2,7 +2,6 @@
 # test_benches.py      signoff benches of ddff cells and their second methods
 # ---------------------------------------------------------------------------
 
-import importlib.util
 import math
 import os
 import pathlib
@@ -11,17 +10,11 @@ import shutil
 import pytest
 
 from scstick import cellbench, char, spice, verilog
+from scripts import load
 
 ROOT  = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "benches"
 RUNS  = ROOT / "build" / "tests" / "benches"
-
-
-def load(path, name):
-    spec = importlib.util.spec_from_file_location(name, ROOT / path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 timing    = load("benches/timing/run_timing.py", "run_timing")

@@ -2,7 +2,6 @@
 # test_footer.py      footer study of ddff_slp_1: choices and readings
 # ---------------------------------------------------------------------------
 
-import importlib.util
 import math
 import os
 import pathlib
@@ -11,15 +10,9 @@ import stat
 import pytest
 
 from scstick import spice
+from scripts import load
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-
-
-def load(path, name):
-    spec = importlib.util.spec_from_file_location(name, ROOT / path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 footer = load("benches/footer/run_footer.py", "run_footer")

@@ -2,7 +2,6 @@
 # test_sleep.py      sleep bench of ddff_slp_1 and its second methods
 # ---------------------------------------------------------------------------
 
-import importlib.util
 import os
 import pathlib
 import shutil
@@ -11,17 +10,11 @@ import tomllib
 import pytest
 
 from scstick import cellbench, char, spice, table
+from scripts import load
 
 ROOT  = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "benches"
 RUNS  = ROOT / "build" / "tests" / "sleep"
-
-
-def load(path, name):
-    spec = importlib.util.spec_from_file_location(name, ROOT / path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 sleep = load("benches/sleep/run_sleep.py", "run_sleep")

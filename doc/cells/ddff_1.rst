@@ -183,8 +183,73 @@ stored zero is not at risk, because a rising X2 only turns MP2 off (one run
 at fs and 125 C kept Q within 1 uV of VSS for 100 us). The pending rows and
 their reasons are in signoff/pending.
 
-4. Characterisation
-===================
+4. Single-event upset
+=====================
+
+The critical charge of each storage node was measured by the bench
+ddff_1_seu in a local ``signoff run signoff/scstick.toml`` on the sources of
+this page's commit (2026-12-20), with sg13g2_dfrbpq_1 read in place from the
+kit in the same run. ``scstick seu ddff_1`` wrote the report from that run
+(doc/seu/ddff_1.txt, method in doc/seu/seu.rst). The least charge of each
+node over both clock phases and both stored values is listed in the table
+below, in fC.
+
+.. list-table:: Least critical charge per node (extracted ddff_1, kit schematic reference)
+   :header-rows: 1
+   :widths: 30 35 17 18
+
+   * - Node
+     - Where it is least
+     - tt
+     - ss
+   * - ddff_1 X2
+     - CLK low, one stored
+     - 2.51
+     - 2.28
+   * - ddff_1 X1
+     - in the window, one stored
+     - 5.97
+     - 4.89
+   * - ddff_1 QB
+     - CLK low, one stored
+     - 12.0
+     - 8.72
+   * - ddff_1 X1B
+     - in the window
+     - 16.3
+     - 13.3
+   * - ddff_1 Q
+     - CLK low, one stored
+     - 49.5
+     - 39.9
+   * - dfrbpq_1 net6
+     - CLK high, zero stored
+     - 9.05
+     - 7.14
+   * - dfrbpq_1 net5
+     - CLK low, one stored
+     - 10.7
+     - 8.47
+   * - dfrbpq_1 net2
+     - CLK low, one stored
+     - 11.0
+     - 7.75
+   * - dfrbpq_1 net4
+     - CLK high, one stored
+     - 38.8
+     - 31.0
+
+The least charge of ddff_1 is 0.277 of the reference's at tt and 0.319 at ss,
+against a limit of at least 1.0 (row ddff_1_qcrit_ratio, pending). With CLK
+low X2 floats at VDD while a one is stored, and 2.5 fC pulls it low enough
+for MP2 to overpower the QB keeper. X2 stays dynamic in ddff_1, the circuit
+of the plan. ddffx2d_1 splits X2 into two copies driving series pull-ups,
+and dice_ddff_1 replaces X2 with DICE storage, so those cells harden it.
+The hardening deck rules/hardening.drc finds no marker in ddff_1, which
+lists no sensitive pair.
+
+5. Characterisation
+====================
 
 The Liberty holds 5 by 5 delay, slew and energy tables over CLK slews of
 18.6 ps to 1.263 ns and loads of 1 fF to 180 fF, 3 by 3 setup and hold

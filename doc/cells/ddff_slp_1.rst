@@ -249,10 +249,12 @@ signoff/pending.
 ========================
 
 The rows of the locked limits for ddff_slp_1 were measured by the benches
-ddff_slp_1_timing, ddff_slp_1_retention and ddff_slp_1_sleep in a local
+ddff_slp_1_timing, ddff_slp_1_retention, ddff_slp_1_sleep, ddff_slp_1_seu
+and ddff_slp_1_hardening in a local
 ``signoff run signoff/scstick.toml`` on the sources of this page's commit
 (2026-12-20), whose verdict was SIGNOFF OPEN. They are listed in the table
-below.
+below. With MPK, X2 no longer floats, and the least critical charge is that
+of X1 inside the window (6.11 fC at tt, 5.04 fC at ss, doc/seu/ddff_slp_1.txt).
 
 .. list-table:: Specification rows of ddff_slp_1
    :header-rows: 1
@@ -308,6 +310,16 @@ below.
      -
      - at most 54.44 um2
      - pending
+   * - Least critical charge over the reference's (project stretch row)
+     - 0.675
+     - 0.705
+     - at least 1.0
+     - missed, gates nothing
+   * - Hardening deck markers (H.2 to H.4; no pair listed)
+     - 0
+     -
+     - 0
+     - met
 
 6. Layout
 =========

@@ -52,7 +52,7 @@ tests/test_netlist.py holds it to the hdl21 output kept in tests/cases/hdl21.
 | `scstick check all` | runs `signoff run` on drc, lvs, abutment and spec, and prints the verdict | built |
 | `scstick char CELL --corner tt,ss` | writes build/lib/CORNER/CELL.lib and build/verilog/CELL.v from ngspice runs on build/extracted/CELL.spice | built |
 | `scstick char --merge --corner tt,ss` | writes build/lib/CORNER/scstick_CORNER.lib from the cells that signoff/scstick.toml lists | built |
-| `scstick seu CELL` | critical charge per node and sensitive-pair spacing | not built yet |
+| `scstick seu CELL` | writes build/seu/CELL.txt, the critical charge per node, phase and stored value, from the CELL_seu bench of the last `signoff run` | built |
 | `scstick synth DESIGN.v` | kit alone against kit plus scstick | not built yet |
 
 ## Layout
@@ -63,7 +63,8 @@ tests/test_netlist.py holds it to the hdl21 output kept in tests/cases/hdl21.
 | block/ | the routed block: RTL, ORFS configuration, tracks, constraints, testbench |
 | cdl/, lef/, lib/, verilog/ | committed copies of the built views, compared by `[[rebuilt]]` |
 | doc/ | template (spec.rst), stick format (stick.rst), cell pages, review table |
-| benches/ | ngspice benches |
+| benches/ | ngspice benches, and the command benches that signoff runs |
+| rules/ | the hardening deck hardening.drc (KLayout DRC, rules H.1 to H.4) |
 | signoff/ | configuration, locked limits, pending list |
 | tests/ | pytest tests, their cases and the planted faults |
 

@@ -294,7 +294,7 @@ def project(tmp_path):
     (tmp_path / "cells").mkdir()
     shutil.copy(ROOT / "cells" / "ddff_1.toml", tmp_path / "cells")
     for corner in seu.CORNERS:
-        place(tmp_path, corner, f"good_{corner}.log")
+        place(tmp_path, corner, f"good_{corner}.txt")
     return tmp_path
 
 
@@ -325,11 +325,11 @@ def test_report_fails_on_a_missing_log(project, capsys):
 
 
 @pytest.mark.parametrize("case, words", [
-    ("garbled_value.log", "qcrit_x2_low_one_fc is not a number: '2.50.651'"),
-    ("error_line.log", "the bench printed an error or an unknown note: 'cell_low_one: "),
-    ("truncated.log", "incomplete bench output"),
-    ("wrong_least.log", "qcrit_fc = 5 is not the least of its nodes, qcrit_x2_low_one_fc = 2.50651"),
-    ("unknown_node.log", "figures of no node in the [seu] table of ddff_1: qcrit_x9_low_one_fc"),
+    ("garbled_value.txt", "qcrit_x2_low_one_fc is not a number: '2.50.651'"),
+    ("error_line.txt", "the bench printed an error or an unknown note: 'cell_low_one: "),
+    ("truncated.txt", "incomplete bench output"),
+    ("wrong_least.txt", "qcrit_fc = 5 is not the least of its nodes, qcrit_x2_low_one_fc = 2.50651"),
+    ("unknown_node.txt", "figures of no node in the [seu] table of ddff_1: qcrit_x9_low_one_fc"),
 ])
 def test_report_fails_on_a_garbled_log(case, words, project, capsys):
     place(project, "tt", case)

@@ -69,7 +69,7 @@ build/extracted/%.spice: build/gds/%.gds build/cdl/%.cdl
 
 lib: $(LIBRARY) $(MODELS)
 
-# One run characterises both corners and writes the Verilog model.
+# One run characterises every corner of CORNERS and writes the Verilog model.
 build/lib/tt/%.lib build/lib/ss/%.lib build/lib/ff/%.lib build/verilog/%.v: build/extracted/%.spice build/lef/%.lef cells/%.toml $(CHARSRC) | setup
 	$(SCSTICK) char $* --corner $(subst $(eval) ,$(comma),$(CORNERS))
 

@@ -3,7 +3,6 @@
 # ---------------------------------------------------------------------------
 
 import math
-import os
 import pathlib
 import shutil
 
@@ -242,16 +241,6 @@ def test_reference_nodes_in_the_kit_netlist():
 # ---------------------------------------------------------------------------
 # Broken ngspice output voids the benches
 # ---------------------------------------------------------------------------
-
-@pytest.fixture
-def fake_ngspice(tmp_path, monkeypatch):
-    folder = tmp_path / "bin"
-    folder.mkdir()
-    shutil.copy(CASES / "fake_ngspice.sh", folder / "ngspice")
-    (folder / "ngspice").chmod(0o755)
-    monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
-    return monkeypatch
-
 
 @pytest.mark.parametrize("mode", ["silent", "garbled", "nan", "exit"])
 @pytest.mark.parametrize("bench", ["timing", "retention"])

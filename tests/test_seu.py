@@ -4,7 +4,6 @@
 
 import itertools
 import math
-import os
 import pathlib
 import shutil
 
@@ -15,7 +14,6 @@ from scripts import load
 
 ROOT  = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "seu"
-FAKE  = ROOT / "tests" / "cases" / "benches" / "fake_ngspice.sh"
 RUNS  = ROOT / "build" / "seu" / "tests"
 
 
@@ -251,16 +249,6 @@ def test_seu_table_that_cannot_be_used(case, tmp_path):
 # ---------------------------------------------------------------------------
 # Broken ngspice output
 # ---------------------------------------------------------------------------
-
-@pytest.fixture
-def fake_ngspice(tmp_path, monkeypatch):
-    folder = tmp_path / "bin"
-    folder.mkdir()
-    shutil.copy(FAKE, folder / "ngspice")
-    (folder / "ngspice").chmod(0o755)
-    monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
-    return monkeypatch
-
 
 @pytest.mark.parametrize("mode", ["silent", "garbled", "nan", "exit"])
 def test_bench_fails_on_broken_output(mode, fake_ngspice, tmp_path, capsys):

@@ -2,9 +2,7 @@
 # test_sleep.py      sleep bench of ddff_slp_1 and its second methods
 # ---------------------------------------------------------------------------
 
-import os
 import pathlib
-import shutil
 import tomllib
 
 import pytest
@@ -174,16 +172,6 @@ def test_a_state_that_does_not_hold_voids_the_run():
 # ---------------------------------------------------------------------------
 # Broken ngspice output voids the bench
 # ---------------------------------------------------------------------------
-
-@pytest.fixture
-def fake_ngspice(tmp_path, monkeypatch):
-    folder = tmp_path / "bin"
-    folder.mkdir()
-    shutil.copy(CASES / "fake_ngspice.sh", folder / "ngspice")
-    (folder / "ngspice").chmod(0o755)
-    monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
-    return monkeypatch
-
 
 @pytest.mark.parametrize("mode", ["silent", "garbled", "nan", "exit"])
 def test_sleep_bench_fails_on_broken_output(mode, fake_ngspice, tmp_path, capsys):

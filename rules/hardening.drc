@@ -21,13 +21,34 @@ raise "tap_width #{$tap_width.inspect} is not a width" unless tap_width > 0
 # Pairs
 # ---------------------------------------------------------------------------
 
-pairs = ($pairs || "").split(",").map(&:strip).reject(&:empty?).map do |text|
-  nets = text.split(":").map(&:strip)
-  raise "pair #{text.inspect} is not two net names joined by ':'" unless nets.size == 2 && nets.none?(&:empty?)
-  raise "pair #{text} names #{nets[0]} twice" if nets[0] == nets[1]
-  nets
+# A side of a pair is NET, NET/n or NET/p. NET takes every source and drain
+# diffusion of the net, NET/n only its NMOS ones and NET/p only its PMOS ones.
+CLASSES = { nil => :all, "n" => :n, "p" => :p }
+
+def side_of(text, pair)
+  net, kind, rest = text.split("/", -1)
+  unless net && !net.empty? && rest.nil? && CLASSES.key?(kind)
+    raise "#{text.inspect} in pair #{pair} is not NET, NET/n or NET/p"
+  end
+  { text: text, net: net, class: CLASSES[kind] }
 end
-raise "a pair is listed twice in #{$pairs}" if pairs.map(&:sort).uniq.size != pairs.size
+
+# Figure names carry the sides as written, so any character that a figure
+# name cannot hold becomes an underscore.
+pairs = ($pairs || "").split(",").map(&:strip).reject(&:empty?).map do |text|
+  sides = text.split(":", -1).map(&:strip)
+  raise "pair #{text.inspect} is not two nets joined by ':'" unless sides.size == 2
+  first, second = sides.map { |side| side_of(side, text) }
+  raise "pair #{text} names #{first[:net]} on both sides" if first[:net] == second[:net]
+  name = "spacing_#{first[:text]}_#{second[:text]}_um".gsub(/[^A-Za-z0-9_]/, "_")
+  { first: first, second: second, name: name }
+end
+
+keys = pairs.map { |pair| [pair[:first], pair[:second]].map { |side| [side[:net], side[:class].to_s] }.sort }
+raise "a pair is listed twice in #{$pairs}" if keys.uniq.size != pairs.size
+pairs.group_by { |pair| pair[:name] }.each do |name, group|
+  raise "two pairs give the figure name #{name}" if group.size > 1
+end
 
 # ---------------------------------------------------------------------------
 # Layers
@@ -78,8 +99,9 @@ circuit.each_net do |net|
   (net.name || "").split(",").map(&:strip).reject(&:empty?).each { |name| named[name] << net }
 end
 
+sides     = pairs.flat_map { |pair| [pair[:first], pair[:second]] }
 diffusion = {}
-pairs.flatten.uniq.each do |name|
+sides.map { |side| side[:net] }.uniq.each do |name|
   raise "no net #{name} in #{$cell}: no label of that name lies on its metal" if named[name].empty?
   found = RBA::Region.new
   named[name].each { |net| found += l2n.shapes_of_net(net, sd.data, true) }
@@ -89,9 +111,16 @@ pairs.flatten.uniq.each do |name|
   diffusion[name] = { n: n_part.merged, p: p_part.merged, all: (found - ptap.data - ntap.data).merged }
 end
 
-pairs.each do |first, second|
+pairs.each do |pair|
+  first, second = pair[:first][:net], pair[:second][:net]
   shared = named[first] & named[second]
   raise "#{first} and #{second} are one net in #{$cell}" unless shared.empty?
+end
+
+sides.each do |side|
+  next unless diffusion[side[:net]][side[:class]].is_empty?
+  kind = side[:class] == :n ? "NMOS" : "PMOS"
+  raise "#{side[:text]} selects nothing: net #{side[:net]} of #{$cell} has no #{kind} diffusion"
 end
 
 # ---------------------------------------------------------------------------
@@ -105,13 +134,15 @@ spacing = {}
 
 # Both checks are transparent, so a third shape between the two nodes hides
 # nothing. The wide one finds the least distance, corners included.
-pairs.each do |first, second|
-  a, b = diffusion[first][:all], diffusion[second][:all]
-  raise "the diffusions of #{first} and #{second} overlap" unless (a & b).is_empty?
+pairs.each do |pair|
+  first, second = pair[:first], pair[:second]
+  a = diffusion[first[:net]][first[:class]]
+  b = diffusion[second[:net]][second[:class]]
+  raise "the diffusions of #{first[:text]} and #{second[:text]} overlap" unless (a & b).is_empty?
   h1 += a.separation_check(b, space, false, RBA::Region::Euclidian, nil, nil, nil, false)
   wide = a.separation_check(b, far, false, RBA::Region::Euclidian, nil, nil, nil, false)
-  raise "no distance found between #{first} and #{second}" if wide.is_empty?
-  spacing[[first, second]] = wide.each.map { |pair| pair.to_dtype(dbu).distance }.min
+  raise "no distance found between #{first[:text]} and #{second[:text]}" if wide.is_empty?
+  spacing[pair[:name]] = wide.each.map { |edges| edges.to_dtype(dbu).distance }.min
 end
 
 # ---------------------------------------------------------------------------
@@ -196,8 +227,6 @@ if $report
   DRC::DRCLayer.new(self, h4).output("H.4", "gate not one rectangle across its diffusion")
 end
 
-# Figure names carry the net names, so any character that a figure name
-# cannot hold becomes an underscore.
 figures = {}
 counts  = [h1.count, h2.count, h3.count, h4.count]
 counts.each_with_index { |count, i| figures["h#{i + 1}_markers"] = count.to_s }
@@ -205,10 +234,6 @@ figures["markers"]         = counts.sum.to_s
 figures["pairs"]           = pairs.size.to_s
 figures["sensitive_nets"]  = diffusion.size.to_s
 figures["pair_spacing_um"] = format("%.6g", spacing.values.min) unless spacing.empty?
-spacing.each do |(first, second), value|
-  name = "spacing_#{first}_#{second}_um".gsub(/\W/, "_")
-  raise "two pairs give the figure name #{name}" if figures.key?(name)
-  figures[name] = format("%.6g", value)
-end
+spacing.each { |name, value| figures[name] = format("%.6g", value) }
 
 figures.each { |name, value| puts "#{name} = #{value}" }

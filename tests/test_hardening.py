@@ -4,6 +4,7 @@
 
 import math
 import pathlib
+import re
 import subprocess
 import sys
 
@@ -132,6 +133,32 @@ BENT  = db.DBox(GATES + 3.00, 0.48, GATES + 4.20, 1.28)
 SHORT = db.DBox(GATES + 5.00, 0.48, GATES + 6.00, 0.98)
 
 
+def strap(case, start, end):
+    """Metal1 from one pad along x, then along y to the other."""
+    case.box("Metal1", start[0] - 0.08, start[1] - 0.08, end[0] + 0.08, start[1] + 0.08)
+    case.box("Metal1", end[0] - 0.08, start[1] - 0.08, end[0] + 0.08, end[1] + 0.08)
+
+
+def sides_case():
+    """K/n to L/p 1.99 um and P/n to Q/p 2.01 um apart across the row; M/n
+    to N/p diagonal, with M's PMOS 0.60 um from N's. K's PMOS, which no pair
+    selects, has its far edge 1.53 um from the ntap strip."""
+    case = Case("sides", 13.44)
+    k_low = case.node("K", 1.00, 0.48, 1.50, 0.98)
+    strap(case, k_low, case.contact(3.00, 2.10, 3.50, 3.30))
+    case.node("L", 1.00, 2.97, 1.50, 3.30)
+    case.node("P", 5.00, 0.48, 5.50, 0.98)
+    case.node("Q", 5.00, 2.99, 5.50, 3.30)
+    m_low = case.node("M", 8.00, 0.48, 8.50, 0.98)
+    strap(case, m_low, case.contact(11.20, 2.50, 11.70, 3.30))
+    case.node("N", 10.10, 2.50, 10.60, 3.30)
+    return case
+
+
+SIDES  = [("K/n", "L/p"), ("P/n", "Q/p"), ("M", "N"), ("M/n", "N/p")]
+K_PMOS = db.DBox(3.00, 2.10, 3.50, 3.30)
+
+
 # ---------------------------------------------------------------------------
 # Runs
 # ---------------------------------------------------------------------------
@@ -188,6 +215,27 @@ def drawn(tmp_path_factory):
 
 
 @pytest.fixture(scope="module")
+def sided(tmp_path_factory):
+    """sides_case with all four pairs, and with its two straight pairs in
+    either order."""
+    runs = {}
+    for name, pairs in (("all", SIDES), ("forward", SIDES[:2]), ("reverse", SIDES[1::-1])):
+        folder = tmp_path_factory.mktemp(f"sides_{name}")
+        case = sides_case()
+        runs[name] = bench(case.name, folder, case.write(folder), pairs) + (folder,)
+    return runs
+
+
+def deck(folder, gds, cell, pairs):
+    """Runs the deck on its own; returns the exit status, its standard
+    output and its standard error."""
+    command = [hardening.KLAYOUT, "-b", "-r", str(hardening.DECK),
+               "-rd", f"input={gds}", "-rd", f"cell={cell}", "-rd", f"pairs={pairs}"]
+    done = subprocess.run(command, capture_output=True, text=True, cwd=folder, timeout=300)
+    return done.returncode, done.stdout, done.stderr
+
+
+@pytest.fixture(scope="module")
 def built(tmp_path_factory):
     runs = {}
     for cell in ("ddff_1", "ddff_slp_1"):
@@ -234,6 +282,98 @@ def test_pair_figures(drawn):
     assert (figures["pairs"], figures["sensitive_nets"]) == (3, 6)
     assert figures["markers"] == 1
     assert figures["core_seconds"] > 0
+
+
+# ---------------------------------------------------------------------------
+# H.1 on NMOS and PMOS sides
+# ---------------------------------------------------------------------------
+
+def test_typed_pair_closer_than_two_um_is_one_marker(sided):
+    figures, folder = ran(sided["all"])
+    assert figures["spacing_K_n_L_p_um"] == pytest.approx(1.99, abs=1e-4)
+    found = [box for box in markers(folder, "H.1") if box.right <= 2.0]
+    assert len(found) == 1
+    assert found[0].bottom >= 0.98 - 1e-6 and found[0].top <= 2.97 + 1e-6
+
+
+def test_typed_pair_past_two_um_is_clean(sided):
+    figures, folder = ran(sided["all"])
+    assert figures["spacing_P_n_Q_p_um"] == pytest.approx(2.01, abs=1e-4)
+    assert not [box for box in markers(folder, "H.1") if 4.0 < box.left < 7.0]
+
+
+def test_type_selects_the_measured_diffusions(sided):
+    """As whole nets, M and N are 0.60 um apart through M's PMOS. M/n to N/p
+    runs corner (8.50, 0.98) to corner (10.10, 2.50)."""
+    figures, folder = ran(sided["all"])
+    assert figures["spacing_M_N_um"] == pytest.approx(0.60, abs=1e-4)
+    assert figures["spacing_M_n_N_p_um"] == pytest.approx(math.hypot(10.10 - 8.50, 2.50 - 0.98), abs=1e-4)
+    [marker] = [box for box in markers(folder, "H.1") if box.left >= 7.0]
+    corners = (marker.left, marker.bottom, marker.right, marker.top)
+    assert [round(value, 3) for value in corners] == [10.6, 2.5, 11.2, 3.3]
+
+
+def test_typed_pair_figures(sided):
+    """Six nets in four pairs; M and N each count once."""
+    figures, _ = ran(sided["all"])
+    assert (figures["pairs"], figures["sensitive_nets"]) == (4, 6)
+    assert (figures["h1_markers"], figures["h3_markers"], figures["markers"]) == (2, 1, 3)
+    assert figures["pair_spacing_um"] == pytest.approx(0.60, abs=1e-4)
+
+
+def test_reach_takes_the_whole_net(sided):
+    """K is listed as K/n only, yet its PMOS is held to the ntap strip."""
+    figures, folder = ran(sided["all"])
+    [marker] = markers(folder, "H.3")
+    assert inside(K_PMOS.enlarged(1e-6, 1e-6), marker)
+    assert (round(marker.bottom, 3), round(marker.top, 3)) == (2.1, 2.13)
+
+
+@pytest.mark.parametrize("order", ["forward", "reverse"])
+def test_least_spacing_in_either_order(sided, order):
+    figures, _ = ran(sided[order])
+    assert figures["spacing_K_n_L_p_um"] < figures["spacing_P_n_Q_p_um"]
+    assert figures["pair_spacing_um"] == figures["spacing_K_n_L_p_um"]
+    assert figures["pair_spacing_um"] == pytest.approx(1.99, abs=1e-4)
+
+
+@pytest.mark.parametrize("pair, reason", [
+    (("K/n", "L/n"), "L/n selects nothing: net L of sides has no NMOS"),
+    (("P/p", "Q"), "P/p selects nothing: net P of sides has no PMOS"),
+])
+def test_empty_type_fails(tmp_path, pair, reason):
+    gds = sides_case().write(tmp_path)
+    status, figures, errors = bench("sides", tmp_path, gds, [pair])
+    assert status != 0 and not figures
+    assert reason in errors
+
+
+@pytest.mark.parametrize("pairs, reason", [
+    ([("K/x", "L/p")], "'K/x' is not NET, NET/n or NET/p"),
+    ([("K/n", "L/p"), ("L/p", "K/n")], "is listed twice"),
+])
+def test_bad_pair_fails_before_the_deck(tmp_path, pairs, reason):
+    gds = sides_case().write(tmp_path)
+    status, figures, errors = bench("sides", tmp_path, gds, pairs)
+    assert status != 0 and not figures
+    assert reason in errors
+    assert not (tmp_path / "klayout.log").exists()
+
+
+@pytest.mark.parametrize("pairs, reason", [
+    ("K/x:L/p", '"K/x" in pair K/x:L/p is not NET, NET/n or NET/p'),
+    ("K/n/p:L", "is not NET, NET/n or NET/p"),
+    ("/n:L", "is not NET, NET/n or NET/p"),
+    ("K/n:K/p", "names K on both sides"),
+    ("K/n:L/p,L/p:K/n", "listed twice"),
+    ("K_n:L,K/n:L", "two pairs give the figure name spacing_K_n_L_um"),
+    ("K/n:L/n", "L/n selects nothing"),
+])
+def test_deck_on_its_own_rejects(tmp_path, pairs, reason):
+    gds = sides_case().write(tmp_path)
+    status, output, errors = deck(tmp_path, gds, "sides", pairs)
+    assert status != 0 and output == ""
+    assert reason in errors
 
 
 # ---------------------------------------------------------------------------
@@ -331,6 +471,35 @@ def test_source_without_hardening_table_fails(tmp_path):
         hardening.pairs_of(path)
 
 
+def test_pair_sides_of_the_dice_cell():
+    assert hardening.pairs_of(ROOT / "cells" / "dice_ddff_1.toml") == [
+        ("N0", "N2"), ("N1", "N3"), ("N0/n", "N3/p"), ("N1/n", "N0/p"), ("N2/n", "N1/p"), ("N3/n", "N2/p")]
+
+
+@pytest.mark.parametrize("pairs, reason", [
+    ([("N0/x", "N2")], "'N0/x' is not NET, NET/n or NET/p"),
+    ([("N0/N", "N2")], "'N0/N' is not NET"),
+    ([("N0/", "N2")], "'N0/' is not NET"),
+    ([("N0/n/p", "N2")], "'N0/n/p' is not NET"),
+    ([("/n", "N2")], "net '' of '/n' is empty"),
+    ([("N0", "")], "net '' of '' is empty"),
+    ([("N 0", "N2")], "holds a space"),
+    ([("N0/n", "N0/n")], "names net N0 on both sides"),
+    ([("N0/n", "N0/p")], "names net N0 on both sides"),
+    ([("N0/n", "N3/p"), ("N0/n", "N3/p")], "listed twice"),
+    ([("N0/n", "N3/p"), ("N3/p", "N0/n")], "listed twice"),
+    ([("N0_n", "N3"), ("N0/n", "N3")], "figure name spacing_N0_n_N3_um"),
+])
+def test_bad_pair_sides_fail(tmp_path, pairs, reason):
+    with pytest.raises(hardening.HardeningError, match=re.escape(reason)):
+        hardening.pairs_of(source(tmp_path, "dice", pairs))
+
+
+def test_whole_and_typed_pairs_of_two_nets_are_distinct(tmp_path):
+    pairs = [("N0", "N3"), ("N0/n", "N3/p"), ("N3/n", "N0/p")]
+    assert hardening.pairs_of(source(tmp_path, "dice", pairs)) == pairs
+
+
 DECK_OUT = "h1_markers = 0\nh2_markers = 0\nh3_markers = 0\nh4_markers = 0\nmarkers = 0\npairs = 0\nsensitive_nets = 0\n"
 
 
@@ -348,3 +517,28 @@ def test_unparsed_deck_output_fails(text, reason):
 
 def test_deck_output_parses():
     assert hardening.parse(DECK_OUT, [])["markers"] == 0
+
+
+TYPED = [("N0/n", "N3/p"), ("N1/n", "N0/p")]
+
+
+def typed_out(first, second, least):
+    return (DECK_OUT.replace("pairs = 0", "pairs = 2").replace("sensitive_nets = 0", "sensitive_nets = 3")
+            + f"pair_spacing_um = {least}\nspacing_N0_n_N3_p_um = {first}\nspacing_N1_n_N0_p_um = {second}\n")
+
+
+@pytest.mark.parametrize("first, second", [(1.5, 2.5), (2.5, 1.5)])
+def test_least_pair_spacing_parses_in_either_order(first, second):
+    assert hardening.parse(typed_out(first, second, 1.5), TYPED)["pair_spacing_um"] == 1.5
+
+
+@pytest.mark.parametrize("first, second", [(1.5, 2.5), (2.5, 1.5)])
+def test_pair_spacing_other_than_the_least_fails(first, second):
+    with pytest.raises(hardening.HardeningError, match="not its least pair spacing"):
+        hardening.parse(typed_out(first, second, 2.5), TYPED)
+
+
+def test_sensitive_nets_counted_once_each():
+    text = typed_out(1.5, 2.5, 1.5).replace("sensitive_nets = 3", "sensitive_nets = 4")
+    with pytest.raises(hardening.HardeningError, match="counted 4 sensitive nets, not 3"):
+        hardening.parse(text, TYPED)

@@ -32,6 +32,20 @@ class HardeningError(Exception):
 # Inputs
 # ---------------------------------------------------------------------------
 
+def side_of(path, text):
+    """A side of a pair as (net, type), the type "" for the whole net."""
+    net, slash, kind = text.partition("/")
+    if not re.fullmatch(r"[^\s:,/]+", net):
+        raise HardeningError(f"{path}: net {net!r} of {text!r} is empty or holds a space, ':' or ','")
+    if slash and kind not in ("n", "p"):
+        raise HardeningError(f"{path}: {text!r} is not NET, NET/n or NET/p")
+    return net, kind
+
+
+def spacing_name(first, second):
+    return re.sub(r"[^A-Za-z0-9_]", "_", f"spacing_{first}_{second}_um")
+
+
 def pairs_of(path):
     """The sensitive pairs of a cell source, from its [hardening] table."""
     try:
@@ -45,19 +59,24 @@ def pairs_of(path):
     if not isinstance(pairs, list):
         raise HardeningError(f"{path}: [hardening] pairs is not a list")
 
-    found = []
+    # The deck takes the pairs as A:B,C:D on its command line and splits
+    # each side at '/'.
+    found, seen, names = [], set(), set()
     for pair in pairs:
-        if not (isinstance(pair, list) and len(pair) == 2 and all(isinstance(net, str) for net in pair)):
+        if not (isinstance(pair, list) and len(pair) == 2 and all(isinstance(side, str) for side in pair)):
             raise HardeningError(f"{path}: pair {pair!r} is not two net names")
-        # The deck takes the pairs as A:B,C:D on its command line.
-        for net in pair:
-            if not re.fullmatch(r"[^\s:,]+", net):
-                raise HardeningError(f"{path}: net name {net!r} is empty or holds a space, ':' or ','")
-        if pair[0] == pair[1]:
-            raise HardeningError(f"{path}: pair {pair!r} names one net twice")
+        first, second = (side_of(path, side) for side in pair)
+        if first[0] == second[0]:
+            raise HardeningError(f"{path}: pair {pair!r} names net {first[0]} on both sides")
+        key = frozenset((first, second))
+        if key in seen:
+            raise HardeningError(f"{path}: pair {pair!r} is listed twice")
+        name = spacing_name(*pair)
+        if name in names:
+            raise HardeningError(f"{path}: two pairs give the figure name {name}")
+        seen.add(key)
+        names.add(name)
         found.append(tuple(pair))
-    if len({tuple(sorted(pair)) for pair in found}) != len(found):
-        raise HardeningError(f"{path}: a pair is listed twice")
     return found
 
 
@@ -127,7 +146,7 @@ def parse(text, pairs):
         if not math.isfinite(figures[name]) or figures[name] < 0:
             raise HardeningError(f"the deck printed {name} = {value}")
 
-    spacings = {re.sub(r"\W", "_", f"spacing_{first}_{second}_um") for first, second in pairs}
+    spacings = {spacing_name(first, second) for first, second in pairs}
     wanted = set(COUNTS) | (spacings | {"pair_spacing_um"} if pairs else set())
     missing, extra = sorted(wanted - set(figures)), sorted(set(figures) - wanted)
     if missing or extra:
@@ -142,6 +161,9 @@ def parse(text, pairs):
         raise HardeningError("the deck's markers are not the sum of its rule counts")
     if figures["pairs"] != len(pairs):
         raise HardeningError(f"the deck checked {figures['pairs']} pairs, not {len(pairs)}")
+    nets = {side.partition("/")[0] for pair in pairs for side in pair}
+    if figures["sensitive_nets"] != len(nets):
+        raise HardeningError(f"the deck counted {figures['sensitive_nets']} sensitive nets, not {len(nets)}")
     if pairs and figures["pair_spacing_um"] != min(figures[name] for name in spacings):
         raise HardeningError("the deck's pair_spacing_um is not its least pair spacing")
     return figures

@@ -126,10 +126,33 @@ def least(charges):
 # Nodes and names
 # ---------------------------------------------------------------------------
 
+DATA        = ("stored", "opposite")
+WINDOW_NETS = ("CLKI", "CLKB")
+SHARES      = (0.25, 0.5, 0.75)
+SEU_KEYS    = ("nodes", "window", "data", "window_nets", "window_shares", "high_ns")
+
+
 @dataclasses.dataclass(frozen=True)
 class Nodes:
-    nodes:  tuple          # storage and dynamic nodes, schematic names
-    window: tuple = ()     # also struck inside the sampling window
+    nodes:       tuple                  # storage and dynamic nodes, schematic names
+    window:      tuple = ()             # also struck inside the sampling window
+    data:        str | None = None      # D at the strikes, one of DATA; None: not given, stored
+    window_nets: tuple = WINDOW_NETS    # the first rises to open the window, the second falls to close it
+    shares:      tuple = SHARES         # window strike times, shares of the window
+    high:        float | None = None    # s, CLK high of the runs; None: the bench's own
+
+    @property
+    def opposite(self):
+        return self.data == "opposite"
+
+    @property
+    def counted(self):
+        """Whether the bench prints the storage upsets of the cell."""
+        return self.data is not None
+
+
+def net_name(value):
+    return isinstance(value, str) and re.fullmatch(r"[A-Za-z]\w*", value) is not None
 
 
 def load_nodes(cell, root=ROOT):
@@ -142,16 +165,43 @@ def load_nodes(cell, root=ROOT):
     entry = data.get("seu")
     if not entry or not entry.get("nodes"):
         raise SeuError(f"{path}: no [seu] nodes")
-    nodes, window = list(entry["nodes"]), list(entry.get("window", []))
+    unknown = [key for key in entry if key not in SEU_KEYS]
+    if unknown:
+        raise SeuError(f"{path}: unknown [seu] keys {' '.join(unknown)} (known: {' '.join(SEU_KEYS)})")
+    nodes, window = entry["nodes"], entry.get("window", [])
+    if not isinstance(nodes, list) or not isinstance(window, list):
+        raise SeuError(f"{path}: [seu] nodes and window must be lists of net names")
     for node in nodes + window:
-        if not isinstance(node, str) or not re.fullmatch(r"[A-Za-z]\w*", node):
+        if not net_name(node):
             raise SeuError(f"{path}: [seu] node {node!r} is not a net name")
     if len({node.lower() for node in nodes}) != len(nodes):
         raise SeuError(f"{path}: [seu] names a node twice")
     missing = [node for node in window if node not in nodes]
     if missing:
         raise SeuError(f"{path}: [seu] window nodes {' '.join(missing)} are not in nodes")
-    return Nodes(tuple(nodes), tuple(window))
+
+    level = entry.get("data")
+    if level is not None and level not in DATA:
+        raise SeuError(f"{path}: [seu] data is {level!r}, not one of {' '.join(DATA)}")
+    nets = entry.get("window_nets", list(WINDOW_NETS))
+    if not (isinstance(nets, list) and len(nets) == 2 and all(net_name(net) for net in nets)
+            and nets[0].lower() != nets[1].lower()):
+        raise SeuError(f"{path}: [seu] window_nets {nets!r} is not two net names, the one that "
+                       "opens the window and the one that closes it")
+    shares = entry.get("window_shares", list(SHARES))
+    if not (isinstance(shares, list) and shares
+            and all(isinstance(share, (int, float)) and not isinstance(share, bool) and 0 <= share <= 1
+                    for share in shares)
+            and all(a < b for a, b in zip(shares, shares[1:]))):
+        raise SeuError(f"{path}: [seu] window_shares {shares!r} is not a rising list of shares from 0 to 1")
+    for key in ("window_nets", "window_shares"):
+        if key in entry and not window:
+            raise SeuError(f"{path}: [seu] {key} is given, but no window nodes")
+    high = entry.get("high_ns")
+    if high is not None and not (isinstance(high, (int, float)) and not isinstance(high, bool) and 0 < high <= 10):
+        raise SeuError(f"{path}: [seu] high_ns {high!r} is not a time above 0 and up to 10 ns")
+    return Nodes(tuple(nodes), tuple(window), level, tuple(nets), tuple(float(share) for share in shares),
+                 None if high is None else high * 1e-9)
 
 
 def figure(node, phase, value, prefix=""):
@@ -174,15 +224,22 @@ def bound_note():
     return f"qcrit_ratio is a lower bound, as no strike upset the cell at {TOP * 1e15:g} fC"
 
 
-def window_note(name, share, after):
-    return f"{name} is least at {share:g} of the window, {after * 1e12:.1f} ps after the CLKI rise"
+def window_note(name, share, after, opens="CLKI"):
+    return f"{name} is least at {share:g} of the window, {after * 1e12:.1f} ps after the {opens} rise"
 
+
+def upset_note(name):
+    return f"{name} upset at {TOP * 1e15:g} fC and is counted in {UPSETS}"
+
+
+UPSETS = f"storage_upsets_{TOP * 1e15:g}fc"
 
 NOTES = {
     "no_upset": re.compile(rf"^(\w+) did not upset at {TOP * 1e15:g} fC and is printed as {TOP * 1e15:g}$"),
     "least":    re.compile(r"^((?:ref_)?qcrit_fc) is (\w+)$"),
-    "window":   re.compile(r"^(\w+) is least at ([0-9.]+) of the window, ([0-9.]+) ps after the CLKI rise$"),
+    "window":   re.compile(r"^(\w+) is least at ([0-9.]+) of the window, ([0-9.]+) ps after the (\w+) rise$"),
     "bound":    re.compile(rf"^qcrit_ratio is a lower bound, as no strike upset the cell at {TOP * 1e15:g} fC$"),
+    "upset":    re.compile(rf"^(\w+) upset at {TOP * 1e15:g} fC and is counted in {UPSETS}$"),
 }
 
 
@@ -193,8 +250,10 @@ NOTES = {
 CORNERS = ("tt", "ss")
 
 
-def log_path(cell, corner, root=ROOT):
-    return pathlib.Path(root) / "build" / "signoff" / "scstick" / "spec" / f"{cell}_seu" / corner / "command.log"
+def log_path(cell, corner, root=ROOT, kind="seu"):
+    """The output that signoff run keeps of the bench CELL_KIND at a corner.
+    The hardening bench reads no corner but runs at each one all the same."""
+    return pathlib.Path(root) / "build" / "signoff" / "scstick" / "spec" / f"{cell}_{kind}" / corner / "command.log"
 
 
 @dataclasses.dataclass
@@ -202,37 +261,47 @@ class Log:
     figures:  dict
     no_upset: set
     least:    dict
-    window:   dict
+    window:   dict             # name: (share, ps after the opening, opening net)
     bound:    bool = False
+    upsets:   list = dataclasses.field(default_factory=list)
 
 
 VALUE_LINE = re.compile(r"^([A-Za-z_]\w*) = (\S+)$")
 
 
-def read_log(path, cell):
-    """The figures and notes of one bench log; a missing file, a line of
-    another form or a value that is not a number raises SeuError."""
+def read_text(path, bench):
     path = pathlib.Path(path)
     try:
         text = path.read_text()
     except FileNotFoundError:
-        raise SeuError(f"{path}: no bench output (signoff run signoff/scstick.toml writes it)")
+        raise SeuError(f"{path}: no output of the bench {bench} (signoff run signoff/scstick.toml writes it)")
     if not text.strip():
-        raise SeuError(f"{path}: empty bench output")
+        raise SeuError(f"{path}: empty output of the bench {bench}")
+    return text
+
+
+def value_of(match, figures, where):
+    try:
+        value = float(match.group(2))
+    except ValueError:
+        raise SeuError(f"{where}: {match.group(1)} is not a number: {match.group(2)!r}")
+    if not math.isfinite(value):
+        raise SeuError(f"{where}: {match.group(1)} is {value}")
+    if match.group(1) in figures:
+        raise SeuError(f"{where}: {match.group(1)} is printed twice")
+    figures[match.group(1)] = value
+
+
+def read_log(path, cell):
+    """The figures and notes of one bench log; a missing file, a line of
+    another form or a value that is not a number raises SeuError."""
+    text = read_text(path, f"{cell}_seu")
     prefix = f"{cell}_seu: "
     log = Log({}, set(), {}, {})
     for number, line in enumerate(text.splitlines(), 1):
         where = f"{path}:{number}"
         if match := VALUE_LINE.match(line):
-            try:
-                value = float(match.group(2))
-            except ValueError:
-                raise SeuError(f"{where}: {match.group(1)} is not a number: {match.group(2)!r}")
-            if not math.isfinite(value):
-                raise SeuError(f"{where}: {match.group(1)} is {value}")
-            if match.group(1) in log.figures:
-                raise SeuError(f"{where}: {match.group(1)} is printed twice")
-            log.figures[match.group(1)] = value
+            value_of(match, log.figures, where)
             continue
         if not line.startswith(prefix):
             raise SeuError(f"{where}: not a line of the bench {cell}_seu: {line!r}")
@@ -242,22 +311,30 @@ def read_log(path, cell):
         elif found := NOTES["least"].match(note):
             log.least[found.group(1)] = found.group(2)
         elif found := NOTES["window"].match(note):
-            log.window[found.group(1)] = (float(found.group(2)), float(found.group(3)))
+            log.window[found.group(1)] = (float(found.group(2)), float(found.group(3)), found.group(4))
         elif NOTES["bound"].match(note):
             log.bound = True
+        elif found := NOTES["upset"].match(note):
+            log.upsets.append(found.group(1))
         else:
             raise SeuError(f"{where}: the bench printed an error or an unknown note: {note!r}")
     return log
 
 
-def cases(nodes):
+def cases(nodes, phases=PHASES):
     """(node, phase, value) of every strike of a cell, in table order."""
     for node in nodes.nodes:
-        for phase in PHASES:
+        for phase in phases:
             if phase == "window" and node not in nodes.window:
                 continue
             for value in (0, 1):
                 yield node, phase, value
+
+
+def storage_names(nodes):
+    """The figures of the CLK-high and CLK-low strikes, those that
+    storage_upsets counts."""
+    return [figure(*case) for case in cases(nodes, ("high", "low"))]
 
 
 def reference_nodes(log):
@@ -276,12 +353,13 @@ def names(nodes, prefix=""):
 
 def check_log(log, cell, nodes, path):
     """Every figure of the cell and of the reference, least figures that
-    are the least of them, and the ratio of the two; returns the
-    reference's nodes."""
+    are the least of them, the ratio of the two and the storage upsets;
+    returns the reference's nodes."""
     reference = reference_nodes(log)
     if not reference.nodes:
         raise SeuError(f"{path}: incomplete bench output, no critical charge of {REFERENCE}")
     required = ["qcrit_ratio", "qcrit_fc", "ref_qcrit_fc", "runs", "core_seconds"]
+    required += [UPSETS] if nodes.counted else []
     required += names(nodes) + names(reference, "ref_")
     missing = [name for name in required if name not in log.figures]
     if missing:
@@ -307,6 +385,22 @@ def check_log(log, cell, nodes, path):
                        f"qcrit_fc over ref_qcrit_fc, {ratio:.6g}")
     if log.bound != ("qcrit_fc" in log.no_upset):
         raise SeuError(f"{path}: the ratio is marked as a lower bound only where the cell did not upset")
+
+    upset = [name for name in storage_names(nodes) if name not in log.no_upset] if nodes.counted else []
+    if nodes.counted and log.figures[UPSETS] != len(upset):
+        raise SeuError(f"{path}: {UPSETS} = {log.figures[UPSETS]:g}, but {len(upset)} CLK-high and CLK-low "
+                       f"figures are below {TOP * 1e15:g} fC")
+    if sorted(log.upsets) != sorted(upset):
+        raise SeuError(f"{path}: the cases noted as counted in {UPSETS} are not those that upset "
+                       f"({' '.join(log.upsets) or 'none'} against {' '.join(upset) or 'none'})")
+    opens = nodes.window_nets[0]
+    wrong = [name for name, (_, _, net) in log.window.items() if net.lower() != opens.lower()]
+    if wrong:
+        raise SeuError(f"{path}: the window of {' '.join(wrong)} is not timed from the {opens} rise")
+    wrong = [name for name, (share, _, _) in log.window.items()
+             if not any(math.isclose(share, given, abs_tol=1e-9) for given in nodes.shares)]
+    if wrong:
+        raise SeuError(f"{path}: {' '.join(wrong)} is least at a strike time that window_shares does not list")
     return reference
 
 
@@ -351,17 +445,27 @@ def least_lines(cell, nodes, reference, corners, logs):
         rows.append((("   struck node",), [case_label(logs[corner].least.get(name), members) for corner in corners]))
     rows.append((("Ratio",), [(">= " if logs[corner].bound else "") + f"{logs[corner].figures['qcrit_ratio']:.3g}"
                               for corner in corners]))
+    if nodes.counted:
+        rows.append(((f"Storage upsets at {TOP * 1e15:g} fC",),
+                     [f"{logs[corner].figures[UPSETS]:.0f}" for corner in corners]))
     rows.append((("Runs",), [f"{logs[corner].figures['runs']:.0f}" for corner in corners]))
     rows.append((("Core-seconds",), [f"{logs[corner].figures['core_seconds']:.1f}" for corner in corners]))
-    return table_lines((("Figure", 34),), rows, corners, width=18)
+    lines = table_lines((("Figure", 34),), rows, corners, width=18)
+
+    upset = [(corner, name) for corner in corners for name in logs[corner].upsets]
+    if nodes.counted and upset:
+        lines += ["", f"   The CLK-high and CLK-low cases below upset at {TOP * 1e15:g} fC.", ""]
+        lines += [f"   {corner:<8}{case_label(name, nodes)}" for corner, name in upset]
+    return lines
 
 
 METHOD = """
 A double-exponential current ({rise:g} ps and {fall:g} ps) strikes one node at a
 time. It leaves a node at one and enters a node at zero, in the middle of CLK
 high after the sampling window and in the middle of CLK low, with each stored
-value. In the window phase {window} are struck at three times while the edge
-captures the value opposite to the stored one, and the least charge is kept.
+value. {data} In the window phase {window} are struck at {count} times of the
+window ({opens} rise to {closes} fall) while the edge captures the value
+opposite to the stored one, and the least charge is kept.
 The critical charge is the least that leaves Q more than {off:g} % of VDD from its
 rail at the end of the phase, bisected in log space from {bottom:g} fC to {top:g} fC
 to {step:g} %, and given as the least charge seen to upset. Charges are in fC, and
@@ -369,19 +473,106 @@ to {step:g} %, and given as the least charge seen to upset. Charges are in fC, a
 describes the bench.
 """
 
+def wrapped(text):
+    """Text filled to 79 columns; "> 200" is never split at its space."""
+    text = " ".join(text.split()).replace("> ", ">\0")
+    return textwrap.fill(text, 79, initial_indent="   ", subsequent_indent="   ").replace(">\0", "> ")
 
-# The pair spacing of the layout comes from the hardening deck
-# rules/hardening.drc, which is being written apart from this report. Until
-# its output is read here, the report says so in a section of its own.
-def pair_spacing_lines(cell):
-    return ["5. Pair spacing", "",
-            f"   Not reported. The spacing of sensitive pairs in the layout of {cell} comes",
-            f"   from the hardening deck rules/hardening.drc (bench {cell}_hardening),",
-            "   whose output this report does not read yet."]
 
+DATA_TEXT = {
+    "stored":   "D is at the stored value.",
+    "opposite": "D is at the value opposite to the stored one at every strike, and in CLK high it changes "
+                "after the window has closed.",
+}
+
+
+# ---------------------------------------------------------------------------
+# Pair spacing
+# ---------------------------------------------------------------------------
+
+def hardening_pairs(cell, root=ROOT):
+    """The sensitive pairs of the [hardening] table of cells/CELL.toml."""
+    path = table.table_path(cell, root)
+    try:
+        data = table.read(path)
+    except table.TableError as error:
+        raise SeuError(str(error))
+    entry = data.get("hardening")
+    if not isinstance(entry, dict) or not isinstance(entry.get("pairs"), list):
+        raise SeuError(f"{path}: no [hardening] pairs")
+    for pair in entry["pairs"]:
+        if not (isinstance(pair, list) and len(pair) == 2 and all(isinstance(net, str) and net for net in pair)):
+            raise SeuError(f"{path}: [hardening] pair {pair!r} is not two net names")
+    return [tuple(pair) for pair in entry["pairs"]]
+
+
+def spacing_name(first, second):
+    """The hardening bench's figure of a pair, as benches/hardening/README.rst
+    names it."""
+    return re.sub(r"[^A-Za-z0-9_]", "_", f"spacing_{first}_{second}_um")
+
+
+def read_hardening(path, cell):
+    """The figures of one output of the bench CELL_hardening; its notes are
+    passed over, and any other line raises SeuError."""
+    text = read_text(path, f"{cell}_hardening")
+    prefix = f"{cell}_hardening: "
+    figures = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        where = f"{path}:{number}"
+        if match := VALUE_LINE.match(line):
+            value_of(match, figures, where)
+        elif not line.startswith(prefix):
+            raise SeuError(f"{where}: not a line of the bench {cell}_hardening: {line!r}")
+    return figures
+
+
+def spacings(cell, corners, root=ROOT):
+    """The pairs of the cell and, by corner, the spacing of each pair and
+    the least, in um."""
+    pairs = hardening_pairs(cell, root)
+    found = {}
+    for corner in corners:
+        path = log_path(cell, corner, root, "hardening")
+        figures = read_hardening(path, cell)
+        if figures.get("pairs") != len(pairs):
+            checked = f"{figures['pairs']:g}" if "pairs" in figures else "no"
+            raise SeuError(f"{path}: the bench checked {checked} pairs, and {cell} lists {len(pairs)}")
+        missing = [spacing_name(*pair) for pair in pairs if spacing_name(*pair) not in figures]
+        if missing:
+            raise SeuError(f"{path}: no spacing of the pairs {' '.join(missing)}")
+        values = {pair: figures[spacing_name(*pair)] for pair in pairs}
+        if pairs:
+            if "pair_spacing_um" not in figures:
+                raise SeuError(f"{path}: no pair_spacing_um")
+            if not math.isclose(figures["pair_spacing_um"], min(values.values()), rel_tol=1e-5):
+                raise SeuError(f"{path}: pair_spacing_um = {figures['pair_spacing_um']:g} is not the least "
+                               f"of the pairs, {min(values.values()):g}")
+        found[corner] = (values, figures.get("pair_spacing_um"))
+    return pairs, found
+
+
+def pair_spacing_lines(cell, corners, root=ROOT):
+    pairs, found = spacings(cell, corners, root)
+    lines = ["5. Pair spacing", ""]
+    if not pairs:
+        return lines + [f"   {cell} lists no sensitive pair in its [hardening] table, so there is no",
+                        "   spacing to report."]
+    lines += ["   The least distance between the diffusions of each sensitive pair, in um,",
+              f"   was read from the output of the bench {cell}_hardening in signoff run:",
+              *(f"      {log_path(cell, corner, root, 'hardening').relative_to(root)}" for corner in corners), ""]
+    rows = [((" ".join(pair),), [f"{found[corner][0][pair]:.3g}" for corner in corners]) for pair in pairs]
+    rows.append((("Least",), [f"{found[corner][1]:.3g}" for corner in corners]))
+    return lines + table_lines((("Pair", 22),), rows, corners)
+
+
+# ---------------------------------------------------------------------------
+# Text
+# ---------------------------------------------------------------------------
 
 def report(cell, corners=CORNERS, root=ROOT):
     """The text of build/seu/CELL.txt from the bench logs of signoff run."""
+    root = pathlib.Path(root)
     nodes = load_nodes(cell, root)
     logs, references = {}, {}
     for corner in corners:
@@ -392,15 +583,19 @@ def report(cell, corners=CORNERS, root=ROOT):
     for corner in corners[1:]:
         if references[corner] != reference:
             raise SeuError(f"{cell}_seu struck other nodes of {REFERENCE} at {corner} than at {corners[0]}")
+    spacing = pair_spacing_lines(cell, corners, root)
 
     sources = [str(log_path(cell, corner, root).relative_to(root)) for corner in corners]
+    opens, closes = nodes.window_nets
     method = METHOD.format(rise=RISE * 1e12, fall=FALL * 1e12, window=" and ".join(nodes.window) or "no node",
+                           data=DATA_TEXT[nodes.data or "stored"], opens=opens, closes=closes,
+                           count=len(nodes.shares),
                            off=OFF * 100, bottom=BOTTOM * 1e15, top=TOP * 1e15, step=(RATIO - 1) * 100)
     lines = [f"{cell} critical charge",
              f"Written by scstick seu from the output of the bench {cell}_seu in signoff run:",
              *(f"   {source}" for source in sources), "",
              "1. Method", "",
-             textwrap.fill(" ".join(method.split()), 79, initial_indent="   ", subsequent_indent="   "), "",
+             wrapped(method), "",
              f"2. {cell}", ""]
     lines += charge_lines(nodes, corners, logs, "")
     lines += ["", f"3. {REFERENCE}, RESET_B at VDD", ""]
@@ -408,12 +603,12 @@ def report(cell, corners=CORNERS, root=ROOT):
     lines += ["", "4. Least charges", ""]
     lines += least_lines(cell, nodes, reference, corners, logs)
     rows = [((case_label(name, nodes), corner), (f"{share:g}", f"{after:.1f}"))
-            for corner in corners for name, (share, after) in logs[corner].window.items()]
+            for corner in corners for name, (share, after, _) in logs[corner].window.items()]
     if rows:
         lines += ["", "   The least charge of each window case was found at the strike time below,",
-                  "   as a share of the window (CLKI rise to CLKB fall) and in ps after the CLKI rise.", ""]
+                  f"   as a share of the window ({opens} rise to {closes} fall) and in ps after the {opens} rise.", ""]
         lines += table_lines((("Case", 22), ("Corner", 8)), rows, ("share", "ps"))
-    lines += [""] + pair_spacing_lines(cell) + [""]
+    lines += [""] + spacing + [""]
     return "\n".join(lines)
 
 

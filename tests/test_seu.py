@@ -5,6 +5,7 @@
 import itertools
 import math
 import pathlib
+import re
 import shutil
 
 import pytest
@@ -169,6 +170,169 @@ def test_no_least_when_a_job_failed(cell):
     assert out["ref_qcrit_fc"] == pytest.approx(40)
 
 
+def counted(cell):
+    """targets() with data = "opposite", so that the upsets are counted."""
+    own = bench.Target(cell, pathlib.Path("cell.spice"), seu.Nodes(("X1", "X2"), ("X1",), "opposite"), "")
+    return [own, targets(cell)[1]]
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_storage_upsets_count_a_case_just_below_the_top(cell, swap):
+    own, reference = counted(cell)
+    charges = all_cases(own, None) | all_cases(reference, 40e-15)
+    upset, held = ("qcrit_x1_high_one_fc", "qcrit_x2_low_zero_fc")[::-1 if swap else 1]
+    charges[upset] = 199e-15
+    out, notes, errors = bench.figures(results_of(charges), [own, reference])
+    assert errors == []
+    assert out[seu.UPSETS] == 1
+    assert seu.upset_note(upset) in notes
+    assert seu.upset_note(held) not in notes and seu.no_upset_note(held) in notes
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_storage_upsets_count_two_cases(cell, swap):
+    own, reference = counted(cell)
+    charges = all_cases(own, None) | all_cases(reference, 40e-15)
+    first, second = ("qcrit_x2_high_zero_fc", "qcrit_x1_low_one_fc")[::-1 if swap else 1]
+    charges[first], charges[second] = 3e-15, seu.TOP
+    out, notes, _ = bench.figures(results_of(charges), [own, reference])
+    assert out[seu.UPSETS] == 2
+    assert [note for note in notes if seu.UPSETS in note] == [
+        seu.upset_note("qcrit_x1_low_one_fc"), seu.upset_note("qcrit_x2_high_zero_fc")]
+
+
+def test_window_strikes_are_not_storage_upsets(cell):
+    own, reference = counted(cell)
+    charges = all_cases(own, None) | all_cases(reference, 40e-15)
+    charges["qcrit_x1_window_one_fc"] = 5e-15
+    out, _, _ = bench.figures(results_of(charges), [own, reference])
+    assert out[seu.UPSETS] == 0 and out["qcrit_fc"] == pytest.approx(5)
+
+
+def test_no_storage_upsets_without_the_data_key(cell):
+    own, reference = targets(cell)
+    charges = all_cases(own, 30e-15) | all_cases(reference, 40e-15)
+    out, notes, _ = bench.figures(results_of(charges), [own, reference])
+    assert seu.UPSETS not in out and not any(seu.UPSETS in note for note in notes)
+
+
+def test_no_storage_upsets_when_a_job_failed(cell):
+    own, reference = counted(cell)
+    charges = all_cases(own, 30e-15) | all_cases(reference, 40e-15)
+    del charges["qcrit_x2_low_one_fc"]
+    out, _, _ = bench.figures(results_of(charges), [own, reference])
+    assert seu.UPSETS not in out
+
+
+# ---------------------------------------------------------------------------
+# D opposite and the window nets
+# ---------------------------------------------------------------------------
+
+FULL = bench.char.ramp(bench.SLEW)
+
+
+def opposite(nodes=("X1", "X2"), window=("X1",), nets=("CLKD", "CLKB")):
+    return seu.Nodes(nodes, window, "opposite", nets)
+
+
+def logged(folder):
+    return (folder / "session.txt").read_text()
+
+
+def d_line(text):
+    return next(line for line in text.splitlines() if line.startswith("alter @vd[pwl]"))
+
+
+@pytest.mark.parametrize("value", [0, 1])
+def test_opposite_d_in_the_deck(value, cell, tt, fake_ngspice, tmp_path):
+    """The stand-in ngspice answers no measurement, so each job stops after
+    its run with no strike, whose commands are in the session log."""
+    target = bench.Target(cell, tt.netlist, opposite(), "")
+    for phase in ("high", "low"):
+        with pytest.raises(spice.SpiceError, match="no value of qsample"):
+            bench.phase_job(target, tt, phase, value, tmp_path / phase, cellbench.Ledger())
+    _, _, at, _ = bench.times("high")
+    high = bench.char.pwl_text(bench.char.pwl(value, [(at - bench.FLIP, 1 - value)], FULL, tt.vdd))
+    assert d_line(logged(tmp_path / "high")) == f"alter @vd[pwl] = [ {high} ]"
+    assert d_line(logged(tmp_path / "low")) == f"alter @vd[pwl] = [ 0 {(1 - value) * tt.vdd:g} ]"
+    assert len(high.split()) == 6
+
+
+@pytest.mark.parametrize("value", [0, 1])
+def test_stored_d_in_the_deck_by_default(value, cell, tt, fake_ngspice, tmp_path):
+    target = bench.Target(cell, tt.netlist, seu.Nodes(("X1", "X2"), ("X1",)), "")
+    for phase in ("high", "low"):
+        with pytest.raises(spice.SpiceError):
+            bench.phase_job(target, tt, phase, value, tmp_path / phase, cellbench.Ledger())
+        assert d_line(logged(tmp_path / phase)) == f"alter @vd[pwl] = [ 0 {value * tt.vdd:g} ]"
+
+
+@pytest.mark.parametrize("nets, opens, closes", [(None, "clki", "clkb"), (("CLKD", "X2"), "clkd", "x2")])
+def test_window_nets_in_the_deck(nets, opens, closes, cell, tt, fake_ngspice, tmp_path):
+    nodes = seu.Nodes(("X1", "X2"), ("X1",)) if nets is None else opposite(nets=nets)
+    target = bench.Target(cell, tt.netlist, nodes, "")
+    with pytest.raises(spice.SpiceError):
+        bench.window_job(target, tt, 1, tmp_path / "window", cellbench.Ledger())
+    text = logged(tmp_path / "window")
+    assert f"meas tran topen when v({opens})=0.6 rise=1" in text
+    assert f"meas tran tclose when v({closes})=0.6 fall=1" in text
+    with pytest.raises(spice.SpiceError):
+        bench.phase_job(target, tt, "high", 1, tmp_path / "high", cellbench.Ledger())
+    assert f"meas tran tclose when v({closes})=0.6 fall=1" in logged(tmp_path / "high")
+
+
+def test_window_net_that_is_struck_is_a_port_once(cell, tt):
+    target = bench.Target(cell, tt.netlist, opposite(nodes=("X1", "CLKD"), nets=("CLKD", "CLKB")), "")
+    text, nets = bench.exposed_text(target, target.nodes.window_nets)
+    assert nets == ["x1", "clkd", "clkb"]
+    assert text.splitlines()[0] == ".subckt ddff_1_seu Q CLK D VDD VSS x1 clkd clkb"
+
+
+def test_missing_window_net_fails(cell, tt):
+    with pytest.raises(cellbench.BenchError, match="ddff_1 has no net clkz"):
+        bench.run(cell, tt, nodes=opposite(nets=("CLKZ", "CLKB")), reference=False)
+
+
+def test_window_closes_before_d_changes():
+    at = 1e-9
+    data = (1, [(at - bench.FLIP, 0)])
+    start = at - bench.FLIP - FULL / 2
+    bench.check_closed(start - 1e-12, at, data, FULL)
+    with pytest.raises(cellbench.BenchError, match="D starts to change at .* inside the window"):
+        bench.check_closed(start + 1e-12, at, data, FULL)
+
+
+def test_window_closes_before_the_strike():
+    at = 1e-9
+    bench.check_closed(at - 1e-12, at, (1, []), FULL)
+    with pytest.raises(cellbench.BenchError, match="strike at 1000 ps is inside the window, which ends at 1001 ps"):
+        bench.check_closed(at + 1e-12, at, (1, []), FULL)
+    with pytest.raises(cellbench.BenchError, match="which ends never"):
+        bench.check_closed(None, at, (1, []), FULL)
+
+
+@pytest.mark.parametrize("measured, rail", [(0.0, 0), (0.299, 0), (0.901, 1), (1.2, 1)])
+def test_net_with_no_level_is_struck_from_its_rail(cell, measured, rail):
+    state = cell.states[(1, 1)]
+    assert bench.settled_level(cell, state, "CLKD", 1, measured, 1.2, "high") == rail
+
+
+@pytest.mark.parametrize("measured", [0.301, 0.6, 0.899])
+def test_net_with_no_level_between_the_rails_fails(cell, measured):
+    with pytest.raises(cellbench.BenchError, match="CLKD is at .* near neither rail"):
+        bench.settled_level(cell, cell.states[(1, 1)], "CLKD", 1, measured, 1.2, "high")
+
+
+@pytest.mark.parametrize("measured, passes", [(0.299, True), (0.301, False)])
+def test_node_with_a_level_keeps_its_check(cell, measured, passes):
+    state = cell.states[(1, 1)]
+    if passes:
+        assert bench.settled_level(cell, state, "X1", 1, measured, 1.2, "high") == 0
+    else:
+        with pytest.raises(cellbench.BenchError, match="X1 is at 0.301 V .* not at its level 0"):
+            bench.settled_level(cell, state, "X1", 1, measured, 1.2, "high")
+
+
 # ---------------------------------------------------------------------------
 # Strike
 # ---------------------------------------------------------------------------
@@ -237,6 +401,61 @@ SEU_TABLES = {
 }
 
 
+WINDOWED = '[seu]\nnodes = ["X1", "P"]\nwindow = ["X1"]\n'
+
+SEU_KEYS = {
+    "data":         (WINDOWED + 'data = "oposite"\n', "[seu] data is 'oposite', not one of stored opposite"),
+    "data_number":  (WINDOWED + "data = 1\n", "[seu] data is 1"),
+    "misspelt":     (WINDOWED + 'window_net = ["CLKD", "P"]\n', "unknown [seu] keys window_net"),
+    "one_net":      (WINDOWED + 'window_nets = ["CLKD"]\n', "window_nets ['CLKD'] is not two net names"),
+    "three_nets":   (WINDOWED + 'window_nets = ["CLKD", "P", "PB"]\n', "is not two net names"),
+    "same_net":     (WINDOWED + 'window_nets = ["P", "p"]\n', "window_nets ['P', 'p'] is not two net names"),
+    "text_nets":    (WINDOWED + 'window_nets = "CLKD P"\n', "window_nets 'CLKD P' is not two net names"),
+    "bad_net":      (WINDOWED + 'window_nets = ["CLKD", "1P"]\n', "is not two net names"),
+    "no_window":    ('[seu]\nnodes = ["X1"]\nwindow_nets = ["CLKD", "P"]\n',
+                     "window_nets is given, but no window nodes"),
+    "shares_past":  (WINDOWED + "window_shares = [0.5, 1.001]\n", "window_shares [0.5, 1.001] is not a rising"),
+    "shares_below": (WINDOWED + "window_shares = [-0.001, 0.5]\n", "is not a rising list"),
+    "shares_order": (WINDOWED + "window_shares = [0.5, 0.25]\n", "is not a rising list"),
+    "shares_twice": (WINDOWED + "window_shares = [0.25, 0.25]\n", "is not a rising list"),
+    "shares_none":  (WINDOWED + "window_shares = []\n", "is not a rising list"),
+    "shares_text":  (WINDOWED + 'window_shares = ["0.5"]\n', "is not a rising list"),
+    "high_past":    (WINDOWED + "high_ns = 10.001\n", "high_ns 10.001 is not a time above 0"),
+    "high_zero":    (WINDOWED + "high_ns = 0\n", "high_ns 0 is not a time above 0"),
+    "high_text":    (WINDOWED + 'high_ns = "2.5"\n', "high_ns '2.5' is not a time"),
+}
+
+
+@pytest.mark.parametrize("case", SEU_KEYS)
+def test_seu_key_that_cannot_be_used(case, tmp_path):
+    text, words = SEU_KEYS[case]
+    (tmp_path / "cells").mkdir()
+    (tmp_path / "cells" / "cell.toml").write_text(f'cell = "cell"\nports = ["Q"]\n{text}')
+    with pytest.raises(seu.SeuError, match=re.escape(words)):
+        seu.load_nodes("cell", tmp_path)
+
+
+def test_seu_keys_of_the_dice_table(tmp_path):
+    (tmp_path / "cells").mkdir()
+    shutil.copy(CASES / "dice_table.txt", tmp_path / "cells" / "dice_ddff_1.toml")
+    nodes = seu.load_nodes("dice_ddff_1", tmp_path)
+    assert nodes.opposite and nodes.counted
+    assert nodes.window_nets == ("CLKD", "P")
+    assert nodes.shares == (0, 0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.4, 0.5, 0.75)
+
+
+@pytest.mark.parametrize("text, data, shares", [
+    ('data = "stored"\nwindow_shares = [0, 1]\n', "stored", (0.0, 1.0)),
+    ("", None, seu.SHARES),
+])
+def test_seu_keys_at_their_limits(text, data, shares, tmp_path):
+    (tmp_path / "cells").mkdir()
+    (tmp_path / "cells" / "cell.toml").write_text(f'cell = "cell"\nports = ["Q"]\n{WINDOWED}{text}')
+    nodes = seu.load_nodes("cell", tmp_path)
+    assert nodes.data == data and nodes.shares == shares and nodes.window_nets == ("CLKI", "CLKB")
+    assert nodes.counted == (data is not None) and not nodes.opposite
+
+
 @pytest.mark.parametrize("case", SEU_TABLES)
 def test_seu_table_that_cannot_be_used(case, tmp_path):
     text, words = SEU_TABLES[case]
@@ -278,18 +497,48 @@ def test_signoff_run_fails_on_broken_output(fake_ngspice, tmp_path, capsys):
 
 @pytest.fixture
 def project(tmp_path):
-    """A project root with the [seu] table of ddff_1 and the good logs."""
+    """A project root with the cell source of ddff_1 and the good logs."""
     (tmp_path / "cells").mkdir()
     shutil.copy(ROOT / "cells" / "ddff_1.toml", tmp_path / "cells")
     for corner in seu.CORNERS:
         place(tmp_path, corner, f"good_{corner}.txt")
+        place(tmp_path, corner, "hardening_ddff_1.txt", kind="hardening")
     return tmp_path
 
 
-def place(root, corner, case):
-    path = seu.log_path("ddff_1", corner, root)
+@pytest.fixture
+def dice(tmp_path):
+    """A project root with the tables of dice_ddff_1 and its logs at tt."""
+    (tmp_path / "cells").mkdir()
+    shutil.copy(CASES / "dice_table.txt", tmp_path / "cells" / "dice_ddff_1.toml")
+    place(tmp_path, "tt", "dice_tt.txt", "dice_ddff_1")
+    place(tmp_path, "tt", "hardening_dice.txt", "dice_ddff_1", "hardening")
+    return tmp_path
+
+
+def place(root, corner, case, cell="ddff_1", kind="seu"):
+    path = seu.log_path(cell, corner, root, kind)
     path.parent.mkdir(parents=True, exist_ok=True)
     shutil.copy(CASES / case, path)
+
+
+def edit(root, changes, cell="dice_ddff_1", kind="seu", corner="tt"):
+    """Replaces text of a placed log; each old text must be there."""
+    path = seu.log_path(cell, corner, root, kind)
+    text = path.read_text()
+    for old, new in changes:
+        assert old in text, old
+        text = text.replace(old, new)
+    path.write_text(text)
+
+
+def dice_report(root, capsys):
+    status = seu.main(["dice_ddff_1", "--corner", "tt"], root=root)
+    err = capsys.readouterr().err
+    if status == 0:
+        return (root / "build" / "seu" / "dice_ddff_1.txt").read_text(), err
+    assert not (root / "build" / "seu" / "dice_ddff_1.txt").exists()
+    return None, err
 
 
 def test_report_of_good_logs(project, capsys):
@@ -301,14 +550,15 @@ def test_report_of_good_logs(project, capsys):
     assert "   net6     high     zero          9.05      7.14\n" in text
     assert "   Ratio" in text and "0.277" in text and "0.319" in text
     assert "X2 low one" in text and "net6 high zero" in text
-    assert "5. Pair spacing\n\n   Not reported." in text and "rules/hardening.drc" in text
-    assert "Written by scstick seu" in text
+    assert "5. Pair spacing\n\n   ddff_1 lists no sensitive pair in its [hardening] table" in text
+    assert "Written by scstick seu" in text and "Storage upsets" not in text
+    assert "(CLKI rise to CLKB fall)" in text
 
 
 def test_report_fails_on_a_missing_log(project, capsys):
     seu.log_path("ddff_1", "ss", project).unlink()
     assert seu.main(["ddff_1"], root=project) == 1
-    assert "ss/command.log: no bench output" in capsys.readouterr().err
+    assert "ddff_1_seu/ss/command.log: no output of the bench ddff_1_seu" in capsys.readouterr().err
     assert not (project / "build" / "seu" / "ddff_1.txt").exists()
 
 
@@ -329,7 +579,98 @@ def test_report_fails_on_a_garbled_log(case, words, project, capsys):
 def test_report_fails_on_an_empty_log(project, capsys):
     seu.log_path("ddff_1", "tt", project).write_text("")
     assert seu.main(["ddff_1"], root=project) == 1
-    assert "empty bench output" in capsys.readouterr().err
+    assert "empty output of the bench ddff_1_seu" in capsys.readouterr().err
+
+
+def test_report_fails_on_a_missing_hardening_log(project, capsys):
+    seu.log_path("ddff_1", "ss", project, "hardening").unlink()
+    assert seu.main(["ddff_1"], root=project) == 1
+    assert "ddff_1_hardening/ss/command.log: no output of the bench ddff_1_hardening" in capsys.readouterr().err
+    assert not (project / "build" / "seu" / "ddff_1.txt").exists()
+
+
+def test_report_fails_on_storage_upsets_of_a_cell_without_the_key(project, capsys):
+    edit(project, [("runs = ", "storage_upsets_200fc = 0\nruns = ")], "ddff_1")
+    assert seu.main(["ddff_1"], root=project) == 1
+    assert "figures of no node in the [seu] table of ddff_1: storage_upsets_200fc" in capsys.readouterr().err
+
+
+# ---------------------------------------------------------------------------
+# Report of dice_ddff_1: storage upsets, write window and pair spacing
+# ---------------------------------------------------------------------------
+
+def test_report_of_dice(dice, capsys):
+    text, _ = dice_report(dice, capsys)
+    assert re.search(r"\n   Storage upsets at 200 fC +0\n", text)
+    assert "D is at the value opposite to the stored one at every strike" in text
+    assert "struck at 10 times of the window (CLKD rise to P fall)" in text
+    assert "as a share of the window (CLKD rise to P fall) and in ps after the CLKD rise." in text
+    assert "   N0/n N3/p                   2.14\n" in text
+    assert "   N1 N3                       2.38\n" in text
+    assert "   Least                       2.14\n" in text
+    assert "build/signoff/scstick/spec/dice_ddff_1_hardening/tt/command.log" in text
+    assert "upset at 200 fC." not in text
+
+
+def test_report_lists_the_storage_upsets(dice, capsys):
+    edit(dice, [("qcrit_clki_low_one_fc = 200", "qcrit_clki_low_one_fc = 150"),
+                ("qcrit_p_high_zero_fc = 200", "qcrit_p_high_zero_fc = 199"),
+                ("dice_ddff_1_seu: qcrit_clki_low_one_fc did not upset at 200 fC and is printed as 200",
+                 "dice_ddff_1_seu: " + seu.upset_note("qcrit_clki_low_one_fc")),
+                ("dice_ddff_1_seu: qcrit_p_high_zero_fc did not upset at 200 fC and is printed as 200",
+                 "dice_ddff_1_seu: " + seu.upset_note("qcrit_p_high_zero_fc")),
+                ("storage_upsets_200fc = 0", "storage_upsets_200fc = 2")])
+    text, _ = dice_report(dice, capsys)
+    assert re.search(r"\n   Storage upsets at 200 fC +2\n", text)
+    assert "   tt      CLKI low one\n" in text and "   tt      P high zero\n" in text
+
+
+@pytest.mark.parametrize("changes, words", [
+    ([("storage_upsets_200fc = 0", "storage_upsets_200fc = 1")],
+     "storage_upsets_200fc = 1, but 0 CLK-high and CLK-low figures are below 200 fC"),
+    ([("storage_upsets_200fc = 0\n", "")], "incomplete bench output, no storage_upsets_200fc"),
+    ([("storage_upsets_200fc = 0\n",
+       "storage_upsets_200fc = 0\ndice_ddff_1_seu: " + seu.upset_note("qcrit_q_low_one_fc") + "\n")],
+     "the cases noted as counted in storage_upsets_200fc are not those that upset"),
+    ([("after the CLKD rise", "after the CLKI rise")], "is not timed from the CLKD rise"),
+    ([("is least at 0.15 of", "is least at 0.125 of")], "at a strike time that window_shares does not list"),
+])
+def test_report_fails_on_a_wrong_dice_log(changes, words, dice, capsys):
+    edit(dice, changes)
+    text, err = dice_report(dice, capsys)
+    assert text is None and words in err
+
+
+def test_report_fails_on_a_pair_without_its_spacing(dice, capsys):
+    edit(dice, [("spacing_N0_n_N3_p_um = 2.14\n", "")], kind="hardening")
+    text, err = dice_report(dice, capsys)
+    assert text is None and "no spacing of the pairs spacing_N0_n_N3_p_um" in err
+
+
+def test_report_fails_on_a_missing_dice_hardening_log(dice, capsys):
+    seu.log_path("dice_ddff_1", "tt", dice, "hardening").unlink()
+    text, err = dice_report(dice, capsys)
+    assert text is None and "dice_ddff_1_hardening/tt/command.log: no output of the bench" in err
+
+
+@pytest.mark.parametrize("changes, words", [
+    ([("pairs = 6", "pairs = 5")], "the bench checked 5 pairs, and dice_ddff_1 lists 6"),
+    ([("pairs = 6\n", "")], "the bench checked no pairs, and dice_ddff_1 lists 6"),
+    ([("spacing_N1_N3_um = 2.38", "spacing_N1_N3_um = 2.3.8")], "spacing_N1_N3_um is not a number: '2.3.8'"),
+    ([("spacing_N1_N3_um = 2.38", "spacing_N1_N3_um = 2.38\nspacing_N1_N3_um = 2.38")], "printed twice"),
+    ([("pair_spacing_um = 2.14", "pair_spacing_um = 2.2")], "pair_spacing_um = 2.2 is not the least of the pairs"),
+    ([("pair_spacing_um = 2.14\n", "")], "no pair_spacing_um"),
+    ([("markers = 0\n", "markers = 0\nTraceback (most recent call last):\n")], "not a line of the bench"),
+    ([("h1_markers = 0", "dice_ddff_1_hardening: run outside signoff, so no netlist was checked for the cell\n"
+                         "h1_markers = 0")], None),
+])
+def test_report_reads_the_hardening_log(changes, words, dice, capsys):
+    edit(dice, changes, kind="hardening")
+    text, err = dice_report(dice, capsys)
+    if words is None:
+        assert text is not None
+    else:
+        assert text is None and words in err
 
 
 # ---------------------------------------------------------------------------
@@ -385,3 +726,14 @@ def test_x2_critical_charge_against_a_hand_estimate(cell, tt):
     estimate = sum((b - a) * (c_a + c_b) / 2 for a, b, c_a, c_b
                    in zip(levels, levels[1:], capacitances, capacitances[1:]))
     assert 1 / 1.25 < estimate / critical < 1.25
+
+
+@pytest.mark.parametrize("high, strike", [(None, 0.75e-9), (10, 5e-9)])
+def test_clk_high_of_a_table(high, strike, tmp_path):
+    (tmp_path / "cells").mkdir()
+    text = "" if high is None else f"high_ns = {high}\n"
+    (tmp_path / "cells" / "cell.toml").write_text(f'cell = "cell"\nports = ["Q"]\n{WINDOWED}{text}')
+    nodes = seu.load_nodes("cell", tmp_path)
+    start, events, at, sample = bench.times("high", nodes.high)
+    assert start == 0 and at - events[0][0] == pytest.approx(strike)
+    assert events[1][0] - events[0][0] == pytest.approx(2 * strike)

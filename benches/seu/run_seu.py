@@ -24,16 +24,21 @@ SLEW    = char.SLEWS[0]               # ns, 20-80 %, CLK and D
 LOAD    = 0.005                       # pF on Q
 HIGH    = 1.5e-9                      # CLK high
 LOW     = 2e-9                        # CLK low
-SHARES  = (0.25, 0.5, 0.75)           # window strike times, shares of CLKI rise to CLKB fall
-WINDOW  = ("clki", "clkb")            # nets that open and close the sampling window
 STEP    = 25e-12                      # largest time step
 SETTLED = 0.25                        # share of VDD by which a node may leave its level before a strike
+FLIP    = 100e-12                     # D goes opposite this long before the CLK-high strike (data = "opposite")
 
 # The strike of each phase falls in its middle, and the nodes must have
 # settled by then. At ss X1 reaches 90 % of VDD 704 ps (ddff_1) and 743 ps
 # (ddff_slp_1) after the CLK fall with a one stored, and X2 of ddff_slp_1
 # falls to 10 % 541 ps after the CLK rise with a zero stored; with 1 ns phases
 # the level checks stopped the bench on both.
+#
+# With data = "opposite" D changes late in CLK high, after the window has
+# closed. The write window of the dice_ddff_1 schematic closes 208 ps before
+# the strike at tt, which leaves 92 ps before the D ramp starts; the run with
+# no strike checks the order. At ss it closes 156 ps after the strike, and
+# the CLK-high jobs stop (doc/seu/seu.rst, section 7).
 #
 # In the runs looked at, the operating point under .ic failed its first
 # Newton attempt and went on to gmin stepping. noopiter skips that attempt and
@@ -93,7 +98,23 @@ def node_net(cell, node):
 
 
 def inner(cell, nodes):
-    return [node_net(cell, node) for node in nodes if node_net(cell, node) not in cell.ports]
+    found = []
+    for node in nodes:
+        net = node_net(cell, node)
+        if net not in cell.ports and net not in found:
+            found.append(net)
+    return found
+
+
+def window_nets(target):
+    """The nets that open and close the window, as the deck names them."""
+    return tuple(node_net(target.cell, net) for net in target.nodes.window_nets)
+
+
+def watched(target):
+    """Whether the phase jobs time the window: with window nodes, and where
+    D changes in CLK high."""
+    return bool(target.nodes.window) or target.nodes.opposite
 
 
 def exposed_text(target, extra=()):
@@ -101,7 +122,7 @@ def exposed_text(target, extra=()):
     as ports; a node missing from the netlist raises BenchError."""
     cell = target.cell
     text = target.netlist.read_text()
-    nets = inner(cell, target.nodes.nodes) + [net for net in extra if net not in cell.ports]
+    nets = inner(cell, list(target.nodes.nodes) + list(extra))
     return cellbench.expose(text, cell.name, nets, f"{cell.name}_seu"), nets
 
 
@@ -166,7 +187,7 @@ class StrikeBench:
     def __init__(self, folder, target, corner, start, value, window=False):
         folder = pathlib.Path(folder)
         folder.mkdir(parents=True, exist_ok=True)
-        extra = WINDOW if window else ()
+        extra = target.nodes.window_nets if window else ()
         text, nets = exposed_text(target, extra)
         (folder / "exposed.spice").write_text(f"* {target.cell.name} with its struck nets as ports, "
                                               f"written by benches/seu/run_seu.py\n" + text)
@@ -199,7 +220,7 @@ class StrikeBench:
 # Runs
 # ---------------------------------------------------------------------------
 
-def times(phase):
+def times(phase, high=None):
     """CLK start level and events, the strike time of the phase (None for
     the window) and the sampling point, where the phase ends: the start of
     the ramp that ends it."""
@@ -207,8 +228,9 @@ def times(phase):
     edge = char.LEAD + full / 2
     if phase == "low":
         return 1, [(edge, 0), (edge + LOW, 1)], edge + LOW / 2, edge + LOW - full / 2
-    strike = edge + HIGH / 2 if phase == "high" else None
-    return 0, [(edge, 1), (edge + HIGH, 0)], strike, edge + HIGH - full / 2
+    high = high or HIGH
+    strike = edge + high / 2 if phase == "high" else None
+    return 0, [(edge, 1), (edge + high, 0)], strike, edge + high - full / 2
 
 
 def search(upsets, name):
@@ -218,47 +240,89 @@ def search(upsets, name):
         raise cellbench.BenchError(f"{name}: {error}")
 
 
+def data_wave(target, phase, value, at):
+    """D as (start level, events) in a phase with value stored: the stored
+    value, or with data = "opposite" the other value at the strike. In CLK
+    high D is at the stored value at the rising edge, so that the edge
+    keeps it, and changes FLIP before the strike."""
+    if not target.nodes.opposite:
+        return value, []
+    if phase == "low":
+        return 1 - value, []
+    return value, [(at - FLIP, 1 - value)]
+
+
+def has_level(cell, state, node):
+    return node.lower() == cell.output.lower() or any(name.lower() == node.lower() for name in state)
+
+
+def settled_level(cell, state, node, value, measured, vdd, phase):
+    """The level a node is struck from: that of [char.state] (Q at the
+    stored value), or for a node with none, such as a clock net, the rail
+    it is at in the run with no strike."""
+    words = f"before the CLK-{phase} strike with a {seu.WORDS[value]} stored"
+    if not has_level(cell, state, node):
+        expected = 1 if measured > vdd / 2 else 0
+        if abs(measured - expected * vdd) > SETTLED * vdd:
+            raise cellbench.BenchError(f"{node} is at {measured:.4g} V {words}, near neither rail, and has "
+                                       "no level in [char.state]")
+        return expected
+    expected = level(cell, state, node)
+    expected = value if expected is None else expected
+    if abs(measured - expected * vdd) > SETTLED * vdd:
+        raise cellbench.BenchError(f"{node} is at {measured:.4g} V {words}, not at its level {expected}")
+    return expected
+
+
+def check_closed(closes, at, data, full):
+    """The window must have closed before the CLK-high strike, and before D
+    starts to change where it does."""
+    if closes is None or closes >= at:
+        shown = "never" if closes is None else f"at {closes * 1e12:.0f} ps"
+        raise cellbench.BenchError(f"the CLK-high strike at {at * 1e12:.0f} ps is inside the window, "
+                                   f"which ends {shown}")
+    for moment, _ in data[1]:
+        if closes >= moment - full / 2:
+            raise cellbench.BenchError(f"D starts to change at {(moment - full / 2) * 1e12:.0f} ps inside the "
+                                       f"window, which ends at {closes * 1e12:.0f} ps")
+
+
 def phase_job(target, corner, phase, value, folder, ledger, signs=None, d_level=None):
     """Critical charge of each node of the target in one phase with value
     stored: a quiet run checks Q and the node levels at the strike time,
     then each node is bisected. signs gives the strike direction of nodes
-    that have no level to check (1 leaves the node, -1 enters it); D is at
-    the stored value unless d_level gives another."""
+    that have no level to check (1 leaves the node, -1 enters it); D
+    follows data_wave unless d_level holds it at another level."""
     signs = signs or {}
     cell, vdd = target.cell, corner.vdd
-    start, events, at, sample = times(phase)
-    has_window = bool(target.nodes.window)
+    start, events, at, sample = times(phase, target.nodes.high)
+    watch = watched(target)
     state = cell.states[(1 if phase == "high" else 0, value)]
-    clk, data = (start, events), (value if d_level is None else d_level, [])
+    clk = (start, events)
+    data = data_wave(target, phase, value, at) if d_level is None else (d_level, [])
     tstop = sample + 1e-12
     lines = [f"meas tran qsample find v({cell.output}) at={sample:.6g}"]
 
-    with ledger.open(StrikeBench(folder, target, corner, start, value, window=has_window)) as bench:
+    with ledger.open(StrikeBench(folder, target, corner, start, value, window=watch)) as bench:
         quiet = [f"meas tran level_{node.lower()} find v({node_net(cell, node)}) at={at:.6g}"
                  for node in target.nodes.nodes]
         names = ["qsample"] + [f"level_{node.lower()}" for node in target.nodes.nodes]
-        if has_window and phase == "high":
-            quiet.append(f"meas tran tclkb when v({WINDOW[1]})={vdd / 2:.6g} fall=1")
-            names.append("tclkb")
-        found = bench.run(clk, data, None, tstop, lines + quiet, names)
+        may_fail = ()
+        if watch and phase == "high":
+            quiet.append(f"meas tran tclose when v({window_nets(target)[1]})={vdd / 2:.6g} fall=1")
+            names.append("tclose")
+            may_fail = ("tclose",)
+        found = bench.run(clk, data, None, tstop, lines + quiet, names, may_fail)
         if seu.upset(found["qsample"], value, vdd):
             raise cellbench.BenchError(f"{cell.name} lost a stored {seu.WORDS[value]} with no strike "
                                        f"(CLK {phase})")
-        if "tclkb" in found and found["tclkb"] >= at:
-            raise cellbench.BenchError(f"the CLK-high strike at {at * 1e12:.0f} ps is inside the window, "
-                                       f"which ends at {found['tclkb'] * 1e12:.0f} ps")
+        if "tclose" in found:
+            check_closed(found["tclose"], at, data, char.ramp(SLEW))
 
         levels = {node: (1 + sign) // 2 for node, sign in signs.items()}
         for node in target.nodes.nodes:
-            if node in signs:
-                continue
-            expected = level(cell, state, node)
-            expected = value if expected is None else expected
-            measured = found[f"level_{node.lower()}"]
-            if abs(measured - expected * vdd) > SETTLED * vdd:
-                raise cellbench.BenchError(f"{node} is at {measured:.4g} V before the CLK-{phase} strike with a "
-                                           f"{seu.WORDS[value]} stored, not at its level {expected}")
-            levels[node] = expected
+            if node not in signs:
+                levels[node] = settled_level(cell, state, node, value, found[f"level_{node.lower()}"], vdd, phase)
 
         results = {}
         for node in target.nodes.nodes:
@@ -277,34 +341,38 @@ def phase_job(target, corner, phase, value, folder, ledger, signs=None, d_level=
 
 def window_job(target, corner, value, folder, ledger):
     """Critical charge of the window nodes while the opposite of value is
-    captured, least over the strike times SHARES of the window. The strike
-    pushes each node away from the level the capture drives it to."""
+    captured, least over the strike times of the window (shares of the rise
+    of its first net to the fall of its second). The strike pushes each node
+    away from the level the capture drives it to."""
     cell, vdd = target.cell, corner.vdd
-    start, events, _, sample = times("window")
+    start, events, _, sample = times("window", target.nodes.high)
     captured = 1 - value
     state = cell.states[(1, captured)]
     clk, data = (start, events), (captured, [])
     tstop = sample + 1e-12
     lines = [f"meas tran qsample find v({cell.output}) at={sample:.6g}"]
 
+    opening, closing = window_nets(target)
     with ledger.open(StrikeBench(folder, target, corner, 0, value, window=True)) as bench:
         found = bench.run(clk, data, None, tstop, lines + [
-            f"meas tran tclki when v({WINDOW[0]})={vdd / 2:.6g} rise=1",
-            f"meas tran tclkb when v({WINDOW[1]})={vdd / 2:.6g} fall=1"], ["qsample", "tclki", "tclkb"])
+            f"meas tran topen when v({opening})={vdd / 2:.6g} rise=1",
+            f"meas tran tclose when v({closing})={vdd / 2:.6g} fall=1"], ["qsample", "topen", "tclose"])
         if seu.upset(found["qsample"], captured, vdd):
             raise cellbench.BenchError(f"{cell.name} did not capture a {seu.WORDS[captured]} over a "
                                        f"{seu.WORDS[value]} with no strike")
-        opens, closes = found["tclki"], found["tclkb"]
+        opens, closes = found["topen"], found["tclose"]
         if not opens < closes < events[1][0]:
-            raise cellbench.BenchError(f"no window: CLKI rises at {opens * 1e12:.0f} ps and CLKB falls at "
-                                       f"{closes * 1e12:.0f} ps")
-        moments = [opens + share * (closes - opens) for share in SHARES]
+            first, second = target.nodes.window_nets
+            raise cellbench.BenchError(f"no window: {first} rises at {opens * 1e12:.0f} ps and {second} falls "
+                                       f"at {closes * 1e12:.0f} ps")
+        shares = target.nodes.shares
+        moments = [opens + share * (closes - opens) for share in shares]
 
         results, windows = {}, {}
         for node in target.nodes.window:
             expected = level(cell, state, node)
             sign = 1 if (captured if expected is None else expected) else -1
-            order = list(range(len(SHARES)))
+            order = list(range(len(shares)))
             hit = {}
 
             # The least over the times is bisected at once: a charge upsets
@@ -325,7 +393,7 @@ def window_job(target, corner, value, folder, ledger):
             results[name] = critical
             if critical.charge is not None:
                 index = hit[critical.charge]
-                windows[name] = (SHARES[index], moments[index] - opens)
+                windows[name] = (shares[index], moments[index] - opens)
         runs = bench.session.runs
     return {"charges": results, "windows": windows, "runs": runs}
 
@@ -382,6 +450,17 @@ def figures(results, targets):
             if own is None:
                 notes.append(seu.bound_note())
 
+    # The search tries the top first, so a charge of None is a case that
+    # held at the top, and any other one upset there.
+    for target in targets:
+        if target.prefix or not target.nodes.counted:
+            continue
+        names = seu.storage_names(target.nodes)
+        if all(name in charges for name in names):
+            upset = [name for name in names if charges[name].charge is not None]
+            out[seu.UPSETS] = len(upset)
+            notes += [seu.upset_note(name) for name in upset]
+
     for target in targets:
         for name in expected_names(target):
             if name not in charges:
@@ -391,7 +470,7 @@ def figures(results, targets):
             if charge is None:
                 notes.append(seu.no_upset_note(name))
             if name in windows:
-                notes.append(seu.window_note(name, *windows[name]))
+                notes.append(seu.window_note(name, *windows[name], target.nodes.window_nets[0]))
     if results:
         out["runs"] = runs
     return out, notes, errors
@@ -409,7 +488,7 @@ def targets_of(cell, corner, nodes=None, reference=True):
     if reference:
         found.append(reference_target())
     for target in found:
-        exposed_text(target, WINDOW if target.nodes.window else ())
+        exposed_text(target, target.nodes.window_nets if watched(target) else ())
     return found
 
 

@@ -1,6 +1,6 @@
 ..
    ---------------------------------------------------------------------------
-   seu.rst      critical charge of ddff_1 and ddff_slp_1
+   seu.rst      critical charge of the ddff and dice cells
    ---------------------------------------------------------------------------
 
 =================================
@@ -15,7 +15,8 @@ ddff_1 and ddff_slp_1, and of the storage nodes of the kit's
 sg13g2_dfrbpq_1, as the bench benches/seu/run_seu.py measures it on the
 extracted netlists. The least charge of ddff_1 over that of the reference is
 the figure ddff_1_seu.qcrit_ratio of the specification row
-ddff_1_qcrit_ratio, which asks for at least 1.0.
+ddff_1_qcrit_ratio, which asks for at least 1.0. Section 7 gives the first
+figures of dice_ddff_1, from its schematic.
 
 All figures on this page come from runs of the bench outside ``signoff
 run``, on build/extracted/CELL.spice of the work tree at commit bddee9d with
@@ -33,7 +34,13 @@ figures.
    python3 benches/seu/run_seu.py --cell ddff_slp_1 --corner ss
 
 ``scstick seu CELL`` writes build/seu/CELL.txt from the output that ``signoff
-run`` keeps of the bench, and runs no simulation of its own.
+run`` keeps of the bench, and runs no simulation of its own. Section 5 of
+that report gives the pair spacing that the bench CELL_hardening printed in
+the same run (build/signoff/scstick/spec/CELL_hardening/CORNER/command.log,
+one per corner although the deck reads no corner). A cell with ``pairs = []``
+is reported as listing no sensitive pair. The report fails on a missing log,
+on a line of neither bench's form, and on a pair of the cell source without
+its spacing line.
 
 2. Method
 =========
@@ -57,7 +64,9 @@ of the node in the [char.state] entry of the cell for the phase and the stored
 value, and Q is at the stored value. A run with no strike checks every
 struck node within 25 % of VDD of that level at the strike time. The margin
 is wide because X2 of ddff_1, floating at zero, is coupled to -0.14 V by the
-CLK fall at tt.
+CLK fall at tt. A node with no level in [char.state], such as a clock net,
+is struck from the rail it is at in the run with no strike, and the run
+fails where it is within 25 % of VDD of neither rail.
 
 2.2 Clock and phases
 --------------------
@@ -85,15 +94,25 @@ the table below.
      - the start of the next CLK rise
    * - window
      - CLK low, the value stored, D at the other value, CLK rises
-     - at a quarter, a half and three quarters of the window
+     - at the shares of the window in window_shares (default a quarter, a
+       half and three quarters)
      - the start of the CLK fall
 
-The window runs from the CLKI rise to the CLKB fall (50 % points), read from
-a run with no strike. In the window phase only X1 and X1B are struck, and the
-direction follows the level that the capture drives the node to, that of
-the CLK-high state of the captured value. The bench fails where the window
-does not close before the CLK-high strike, or where the run with no strike
-does not keep or capture its value.
+The window runs from the rise of its opening net to the fall of its closing
+net (50 % points), read from a run with no strike. These are CLKI and CLKB
+unless the [seu] table names others in window_nets. In the window phase only
+the window nodes are struck, and the direction follows the level that the
+capture drives the node to, that of the CLK-high state of the captured
+value. The bench fails where the window does not close before the CLK-high
+strike, or where the run with no strike does not keep or capture its value.
+
+With ``data = "opposite"`` D is held at the value opposite to the stored
+one at every strike, so that a strike that opens a write path stores the
+wrong value. In CLK low D is at that value for the whole run. In CLK high D
+is at the stored value at the rising edge, so that the edge keeps it, and
+changes 100 ps before the strike (50 % point). The bench fails unless the
+window has closed before the D ramp starts. The run with no strike must
+still keep its value.
 
 The phase lengths follow from the slowest corner. At ss X1 reaches 90 % of
 VDD 704 ps after the CLK fall in ddff_1 and 743 ps in ddff_slp_1 when a one
@@ -143,8 +162,44 @@ of ddff_1 against it.
 ----------------------
 
 The bench strikes the nodes of the [seu] table at the end of the cell's size
-table, and a node missing from the netlist fails the run. The tables of both
-cells read as below.
+table, and a node or window net missing from the netlist fails the run. The
+keys of the table are listed below. An unknown key or a value of another
+form fails the run.
+
+.. list-table:: Keys of the [seu] table
+   :header-rows: 1
+   :widths: 20 20 60
+
+   * - Key
+     - Default
+     - Meaning
+   * - nodes
+     - none
+     - nodes struck in CLK high and CLK low, schematic names
+   * - window
+     - []
+     - nodes also struck inside the window, a subset of nodes
+   * - data
+     - not given
+     - "stored" or "opposite", the level of D at the strikes. Where the key
+       is given, the bench prints storage_upsets_200fc.
+   * - window_nets
+     - ["CLKI", "CLKB"]
+     - the net whose rise opens the window and the net whose fall closes it
+   * - window_shares
+     - [0.25, 0.5, 0.75]
+     - strike times as shares of the window, rising, from 0 to 1
+   * - high_ns
+     - 1.5
+     - CLK high of every run, in ns, above 0 and at most 10; the CLK-high
+       strike falls in its middle
+
+The figure storage_upsets_200fc counts the CLK-high and CLK-low cases (node,
+phase and stored value) that upset at 200 fC. The search tries 200 fC first,
+so the count comes from the searches with no further run. Each counted case
+is named in a note, and the window cases are not counted. The tables of
+ddff_1 and ddff_slp_1 read as below, with no key but nodes and window, so
+their runs are those of sections 3 and 4.
 
 .. code-block:: toml
 
@@ -602,29 +657,103 @@ not lower the least charge of either cell. CLKC, CLKD, CLKB, VSSV2, VDDV2 and
 SLEEP held at 200 fC in every case run. The study ran no window strikes and no
 CLK-high strikes with D at the opposite value.
 
-7. Cost
+7. dice_ddff_1 from its schematic
+=================================
+
+dice_ddff_1 has no extracted netlist yet. The figures of this section come
+from ``python3 benches/seu/run_seu.py --cell dice_ddff_1 --schematic
+--corner tt`` (and ss), which strike the schematic of cells/dice_ddff_1.toml
+with no wiring. The [seu] table of the cell reads as below.
+
+.. code-block:: toml
+
+   data          = "opposite"
+   window_nets   = ["CLKD", "P"]
+   window_shares = [0, 0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.4, 0.5, 0.75]
+   high_ns       = 2.5
+
+At ss P falls about 0.7 ns after the CLK rise, after the strike of a 1.5 ns
+CLK-high phase, so CLK is high for 2.5 ns. None of the 48 CLK-high and
+CLK-low cases (N0 to N3, X1, X1B, CLKI, CLKD, CLKC, P, PB and Q, each stored
+value) upset at 200 fC at either corner, so storage_upsets_200fc is 0. The
+window charges are listed in the table below, in fC, with the time after the
+CLKD rise at which each was least.
+
+.. list-table:: Window charges of dice_ddff_1 on the schematic (fC)
+   :header-rows: 1
+   :widths: 16 16 17 17 17 17
+
+   * - Node
+     - Stored
+     - tt
+     - ps after CLKD
+     - ss
+     - ps after CLKD
+   * - X1
+     - zero
+     - 10.3
+     - 55.5
+     - 8.10
+     - 95.1
+   * - X1
+     - one
+     - 4.44
+     - 18.8
+     - 3.69
+     - 63.8
+   * - X1B
+     - zero
+     - 20.9
+     - 0.0
+     - 16.9
+     - 0.0
+   * - X1B
+     - one
+     - 9.46
+     - 94.2
+     - 6.78
+     - 159.5
+
+The least of the cell is X1 in the window with a one stored, 4.44 fC at tt
+and 3.69 fC at ss, against 9.05 fC and 7.14 fC for the reference, ratios of
+0.49 and 0.52. The runs took 487 runs and 208 core-seconds at tt and 461
+runs and 196 core-seconds at ss, on three workers.
+
+The ten strike times follow from a study on the schematic with CLK high for
+1.5 ns that bisected each of 14 times from 0 to 1 alone (514 runs, tt). The
+least charges fell at 0.15 of the window (X1, zero), 0.05 (X1, one), 0 (X1B,
+zero) and 0.25 (X1B, one). The three default times gave 5.15 fC for X1 with
+a one stored and 49.2 fC for X1B with a zero stored, against 4.44 fC and
+20.9 fC at the least times. Before the window opens, X1B with a zero stored
+upset at 19.0 fC at 0.05 and 0.1 of the window ahead of the CLKD rise. Those
+strikes are outside rule 5 and outside the bench.
+
+8. Cost
 =======
 
 Each job opens one ngspice process with one thread. ddff_1 with the reference
 took 335 runs at tt and 329 at ss. In the runs of section 1 the bench
 reported 61.6 and 56.1 core-seconds, and in earlier runs with the same
 settings 64.6 and 62.9, against a budget of about 90 per corner. ddff_slp_1 with the
-reference took 371 and 368 runs and 58.2 and 56.2 core-seconds. A run costs
+reference took 371 and 368 runs and 58.2 and 56.2 core-seconds. dice_ddff_1
+with the reference took 487 runs and 208 core-seconds at tt on its schematic
+(section 7), most of them in the two window jobs with ten strike times. A run costs
 about 0.1 core-second for its operating point under .ic and about 0.1 for its
 transient. The bench limits its work by the number of charges a search may
 try, not by time. The study of section 6 took 19 to 29 core-seconds per cell,
 corner and form, and tests/test_seu.py about 5.
 
-8. Limits of the method
+9. Limits of the method
 =======================
 
 1. The CLK-high critical charge depends on the time between the strike and
    the CLK fall. With a 1 ns CLK high and a 10 ps step, X2 of ddff_1 with a
    one stored upset at 57 fC at ss, a slow recovery that the 1.5 ns phase
    lets finish.
-2. D is held at the stored value in the high and low phases. A clock glitch
-   with D at the other value upsets the cell (section 6), and no node of the
-   [seu] tables was struck that way.
+2. Without ``data = "opposite"`` D is held at the stored value in the high
+   and low phases. A clock glitch with D at the other value upsets ddff_1
+   (section 6), and no node of the [seu] tables of ddff_1 and ddff_slp_1
+   was struck that way.
 3. The reference is the kit's schematic netlist, with no wiring, and ddff_1
    is extracted. Both carry 5 fF on Q, a light load that favours upsets of Q.
 4. The bisection assumes that upsets grow with the charge. A node whose upset
@@ -632,5 +761,6 @@ corner and form, and tests/test_seu.py about 5.
    found.
 5. Only single strikes on one node are run, and no charge shared by
    neighbouring drains. The spacing of sensitive pairs in the layout comes
-   from the hardening deck rules/hardening.drc, whose output ``scstick seu``
-   does not read yet. Its report keeps a section for it.
+   from the hardening deck rules/hardening.drc, and ``scstick seu`` only
+   reports it. Double strikes of dice_ddff_1 are run by
+   benches/seu/run_pairs.py (doc/seu/dice_ddff_1_pairs.txt).

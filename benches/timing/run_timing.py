@@ -35,6 +35,9 @@ SHARE_LEAD = 0.5e-9                   # D falls this long before the CLK ramp
 AFTER      = 2e-9                     # run time after the last ramp
 DC_STEP    = 0.5e-3                   # V, sweep of X1
 
+# node that holds a stored one with CLK low, printed by the slow-fall run
+HOLDING    = {"dice_ddff_1": "N0"}
+
 # ---------------------------------------------------------------------------
 # Reference
 # ---------------------------------------------------------------------------
@@ -113,13 +116,18 @@ def slow_fall(cell, corner, folder, ledger):
     d_fall = rise + full / 2 + D_LATE + char.ramp(SLEW) / 2
     tstop = fall + full / 2 + LOW_TIME
     start = fall - full / 2
+    node = holding(cell)
     lines = [f"meas tran qcap find v(q) at={start:.6g}",
              f"meas tran qmin min v(q) from={start:.6g} to={{tstop}}",
-             f"meas tran x2min min v(xdut.x2) from={start:.6g} to={{tstop}}"]
+             f"meas tran nodemin min v(xdut.{node.lower()}) from={start:.6g} to={{tstop}}"]
     with ledger.open(cellbench.Bench(folder, cell, corner, 0, 0, corner.netlist)) as bench:
         found = cellbench.measured(bench.run((0, [(rise, 1), (fall, 0)], SLOW_SLEW), (1, [(d_fall, 0)], SLEW),
-                                             LOAD, tstop, lines, ["qcap", "qmin", "x2min"]))
-    return {"q_stored": found["qcap"] / vdd, "q_min": found["qmin"] / vdd, "x2_min": found["x2min"] / vdd}
+                                             LOAD, tstop, lines, ["qcap", "qmin", "nodemin"]))
+    return {"q_stored": found["qcap"] / vdd, "q_min": found["qmin"] / vdd, "node": node, "node_min": found["nodemin"] / vdd}
+
+
+def holding(cell):
+    return HOLDING.get(cell.name, "X2")
 
 
 def share(cell, corner, folder, ledger):
@@ -252,7 +260,7 @@ def figures(results):
         out["slow_fall_kept"] = kept_one(result["q_stored"], result["q_min"])
         out["slow_fall_q_stored_pct"] = 100 * result["q_stored"]
         out["slow_fall_q_min_pct"] = 100 * result["q_min"]
-        out["slow_fall_x2_min_pct"] = 100 * result["x2_min"]
+        out[f"slow_fall_{result['node'].lower()}_min_pct"] = 100 * result["node_min"]
 
     if have("share", "threshold"):
         lowest = cellbench.least(results["share"])[1]

@@ -37,7 +37,7 @@ POINTS = 15
 FIRST  = 0.5e-12
 LAST   = 8 * FALL
 
-PHASES = ("high", "low", "window")
+PHASES = ("high", "low", "window", "late")
 WORDS  = {0: "zero", 1: "one"}
 
 
@@ -129,7 +129,7 @@ def least(charges):
 DATA        = ("stored", "opposite")
 WINDOW_NETS = ("CLKI", "CLKB")
 SHARES      = (0.25, 0.5, 0.75)
-SEU_KEYS    = ("nodes", "window", "data", "window_nets", "window_shares", "high_ns")
+SEU_KEYS    = ("nodes", "window", "data", "window_nets", "window_shares", "high_ns", "late", "late_after")
 
 
 @dataclasses.dataclass(frozen=True)
@@ -140,6 +140,8 @@ class Nodes:
     window_nets: tuple = WINDOW_NETS    # the first rises to open the window, the second falls to close it
     shares:      tuple = SHARES         # window strike times, shares of the window
     high:        float | None = None    # s, CLK high of the runs; None: the bench's own
+    late:        tuple = ()             # struck after the evaluation closes, with D back at the stored value
+    late_after:  str | None = None      # D starts to change where this net falls through VDD/2
 
     @property
     def opposite(self):
@@ -168,14 +170,18 @@ def load_nodes(cell, root=ROOT):
     unknown = [key for key in entry if key not in SEU_KEYS]
     if unknown:
         raise SeuError(f"{path}: unknown [seu] keys {' '.join(unknown)} (known: {' '.join(SEU_KEYS)})")
-    nodes, window = entry["nodes"], entry.get("window", [])
-    if not isinstance(nodes, list) or not isinstance(window, list):
-        raise SeuError(f"{path}: [seu] nodes and window must be lists of net names")
-    for node in nodes + window:
+    nodes, window, late = entry["nodes"], entry.get("window", []), entry.get("late", [])
+    if not isinstance(nodes, list) or not isinstance(window, list) or not isinstance(late, list):
+        raise SeuError(f"{path}: [seu] nodes, window and late must be lists of net names")
+    for node in nodes + window + late:
         if not net_name(node):
             raise SeuError(f"{path}: [seu] node {node!r} is not a net name")
     if len({node.lower() for node in nodes}) != len(nodes):
         raise SeuError(f"{path}: [seu] names a node twice")
+    if len({net.lower() for net in late}) != len(late):
+        raise SeuError(f"{path}: [seu] late names a net twice")
+    if "late" in entry and not late:
+        raise SeuError(f"{path}: [seu] late is empty")
     missing = [node for node in window if node not in nodes]
     if missing:
         raise SeuError(f"{path}: [seu] window nodes {' '.join(missing)} are not in nodes")
@@ -195,20 +201,25 @@ def load_nodes(cell, root=ROOT):
             and all(a < b for a, b in zip(shares, shares[1:]))):
         raise SeuError(f"{path}: [seu] window_shares {shares!r} is not a rising list of shares from 0 to 1")
     for key in ("window_nets", "window_shares"):
-        if key in entry and not window:
-            raise SeuError(f"{path}: [seu] {key} is given, but no window nodes")
+        if key in entry and not (window or late):
+            raise SeuError(f"{path}: [seu] {key} is given, but no window nodes or late nets")
+    after = entry.get("late_after")
+    if late and not net_name(after):
+        raise SeuError(f"{path}: [seu] late_after {after!r} is not the net after whose fall D changes")
+    if after is not None and not late:
+        raise SeuError(f"{path}: [seu] late_after is given, but no late nets")
     high = entry.get("high_ns")
     if high is not None and not (isinstance(high, (int, float)) and not isinstance(high, bool) and 0 < high <= 10):
         raise SeuError(f"{path}: [seu] high_ns {high!r} is not a time above 0 and up to 10 ns")
     return Nodes(tuple(nodes), tuple(window), level, tuple(nets), tuple(float(share) for share in shares),
-                 None if high is None else high * 1e-9)
+                 None if high is None else high * 1e-9, tuple(late), after)
 
 
 def figure(node, phase, value, prefix=""):
     return f"{prefix}qcrit_{node.lower()}_{phase}_{WORDS[value]}_fc"
 
 
-FIGURE = re.compile(r"^(ref_)?qcrit_([a-z]\w*?)_(high|low|window)_(zero|one)_fc$")
+FIGURE = re.compile(r"^(ref_)?qcrit_([a-z]\w*?)_(high|low|window|late)_(zero|one)_fc$")
 
 
 # Notes the bench prints; the report takes no other line of that form.
@@ -228,6 +239,10 @@ def window_note(name, share, after, opens="CLKI"):
     return f"{name} is least at {share:g} of the window, {after * 1e12:.1f} ps after the {opens} rise"
 
 
+def late_note(name, share, after, falls):
+    return f"{name} is least at {share:g} of the late window, {after * 1e12:.1f} ps after the {falls} fall"
+
+
 def upset_note(name):
     return f"{name} upset at {TOP * 1e15:g} fC and is counted in {UPSETS}"
 
@@ -238,6 +253,7 @@ NOTES = {
     "no_upset": re.compile(rf"^(\w+) did not upset at {TOP * 1e15:g} fC and is printed as {TOP * 1e15:g}$"),
     "least":    re.compile(r"^((?:ref_)?qcrit_fc) is (\w+)$"),
     "window":   re.compile(r"^(\w+) is least at ([0-9.]+) of the window, ([0-9.]+) ps after the (\w+) rise$"),
+    "late":     re.compile(r"^(\w+) is least at ([0-9.]+) of the late window, ([0-9.]+) ps after the (\w+) fall$"),
     "bound":    re.compile(rf"^qcrit_ratio is a lower bound, as no strike upset the cell at {TOP * 1e15:g} fC$"),
     "upset":    re.compile(rf"^(\w+) upset at {TOP * 1e15:g} fC and is counted in {UPSETS}$"),
 }
@@ -262,6 +278,7 @@ class Log:
     no_upset: set
     least:    dict
     window:   dict             # name: (share, ps after the opening, opening net)
+    late:     dict = dataclasses.field(default_factory=dict)     # name: (share, ps after the fall, falling net)
     bound:    bool = False
     upsets:   list = dataclasses.field(default_factory=list)
 
@@ -312,6 +329,8 @@ def read_log(path, cell):
             log.least[found.group(1)] = found.group(2)
         elif found := NOTES["window"].match(note):
             log.window[found.group(1)] = (float(found.group(2)), float(found.group(3)), found.group(4))
+        elif found := NOTES["late"].match(note):
+            log.late[found.group(1)] = (float(found.group(2)), float(found.group(3)), found.group(4))
         elif NOTES["bound"].match(note):
             log.bound = True
         elif found := NOTES["upset"].match(note):
@@ -322,19 +341,31 @@ def read_log(path, cell):
 
 
 def cases(nodes, phases=PHASES):
-    """(node, phase, value) of every strike of a cell, in table order."""
+    """(node, phase, value) of every strike of a cell, in table order, the
+    late nets last."""
     for node in nodes.nodes:
         for phase in phases:
-            if phase == "window" and node not in nodes.window:
+            if phase == "late" or (phase == "window" and node not in nodes.window):
                 continue
             for value in (0, 1):
                 yield node, phase, value
+    if "late" in phases:
+        for net in nodes.late:
+            for value in (0, 1):
+                yield net, "late", value
+
+
+COUNTED_PHASES = ("high", "low", "late")
 
 
 def storage_names(nodes):
-    """The figures of the CLK-high and CLK-low strikes, those that
+    """The figures of the CLK-high, CLK-low and late strikes, those that
     storage_upsets counts."""
-    return [figure(*case) for case in cases(nodes, ("high", "low"))]
+    return [figure(*case) for case in cases(nodes, COUNTED_PHASES)]
+
+
+def counted_words(nodes):
+    return "CLK-high, CLK-low and late" if nodes.late else "CLK-high and CLK-low"
 
 
 def reference_nodes(log):
@@ -388,7 +419,7 @@ def check_log(log, cell, nodes, path):
 
     upset = [name for name in storage_names(nodes) if name not in log.no_upset] if nodes.counted else []
     if nodes.counted and log.figures[UPSETS] != len(upset):
-        raise SeuError(f"{path}: {UPSETS} = {log.figures[UPSETS]:g}, but {len(upset)} CLK-high and CLK-low "
+        raise SeuError(f"{path}: {UPSETS} = {log.figures[UPSETS]:g}, but {len(upset)} {counted_words(nodes)} "
                        f"figures are below {TOP * 1e15:g} fC")
     if sorted(log.upsets) != sorted(upset):
         raise SeuError(f"{path}: the cases noted as counted in {UPSETS} are not those that upset "
@@ -401,6 +432,14 @@ def check_log(log, cell, nodes, path):
              if not any(math.isclose(share, given, abs_tol=1e-9) for given in nodes.shares)]
     if wrong:
         raise SeuError(f"{path}: {' '.join(wrong)} is least at a strike time that window_shares does not list")
+    falls = nodes.late_after or "late_after"
+    wrong = [name for name, (_, _, net) in log.late.items() if net.lower() != falls.lower()]
+    if wrong:
+        raise SeuError(f"{path}: the late window of {' '.join(wrong)} is not timed from the {falls} fall")
+    wrong = [name for name, (share, _, _) in log.late.items()
+             if not any(math.isclose(share, given, abs_tol=1e-9) for given in nodes.shares)]
+    if wrong:
+        raise SeuError(f"{path}: {' '.join(wrong)} is least at a late strike time that window_shares does not list")
     return reference
 
 
@@ -433,7 +472,7 @@ def case_label(name, nodes):
     match = FIGURE.match(name or "")
     if not match:
         return "?"
-    spelled = {node.lower(): node for node in nodes.nodes}
+    spelled = {node.lower(): node for node in nodes.nodes + nodes.late}
     return f"{spelled.get(match.group(2), match.group(2))} {match.group(3)} {match.group(4)}"
 
 
@@ -454,7 +493,7 @@ def least_lines(cell, nodes, reference, corners, logs):
 
     upset = [(corner, name) for corner in corners for name in logs[corner].upsets]
     if nodes.counted and upset:
-        lines += ["", f"   The CLK-high and CLK-low cases below upset at {TOP * 1e15:g} fC.", ""]
+        lines += ["", f"   The {counted_words(nodes)} cases below upset at {TOP * 1e15:g} fC.", ""]
         lines += [f"   {corner:<8}{case_label(name, nodes)}" for corner, name in upset]
     return lines
 
@@ -465,7 +504,7 @@ time. It leaves a node at one and enters a node at zero, in the middle of CLK
 high after the sampling window and in the middle of CLK low, with each stored
 value. {data} In the window phase {window} are struck at {count} times of the
 window ({opens} rise to {closes} fall) while the edge captures the value
-opposite to the stored one, and the least charge is kept.
+opposite to the stored one, and the least charge is kept. {late}
 The critical charge is the least that leaves Q more than {off:g} % of VDD from its
 rail at the end of the phase, bisected in log space from {bottom:g} fC to {top:g} fC
 to {step:g} %, and given as the least charge seen to upset. Charges are in fC, and
@@ -484,6 +523,10 @@ DATA_TEXT = {
     "opposite": "D is at the value opposite to the stored one at every strike, and in CLK high it changes "
                 "after the window has closed.",
 }
+
+LATE_TEXT = ("In the late phase the edge captures the value opposite to the stored one, D starts to go "
+             "back to the stored value at the {after} fall, and {nets} are struck at {count} times from the "
+             "50 % point of D to the {closes} fall. A strike that makes the cell take the late D is an upset.")
 
 
 # ---------------------------------------------------------------------------
@@ -587,9 +630,13 @@ def report(cell, corners=CORNERS, root=ROOT):
 
     sources = [str(log_path(cell, corner, root).relative_to(root)) for corner in corners]
     opens, closes = nodes.window_nets
+    late = ""
+    if nodes.late:
+        late = LATE_TEXT.format(after=nodes.late_after, nets=", ".join(nodes.late), count=len(nodes.shares),
+                                closes=closes)
     method = METHOD.format(rise=RISE * 1e12, fall=FALL * 1e12, window=" and ".join(nodes.window) or "no node",
                            data=DATA_TEXT[nodes.data or "stored"], opens=opens, closes=closes,
-                           count=len(nodes.shares),
+                           count=len(nodes.shares), late=late,
                            off=OFF * 100, bottom=BOTTOM * 1e15, top=TOP * 1e15, step=(RATIO - 1) * 100)
     lines = [f"{cell} critical charge",
              f"Written by scstick seu from the output of the bench {cell}_seu in signoff run:",
@@ -607,6 +654,13 @@ def report(cell, corners=CORNERS, root=ROOT):
     if rows:
         lines += ["", "   The least charge of each window case was found at the strike time below,",
                   f"   as a share of the window ({opens} rise to {closes} fall) and in ps after the {opens} rise.", ""]
+        lines += table_lines((("Case", 22), ("Corner", 8)), rows, ("share", "ps"))
+    rows = [((case_label(name, nodes), corner), (f"{share:g}", f"{after:.1f}"))
+            for corner in corners for name, (share, after, _) in logs[corner].late.items()]
+    if rows:
+        lines += ["", wrapped(f"The least charge of each late case was found at the strike time below, as a "
+                              f"share of the late window (D change to {closes} fall) and in ps after the "
+                              f"{nodes.late_after} fall."), ""]
         lines += table_lines((("Case", 22), ("Corner", 8)), rows, ("share", "ps"))
     lines += [""] + spacing + [""]
     return "\n".join(lines)

@@ -334,6 +334,201 @@ def test_node_with_a_level_keeps_its_check(cell, measured, passes):
 
 
 # ---------------------------------------------------------------------------
+# Late D and the late nets
+# ---------------------------------------------------------------------------
+
+FALLS  = 0.3002e-9     # s, late_after fall answered by the stand-in
+CLOSES = 0.6e-9        # s, close of the window
+CHANGE = FALLS + FULL / 2
+
+
+def late_nodes():
+    return seu.Nodes(("X1", "X2"), ("X1",), "opposite", ("CLKI", "CLKB"), late=("CLKD", "CLKB"),
+                     late_after="CLKD")
+
+
+class StandIn:
+    """spice.Session of the late job. The run with no strike gives the fall
+    and the close, the run with the late D gives Q (quiet, a share of VDD)
+    and the net levels, and a strike flips Q where its charge reaches the
+    threshold of its net at its start time (None: no flip)."""
+
+    def __init__(self, captured, falls=FALLS, closes=CLOSES, quiet=None, levels=None, thresholds=None):
+        self.captured, self.falls, self.closes = captured, falls, closes
+        self.quiet = captured if quiet is None else quiet
+        self.levels = levels or {}
+        self.thresholds = thresholds or {}
+        self.texts, self.strikes = [], []
+
+    def __call__(self, folder, deck):
+        self.runs = 0
+        return self
+
+    def command(self, text):
+        return ""
+
+    def measure(self, text, names, may_fail=()):
+        self.runs += 1
+        self.texts.append(text)
+        vdd = 1.2
+        if "tafter" in names:
+            return {"qsample": self.captured * vdd, "tafter": self.falls, "tclose": self.closes}
+        if len(names) > 1:
+            levels = {name: self.levels.get(name.split("_")[1], 0) * vdd for name in names[1:]}
+            return {"qsample": self.quiet * vdd} | levels
+        for net, points in re.findall(r"alter @i(\w+)\[pwl\] = \[ ([^]]*) \]", text):
+            if points == "0 0 1 0":
+                continue
+            values = [float(word) for word in points.split()]
+            pairs = list(zip(values[::2], values[1::2]))
+            charge = sum((b[0] - a[0]) * (a[1] + b[1]) / 2 for a, b in zip(pairs, pairs[1:]))
+            self.strikes.append((net, charge, pairs[1][0]))
+            threshold = self.thresholds.get(net, lambda moment: None)(pairs[1][0])
+            flipped = threshold is not None and abs(charge) >= threshold
+            return {"qsample": (1 - self.captured if flipped else self.captured) * vdd}
+        raise AssertionError(f"no strike in {text!r}")
+
+    def close(self):
+        return 0.0
+
+
+def late_run(cell, tt, monkeypatch, tmp_path, value=1, **answers):
+    stand_in = StandIn(1 - value, **answers)
+    monkeypatch.setattr(bench.spice, "Session", stand_in)
+    target = bench.Target(cell, tt.netlist, late_nodes(), "")
+    return bench.late_job(target, tt, value, tmp_path, cellbench.Ledger()), stand_in
+
+
+def moments(closes=CLOSES):
+    return [CHANGE + share * (closes - CHANGE) for share in seu.SHARES]
+
+
+@pytest.mark.parametrize("value", [0, 1])
+def test_late_d_in_the_deck(value, cell, tt, monkeypatch, tmp_path):
+    result, stand_in = late_run(cell, tt, monkeypatch, tmp_path, value)
+    captured = 1 - value
+    assert d_line(stand_in.texts[0]) == f"alter @vd[pwl] = [ 0 {captured * tt.vdd:g} ]"
+    late = bench.char.pwl_text(bench.char.pwl(captured, [(FALLS + FULL / 2, value)], FULL, tt.vdd))
+    assert late.split()[2] == f"{FALLS:g}"
+    assert all(d_line(text) == f"alter @vd[pwl] = [ {late} ]" for text in stand_in.texts[1:])
+    assert sorted({moment for _, _, moment in stand_in.strikes}) == pytest.approx(moments())
+    assert all(charge is None for charge in (found.charge for found in result["charges"].values()))
+    assert result["runs"] == 2 + 2 * len(seu.SHARES) and result["late"] == {}
+
+
+def test_late_strike_follows_the_rail_of_each_net(cell, tt, monkeypatch, tmp_path):
+    _, stand_in = late_run(cell, tt, monkeypatch, tmp_path, levels={"clkd": 0.61, "clkb": 0.39})
+    assert {net for net, charge, _ in stand_in.strikes if charge > 0} == {"clkd"}
+    assert {net for net, charge, _ in stand_in.strikes if charge < 0} == {"clkb"}
+
+
+@pytest.mark.parametrize("level", [0.41, 0.5, 0.59])
+def test_late_net_between_the_rails_fails(level, cell, tt, monkeypatch, tmp_path):
+    with pytest.raises(cellbench.BenchError, match="CLKB is at .* at the late strike at .* near neither rail"):
+        late_run(cell, tt, monkeypatch, tmp_path, levels={"clkb": level})
+
+
+def test_quiet_run_that_takes_the_late_d_fails(cell, tt, monkeypatch, tmp_path):
+    with pytest.raises(cellbench.BenchError, match="ddff_1 took the late D with no strike: D changes at 316 ps, "
+                                                    "after the CLKD fall at 300 ps, over a captured zero"):
+        late_run(cell, tt, monkeypatch, tmp_path, quiet=1)
+
+
+@pytest.mark.parametrize("closes, passes", [(CHANGE + 1e-12, True), (CHANGE - 1e-12, False), (None, False)])
+def test_late_window_ends_after_the_d_change(closes, passes, cell, tt, monkeypatch, tmp_path):
+    if passes:
+        late_run(cell, tt, monkeypatch, tmp_path, closes=closes)
+    else:
+        with pytest.raises(cellbench.BenchError, match="no late window: D changes at 316 ps, after the CLKD "
+                                                        "fall, and CLKB falls"):
+            late_run(cell, tt, monkeypatch, tmp_path, closes=closes)
+
+
+def test_late_net_that_does_not_fall_fails(cell, tt, monkeypatch, tmp_path):
+    with pytest.raises(cellbench.BenchError, match="CLKD does not fall in CLK high"):
+        late_run(cell, tt, monkeypatch, tmp_path, falls=None)
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_late_charge_is_the_least_over_the_times(swap, cell, tt, monkeypatch, tmp_path):
+    first, last = moments()[0], moments()[-1]
+    low, high = (first, last)[::-1 if swap else 1]
+
+    def threshold(moment):
+        if moment == pytest.approx(low):
+            return 20e-15
+        return 80e-15 if moment == pytest.approx(high) else None
+
+    result, _ = late_run(cell, tt, monkeypatch, tmp_path, thresholds={"clkb": threshold})
+    found = result["charges"]["qcrit_clkb_late_one_fc"].charge
+    assert 20e-15 <= found <= 20e-15 * seu.RATIO
+    share = seu.SHARES[-1 if swap else 0]
+    assert result["late"] == {"qcrit_clkb_late_one_fc": (share, pytest.approx(low - FALLS))}
+    assert result["charges"]["qcrit_clkd_late_one_fc"].charge is None
+
+
+@pytest.mark.parametrize("mode", ["silent", "garbled", "nan"])
+def test_late_job_fails_on_broken_output(mode, cell, tt, fake_ngspice, tmp_path):
+    fake_ngspice.setenv("FAKE_NGSPICE", mode)
+    target = bench.Target(cell, tt.netlist, late_nodes(), "")
+    with pytest.raises(cellbench.FAILURES):
+        bench.late_job(target, tt, 1, tmp_path / "late", cellbench.Ledger())
+
+
+def late_targets(cell):
+    """counted() with late nets."""
+    nodes = seu.Nodes(("X1", "X2"), ("X1",), "opposite", late=("CLKB", "CLKD"), late_after="CLKB")
+    return [bench.Target(cell, pathlib.Path("cell.spice"), nodes, ""), targets(cell)[1]]
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_storage_upsets_count_a_late_case_just_below_the_top(cell, swap):
+    own, reference = late_targets(cell)
+    charges = all_cases(own, None) | all_cases(reference, 40e-15)
+    upset, held = ("qcrit_clkb_late_one_fc", "qcrit_clkd_late_zero_fc")[::-1 if swap else 1]
+    charges[upset] = 199e-15
+    out, notes, errors = bench.figures(results_of(charges), [own, reference])
+    assert errors == []
+    assert out[seu.UPSETS] == 1 and out[upset] == pytest.approx(199)
+    assert seu.upset_note(upset) in notes
+    assert seu.upset_note(held) not in notes and seu.no_upset_note(held) in notes
+
+
+def test_late_cases_that_hold_at_the_top_are_not_counted(cell):
+    own, reference = late_targets(cell)
+    charges = all_cases(own, None) | all_cases(reference, 40e-15)
+    out, notes, _ = bench.figures(results_of(charges), [own, reference])
+    assert out[seu.UPSETS] == 0 and not any(seu.UPSETS in note for note in notes)
+    assert [name for name in out if "_late_" in name] == [
+        "qcrit_clkb_late_zero_fc", "qcrit_clkb_late_one_fc", "qcrit_clkd_late_zero_fc", "qcrit_clkd_late_one_fc"]
+
+
+def test_no_storage_upsets_when_a_late_job_failed(cell):
+    own, reference = late_targets(cell)
+    charges = all_cases(own, None) | all_cases(reference, 40e-15)
+    del charges["qcrit_clkd_late_one_fc"]
+    out, _, _ = bench.figures(results_of(charges), [own, reference])
+    assert seu.UPSETS not in out and "qcrit_fc" not in out
+
+
+def test_late_note_names_the_strike_time(cell):
+    own, reference = late_targets(cell)
+    charges = all_cases(own, None) | all_cases(reference, 40e-15)
+    charges["qcrit_clkb_late_one_fc"] = 9e-15
+    results = results_of(charges)
+    results["all"]["late"] = {"qcrit_clkb_late_one_fc": (0.05, 32.5e-12)}
+    out, notes, _ = bench.figures(results, [own, reference])
+    assert "qcrit_clkb_late_one_fc is least at 0.05 of the late window, 32.5 ps after the CLKB fall" in notes
+    assert out["qcrit_fc"] == pytest.approx(9)
+
+
+def test_late_nets_missing_from_the_netlist_fail(cell, tt):
+    nodes = seu.Nodes(("X1",), (), "opposite", late=("CLKB", "CLKZ"), late_after="CLKB")
+    with pytest.raises(cellbench.BenchError, match="ddff_1 has no net clkz"):
+        bench.run(cell, tt, nodes=nodes, reference=False)
+
+
+# ---------------------------------------------------------------------------
 # Strike
 # ---------------------------------------------------------------------------
 
@@ -402,6 +597,7 @@ SEU_TABLES = {
 
 
 WINDOWED = '[seu]\nnodes = ["X1", "P"]\nwindow = ["X1"]\n'
+LATE_TABLE = '[seu]\nnodes = ["X1"]\ndata = "opposite"\n'
 
 SEU_KEYS = {
     "data":         (WINDOWED + 'data = "oposite"\n', "[seu] data is 'oposite', not one of stored opposite"),
@@ -423,6 +619,15 @@ SEU_KEYS = {
     "high_past":    (WINDOWED + "high_ns = 10.001\n", "high_ns 10.001 is not a time above 0"),
     "high_zero":    (WINDOWED + "high_ns = 0\n", "high_ns 0 is not a time above 0"),
     "high_text":    (WINDOWED + 'high_ns = "2.5"\n', "high_ns '2.5' is not a time"),
+    "late_text":    (LATE_TABLE + 'late = "CLKB"\nlate_after = "CLKB"\n', "nodes, window and late must be lists"),
+    "late_bad":     (LATE_TABLE + 'late = ["CLKB", "1B"]\nlate_after = "CLKB"\n', "node '1B' is not a net name"),
+    "late_twice":   (LATE_TABLE + 'late = ["CLKB", "clkb"]\nlate_after = "CLKB"\n', "late names a net twice"),
+    "late_empty":   (LATE_TABLE + "late = []\n", "[seu] late is empty"),
+    "no_after":     (LATE_TABLE + 'late = ["CLKB"]\n', "late_after None is not the net after whose fall D changes"),
+    "after_list":   (LATE_TABLE + 'late = ["CLKB"]\nlate_after = ["CLKB"]\n', "late_after ['CLKB'] is not the net"),
+    "after_bad":    (LATE_TABLE + 'late = ["CLKB"]\nlate_after = "2B"\n', "late_after '2B' is not the net"),
+    "after_alone":  (LATE_TABLE + 'late_after = "CLKB"\n', "late_after is given, but no late nets"),
+    "late_net":     (LATE_TABLE + 'late = ["CLKB"]\nlate_net = "CLKB"\n', "unknown [seu] keys late_net"),
 }
 
 
@@ -442,6 +647,18 @@ def test_seu_keys_of_the_dice_table(tmp_path):
     assert nodes.opposite and nodes.counted
     assert nodes.window_nets == ("CLKD", "P")
     assert nodes.shares == (0, 0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.4, 0.5, 0.75)
+
+
+def test_late_nets_without_window_nodes(tmp_path):
+    (tmp_path / "cells").mkdir()
+    text = ('late = ["CLKB", "CLKD"]\nlate_after = "CLKB"\nwindow_nets = ["CLKDA", "PLA"]\n'
+            "window_shares = [0, 1]\n")
+    (tmp_path / "cells" / "cell.toml").write_text(f'cell = "cell"\nports = ["Q"]\n{LATE_TABLE}{text}')
+    nodes = seu.load_nodes("cell", tmp_path)
+    assert nodes.late == ("CLKB", "CLKD") and nodes.late_after == "CLKB" and nodes.window == ()
+    assert nodes.window_nets == ("CLKDA", "PLA") and nodes.shares == (0.0, 1.0)
+    assert seu.storage_names(nodes)[-4:] == ["qcrit_clkb_late_zero_fc", "qcrit_clkb_late_one_fc",
+                                             "qcrit_clkd_late_zero_fc", "qcrit_clkd_late_one_fc"]
 
 
 @pytest.mark.parametrize("text, data, shares", [
@@ -639,6 +856,75 @@ def test_report_fails_on_a_wrong_dice_log(changes, words, dice, capsys):
     edit(dice, changes)
     text, err = dice_report(dice, capsys)
     assert text is None and words in err
+
+
+@pytest.fixture
+def late(tmp_path):
+    """A project root with the tables of dice_ddff_1 with late nets and
+    its logs at tt and ss."""
+    (tmp_path / "cells").mkdir()
+    shutil.copy(CASES / "dice_late_table.txt", tmp_path / "cells" / "dice_ddff_1.toml")
+    for corner in seu.CORNERS:
+        place(tmp_path, corner, f"dice_late_{corner}.txt", "dice_ddff_1")
+        place(tmp_path, corner, "hardening_dice.txt", "dice_ddff_1", "hardening")
+    return tmp_path
+
+
+def late_report(root, capsys):
+    status = seu.main(["dice_ddff_1"], root=root)
+    err = capsys.readouterr().err
+    if status == 0:
+        return (root / "build" / "seu" / "dice_ddff_1.txt").read_text(), err
+    assert not (root / "build" / "seu" / "dice_ddff_1.txt").exists()
+    return None, err
+
+
+def test_report_of_late_cases(late, capsys):
+    text, _ = late_report(late, capsys)
+    assert "   CLKB     late     one           15.1       8.4\n" in text
+    assert "   CLKD     late     one          > 200      9.33\n" in text
+    assert "   CLKN     late     zero         > 200     > 200\n" in text
+    assert re.search(r"\n   Storage upsets at 200 fC +1 +2\n", text)
+    assert "   The CLK-high, CLK-low and late cases below upset at 200 fC.\n" in text
+    assert "   tt      CLKB late one\n   ss      CLKD late one\n   ss      CLKB late one\n" in text
+    assert "   CLKB late one         tt               0      15.5\n" in text
+    words = " ".join(text.split())
+    assert ("D starts to go back to the stored value at the CLKB fall, and CLKN, CLKI, CLKC, CLKD, CLKB, "
+            "CLKDA, CLKDB are struck at 10 times from the 50 % point of D to the PLA fall.") in words
+    assert "as a share of the late window (D change to PLA fall) and in ps after the CLKB fall." in words
+    assert all(len(line) <= 79 for line in text.splitlines() if "late" in line)
+
+
+@pytest.mark.parametrize("changes, words", [
+    ([("15.5 ps after the CLKB fall", "15.5 ps after the CLKD fall")],
+     "the late window of qcrit_clkb_late_one_fc is not timed from the CLKB fall"),
+    ([("least at 0 of the late window", "least at 0.125 of the late window")],
+     "qcrit_clkb_late_one_fc is least at a late strike time that window_shares does not list"),
+    ([("storage_upsets_200fc = 1", "storage_upsets_200fc = 2")],
+     "storage_upsets_200fc = 2, but 1 CLK-high, CLK-low and late figures are below 200 fC"),
+    ([("dice_ddff_1_seu: qcrit_clkb_late_one_fc upset at 200 fC and is counted in storage_upsets_200fc\n", "")],
+     "the cases noted as counted in storage_upsets_200fc are not those that upset"),
+    ([("qcrit_clkn_late_zero_fc = 200\n", "")], "incomplete bench output, no qcrit_clkn_late_zero_fc"),
+    ([("qcrit_clkb_late_one_fc = 15.1076", "qcrit_clkb_late_one_fc = 15.10.76")],
+     "qcrit_clkb_late_one_fc is not a number: '15.10.76'"),
+    ([("qcrit_clkb_late_one_fc = 15.1076", "qcrit_clkb_late_one_fc = 4.78")],
+     "qcrit_fc = 4.7811 is not the least of its nodes, qcrit_clkb_late_one_fc = 4.78"),
+    ([("dice_ddff_1_seu: qcrit_clkb_late_one_fc is least at 0 of the late window",
+       "dice_ddff_1_seu: qcrit_clkb_late_one_fc is least at 0 of the late windows")],
+     "the bench printed an error or an unknown note"),
+])
+def test_report_fails_on_a_wrong_late_log(changes, words, late, capsys):
+    edit(late, changes)
+    text, err = late_report(late, capsys)
+    assert text is None and words in err
+
+
+def test_report_fails_on_late_figures_of_a_table_without_late_nets(late, capsys):
+    table = late / "cells" / "dice_ddff_1.toml"
+    table.write_text(table.read_text().replace('late          = ["CLKN", "CLKI", "CLKC", "CLKD", "CLKB", "CLKDA", '
+                                               '"CLKDB"]\nlate_after    = "CLKB"\n', ""))
+    text, err = late_report(late, capsys)
+    assert text is None and "figures of no node in the [seu] table of dice_ddff_1: qcrit_clkn_late_zero_fc" in err
 
 
 def test_report_fails_on_a_pair_without_its_spacing(dice, capsys):

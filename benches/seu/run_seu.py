@@ -26,6 +26,7 @@ HIGH    = 1.5e-9                      # CLK high
 LOW     = 2e-9                        # CLK low
 STEP    = 25e-12                      # largest time step
 SETTLED = 0.25                        # share of VDD by which a node may leave its level before a strike
+LATE    = 0.4                         # the same for a late net with no level
 FLIP    = 100e-12                     # D goes opposite this long before the CLK-high strike (data = "opposite")
 
 # The strike of each phase falls in its middle, and the nodes must have
@@ -39,6 +40,14 @@ FLIP    = 100e-12                     # D goes opposite this long before the CLK
 # the strike at tt, which leaves 92 ps before the D ramp starts; the run with
 # no strike checks the order. At ss it closes 156 ps after the strike, and
 # the CLK-high jobs stop (doc/seu/seu.rst, section 7).
+#
+# In the late phase D starts to change where the late_after net falls
+# through VDD/2, the end of the evaluation window as the timing bench takes
+# it, so its 50 % point is half a ramp (15.5 ps) later. That is after the
+# hold time of the dice_ddff_1 schematic at tt and ss. The late strikes
+# start there, when CLKB is still at about 18 % to 28 % of VDD, so a late
+# net with no level is struck from the nearer rail, and only a net within
+# 10 % of VDD of VDD/2 stops the job.
 #
 # In the runs looked at, the operating point under .ic failed its first
 # Newton attempt and went on to gmin stepping. noopiter skips that attempt and
@@ -117,6 +126,17 @@ def watched(target):
     return bool(target.nodes.window) or target.nodes.opposite
 
 
+def late_nets(target):
+    """The late nets with the nets that time the late window."""
+    nodes = target.nodes
+    return nodes.late + (nodes.late_after,) + nodes.window_nets if nodes.late else ()
+
+
+def late_target(target):
+    """The target with its late nets as the struck nodes."""
+    return dataclasses.replace(target, nodes=dataclasses.replace(target.nodes, nodes=target.nodes.late))
+
+
 def exposed_text(target, extra=()):
     """The target's subcircuit with its struck inner nets (and extra nets)
     as ports; a node missing from the netlist raises BenchError."""
@@ -184,10 +204,10 @@ class StrikeBench:
     """One session of a target from one state; each run sets CLK, D and the
     strike with alter."""
 
-    def __init__(self, folder, target, corner, start, value, window=False):
+    def __init__(self, folder, target, corner, start, value, window=False, extra=()):
         folder = pathlib.Path(folder)
         folder.mkdir(parents=True, exist_ok=True)
-        extra = target.nodes.window_nets if window else ()
+        extra = (target.nodes.window_nets if window else ()) + tuple(extra)
         text, nets = exposed_text(target, extra)
         (folder / "exposed.spice").write_text(f"* {target.cell.name} with its struck nets as ports, "
                                               f"written by benches/seu/run_seu.py\n" + text)
@@ -256,14 +276,14 @@ def has_level(cell, state, node):
     return node.lower() == cell.output.lower() or any(name.lower() == node.lower() for name in state)
 
 
-def settled_level(cell, state, node, value, measured, vdd, phase):
+def settled_level(cell, state, node, value, measured, vdd, phase, words=None, spread=SETTLED):
     """The level a node is struck from: that of [char.state] (Q at the
     stored value), or for a node with none, such as a clock net, the rail
-    it is at in the run with no strike."""
-    words = f"before the CLK-{phase} strike with a {seu.WORDS[value]} stored"
+    it is at in the run with no strike, within spread of VDD."""
+    words = words or f"before the CLK-{phase} strike with a {seu.WORDS[value]} stored"
     if not has_level(cell, state, node):
         expected = 1 if measured > vdd / 2 else 0
-        if abs(measured - expected * vdd) > SETTLED * vdd:
+        if abs(measured - expected * vdd) > spread * vdd:
             raise cellbench.BenchError(f"{node} is at {measured:.4g} V {words}, near neither rail, and has "
                                        "no level in [char.state]")
         return expected
@@ -398,6 +418,96 @@ def window_job(target, corner, value, folder, ledger):
     return {"charges": results, "windows": windows, "runs": runs}
 
 
+def late_data(captured, falls):
+    """D in the late phase: at the captured value through the edge, and
+    back to the other value in a ramp that starts at the late_after fall."""
+    return captured, [(falls + char.ramp(SLEW) / 2, 1 - captured)]
+
+
+def late_job(target, corner, value, folder, ledger):
+    """Critical charge of the late nets while the edge captures the opposite
+    of value and D goes back to value after the front end has closed, least
+    over the strike times from the D change to the close of the window. A
+    first run with no strike times the late_after fall and the close, a
+    second with the late D must keep the captured value and gives the rail
+    of each net at each strike time."""
+    cell, vdd = target.cell, corner.vdd
+    start, events, _, sample = times("window", target.nodes.high)
+    captured = 1 - value
+    state = cell.states[(1, captured)]
+    clk = (start, events)
+    tstop = sample + 1e-12
+    lines = [f"meas tran qsample find v({cell.output}) at={sample:.6g}"]
+    struck = late_target(target)
+    after = target.nodes.late_after
+    closing = window_nets(target)[1]
+
+    extra = (after,) + target.nodes.window_nets
+    with ledger.open(StrikeBench(folder, struck, corner, 0, value, extra=extra)) as bench:
+        found = bench.run(clk, (captured, []), None, tstop, lines + [
+            f"meas tran tafter when v({node_net(cell, after)})={vdd / 2:.6g} fall=1",
+            f"meas tran tclose when v({closing})={vdd / 2:.6g} fall=1"], ["qsample", "tafter", "tclose"],
+            may_fail=("tafter", "tclose"))
+        if seu.upset(found["qsample"], captured, vdd):
+            raise cellbench.BenchError(f"{cell.name} did not capture a {seu.WORDS[captured]} over a "
+                                       f"{seu.WORDS[value]} with no strike")
+        falls, closes = found["tafter"], found["tclose"]
+        if falls is None:
+            raise cellbench.BenchError(f"{after} does not fall in CLK high")
+        data = late_data(captured, falls)
+        changes = data[1][0][0]
+        if closes is None or not falls < changes < closes < events[1][0]:
+            shown = "never" if closes is None else f"at {closes * 1e12:.0f} ps"
+            raise cellbench.BenchError(f"no late window: D changes at {changes * 1e12:.0f} ps, after the "
+                                       f"{after} fall, and {target.nodes.window_nets[1]} falls {shown}")
+        shares = target.nodes.shares
+        moments = [changes + share * (closes - changes) for share in shares]
+
+        quiet = [f"meas tran level_{net.lower()}_{index} find v({node_net(cell, net)}) at={moment:.6g}"
+                 for net in struck.nodes.nodes for index, moment in enumerate(moments)]
+        names = ["qsample"] + [f"level_{net.lower()}_{index}" for net in struck.nodes.nodes
+                               for index in range(len(moments))]
+        found = bench.run(clk, data, None, tstop, lines + quiet, names)
+        if seu.upset(found["qsample"], captured, vdd):
+            raise cellbench.BenchError(f"{cell.name} took the late D with no strike: D changes at "
+                                       f"{changes * 1e12:.0f} ps, after the {after} fall at {falls * 1e12:.0f} ps, "
+                                       f"over a captured {seu.WORDS[captured]}")
+        signs = {}
+        for net in struck.nodes.nodes:
+            signs[net] = []
+            for index, moment in enumerate(moments):
+                words = f"at the late strike at {moment * 1e12:.0f} ps with a {seu.WORDS[captured]} captured"
+                measured = found[f"level_{net.lower()}_{index}"]
+                level = settled_level(cell, state, net, captured, measured, vdd, "late", words, LATE)
+                signs[net].append(1 if level else -1)
+
+        results, late = {}, {}
+        for net in struck.nodes.nodes:
+            order = list(range(len(shares)))
+            hit = {}
+
+            # as in window_job, one search over all the times
+            def upsets(charge, net=net, order=order, hit=hit):
+                for index in list(order):
+                    run = bench.run(clk, data, (net, signs[net][index] * charge, moments[index]), tstop, lines,
+                                    ["qsample"])
+                    if seu.upset(run["qsample"], captured, vdd):
+                        order.remove(index)
+                        order.insert(0, index)
+                        hit[charge] = index
+                        return True
+                return False
+
+            name = seu.figure(net, "late", value, target.prefix)
+            critical = search(upsets, name)
+            results[name] = critical
+            if critical.charge is not None:
+                index = hit[critical.charge]
+                late[name] = (shares[index], moments[index] - falls)
+        runs = bench.session.runs
+    return {"charges": results, "windows": {}, "late": late, "runs": runs}
+
+
 def plan(targets, corner):
     jobs = []
     for target in targets:
@@ -409,6 +519,9 @@ def plan(targets, corner):
             if target.nodes.window:
                 jobs.append(cellbench.Job(f"{label}_window_{word}",
                                           functools.partial(window_job, target, corner, value)))
+            if target.nodes.late:
+                jobs.append(cellbench.Job(f"{label}_late_{word}",
+                                          functools.partial(late_job, target, corner, value)))
     return jobs
 
 
@@ -425,10 +538,11 @@ def figures(results, targets):
     out unless all its jobs ran, and the ratio unless both leasts are
     there."""
     out, notes, errors = {}, [], []
-    charges, windows, runs = {}, {}, 0
+    charges, windows, late, runs = {}, {}, {}, 0
     for result in results.values():
         charges.update(result["charges"])
         windows.update(result["windows"])
+        late.update(result.get("late", {}))
         runs += result["runs"]
 
     leasts = {}
@@ -471,6 +585,8 @@ def figures(results, targets):
                 notes.append(seu.no_upset_note(name))
             if name in windows:
                 notes.append(seu.window_note(name, *windows[name], target.nodes.window_nets[0]))
+            if name in late:
+                notes.append(seu.late_note(name, *late[name], target.nodes.late_after))
     if results:
         out["runs"] = runs
     return out, notes, errors
@@ -488,7 +604,7 @@ def targets_of(cell, corner, nodes=None, reference=True):
     if reference:
         found.append(reference_target())
     for target in found:
-        exposed_text(target, target.nodes.window_nets if watched(target) else ())
+        exposed_text(target, (target.nodes.window_nets if watched(target) else ()) + late_nets(target))
     return found
 
 

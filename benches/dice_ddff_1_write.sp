@@ -17,17 +17,17 @@ Cq   q    0  23.4f
 .tran 2p 28n
 .control
 run
-meas tran q1     find v(q) at=4.9n
-meas tran q2     find v(q) at=8.9n
-meas tran q3     find v(q) at=12.9n
-meas tran q4     find v(q) at=16.9n
-meas tran q5     find v(q) at=20.9n
-meas tran q6     find v(q) at=24.9n
-meas tran q7     find v(q) at=27.9n
-meas tran tclk   when v(clk)={vdd/2} rise=2
-meas tran tclkd  when v(xdut.clkd)={vdd/2} rise=2
-meas tran tclkb  when v(xdut.clkb)={vdd/2} fall=2
-meas tran tpfall when v(xdut.p)={vdd/2} fall=2
-meas tran qmin   min v(q) from=21n to=24n
+meas tran q1       find v(q) at=4.9n
+meas tran q2       find v(q) at=8.9n
+meas tran q3       find v(q) at=12.9n
+meas tran q4       find v(q) at=16.9n
+meas tran q5       find v(q) at=20.9n
+meas tran q6       find v(q) at=24.9n
+meas tran q7       find v(q) at=27.9n
+meas tran tclk     when v(clk)={vdd/2} rise=2
+meas tran tclkda   when v(xdut.clkda)={vdd/2} rise=2
+meas tran tclkb    when v(xdut.clkb)={vdd/2} fall=2
+meas tran tplafall when v(xdut.pla)={vdd/2} fall=2
+meas tran qmin     min v(q) from=21n to=24n
 .endc
 .end

@@ -257,3 +257,104 @@ Checked by the reviewer and not held: the resistance of poly straps (about
 inside the cell (7 %), X2 floating between the CLKI and CLKD rises (only
 while X1 is high), the diffusion steps of C6, and a half-track poly strap
 near a gate-contact pad, which the kit's DRC passes on ddff_1.
+
+4. Review of the DICE write pulse
+=================================
+
+Drawing the schematic of dice_ddff_1 changed section 2.3 of the plan: a
+second clock buffer, fed from CLK by its own inverter, makes a write pulse,
+and each write stack has one enable from each buffer. The write window runs
+from the CLKD rise to the fall of the pulse, 150 to 390 ps after the CLKB
+fall that closes the evaluation window. One reviewer, given only the
+requirements and the changed section (with its schematic figures), looked for
+faults that it introduces. The reviewer ran ngspice on a netlist of their own
+with assumed sizes, at tt, ss and ff, with no wiring, and did not run the
+project's benches, mismatch, the fs and sf corners or an extraction. The
+schematic work went on while the review ran. The findings and what was done
+about them are listed in the table below.
+
+.. list-table:: Findings of the review of the DICE write pulse
+   :header-rows: 1
+   :widths: 6 30 8 56
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Outcome
+   * - D1
+     - The write window outlasts the evaluation window. After the CLKB fall
+       X1 is held by INV2 alone, so a strike on X1 or X1B of 10 to 50 fC
+       flips the X1 latch and the open stacks write all four nodes.
+     - high
+     - Held. The SEU bench strikes X1 and X1B at ten times of the write
+       window and finds 4.78 fC at tt and 3.55 fC at ss on the schematic as
+       changed for the layout (doc/seu/seu.rst, section 7), at the opening
+       of the window. Not fixed. Ending the pulse at the CLKB fall leaves 80
+       to 130 ps to write, against about 120 to 160 ps needed. Two ways out
+       are written in doc/cells/dice_ddff_1.rst, section 6. Open in
+       signoff/pending.
+   * - D2
+     - With D changed just after the hold time, a strike on CLKB, CLKD, CLKI
+       or CLKC during that extension reopens the evaluation or precharges
+       X1, and the stacks write the late D (10 to 100 fC).
+     - high
+     - Held. The SEU bench has a late case (keys late and late_after,
+       doc/seu/seu.rst): with D changed at the CLKB fall, a strike on CLKB
+       upsets the schematic at 15.1 fC (tt) and 8.40 fC (ss), and one on CLKD
+       at 9.33 fC (ss), so storage_upsets_200fc is 1 and 2. Not fixed, open
+       in signoff/pending.
+   * - D3
+     - Inner stack diffusions act as storage nodes while the data
+       transistor is on, and a double strike on the inner diffusions of the
+       N0 and N2 pull-down stacks upset at 10 fC. A double strike on CLKN
+       and CLKM (or CLKI and CLKE) fires both buffers and writes D.
+     - high
+     - Held. The extended pair study (doc/seu/dice_ddff_1_pairs.txt) found
+       63 pairs with an inner stack net that upset, from 2.49 fC at ss, and
+       nine clock pairs of one net of each buffer, from 10.2 fC at tt. They
+       are not in the pair list, and the deck cannot name inner nets of
+       shared diffusion. Placing the pulse enable next to the node would cut
+       the inner diffusions off outside the pulse. Open.
+   * - D4
+     - The plan had no strike results for the changed circuit.
+     - high
+     - Held and done. The pair study, the SEU bench with the rules 3 and 5
+       keys and the timing bench were run on the schematic
+       (doc/cells/dice_ddff_1.rst, sections 3 and 4).
+   * - D5
+     - The slow inverter also recharges CLKL slowly, so a CLK low of less
+       than 0.4 to 1.2 ns skips the next write, and strikes on the second
+       buffer before an edge skip it as well.
+     - medium
+     - Held. In the pair study CLKL had reached only 0.54 V 1 ns after the
+       CLK fall at ss (1.07 V at tt), so a pulse could not form there. A slow
+       NMOS with a fast PMOS would fix it. Open.
+   * - D6
+     - Writing a zero over a one kicks X1 down by about 270 mV through the
+       data transistors next to the swinging nodes.
+     - medium
+     - Not measured on the cell. The charge-sharing row of the timing
+       bench, 438 mV at tt and 382 mV at ss on the schematic, does not write
+       against X1. The data transistor at the rail end of the stack would
+       avoid it. Open.
+   * - D7
+     - The area goal (42 sites) is not met.
+     - medium
+     - Held. Listed in signoff/pending with the count of the floorplan.
+   * - D8
+     - The D-to-Q row was not shown with setup.
+     - medium
+     - Done. D to Q over the reference's is 0.945 (tt) and 0.939 (ss) on the
+       schematic of that time, with setup -89 and -149 ps.
+   * - D9
+     - The PMOS stacks open one stage before the NMOS stacks, while X1 may
+       still fall, and N1 rose by up to 0.19 V with a late D.
+     - low
+     - Held by reasoning. A one captured over a one with D held left Q above
+       99.9 % of VDD (benches/dice_ddff_1_write.sp). The late-D case was not
+       run.
+
+Checked by the reviewer and not held: a stored one survives a 1.263 ns CLK
+fall, also with a strike on CLKL holding the pulse up to that fall, no pulse
+is made on the CLK fall, and with CLK low no conducting path joins two nodes
+or a node to X1 or X1B.

@@ -7,7 +7,7 @@ dice_ddff_1 and dice_ddffr_1
 
 dice_ddff_1 is a rising-edge flip-flop (Q takes the value of D at the rising
 edge of CLK) that keeps its stored value through a single event on any one
-node. Its schematic is the size table cells/dice_ddff_1.toml (69
+node. Its schematic is the size table cells/dice_ddff_1.toml (75
 transistors). The stick diagram is not drawn yet (section 5), so the cell is
 not in the library and every figure on this page comes from the schematic,
 with no wiring. The ports are listed in the table below.
@@ -46,29 +46,53 @@ whose gate is N(i+1) (indices modulo 4). Both are 0.15 um wide. N0 and N2
 hold the stored value and N1 and N3 its complement. Q is driven from N1 by
 the inverter MNQ and MPQ.
 
-Every node has a pull-up and a pull-down stack of its own. From the node
-outward, each stack holds a data transistor (gate X1 for N0 and N2, X1B for N1
-and N3), an enable from the first clock buffer (CLKD for the pull-down
-stacks, CLKC for the pull-up stacks) and an enable from the second clock
-buffer at the rail (P and PB). The NMOS stacks are 0.50 um wide and the PMOS
-stacks 0.84 um. No two stacks share a transistor or an inner node, so no
-conducting path joins two nodes, and X1 and X1B reach the stacks on gates
-only.
+Every node has a pull-up and a pull-down stack of its own, of three series
+transistors. From the node outward, each stack holds a data transistor, an
+enable from the first clock buffer and an enable from the second clock
+buffer at the rail. The NMOS stacks are 0.50 um wide and the PMOS stacks
+0.84 um. No two stacks share a transistor or an inner node, so no conducting
+path joins two nodes, and X1 and X1B reach the stacks on gates only.
 
 The second clock buffer makes the write pulse. It is fed from CLK by its own
-inverter MNM and MPM (sized as CLKN), then MNE and MPE drive CLKE, three long
-devices in series on each side (0.15 um by 0.50 um) drive the slow copy
-CLKL, PB is CLKE NAND CLKL and P is its complement. P is high from the CLKE
-rise until the CLKL fall has passed the NAND, and there is no pulse at the
-CLK fall. The stacks conduct only while CLKD (CLKC) and P (PB) overlap, from
-the CLKD rise to the P fall. CLKE is restored by two inverters, so the pulse
-width does not follow the CLK slew. The deck benches/dice_ddff_1_write.sp
-(its first lines say how it is run) writes 0, 1, 0, 0, 1, 1, 0 through seven
-edges, and the schematic wrote them correctly at tt, ss and ff (1.32 V,
--40 C), and at ss with a CLK ramp of 1.58 ns. A one captured over a one left
-Q above 99.9 % of VDD. The window it measured is given in the table below.
+inverter MNM and MPM (sized as CLKN), then MNE and MPE drive CLKE, two long
+transistors in series on each side (0.50 um long) drive the slow copy CLKL,
+and PB is CLKE NAND CLKL. PB is low from the CLKE rise until the CLKL fall
+has passed the NAND, and there is no pulse at the CLK fall. CLKE is restored
+by two inverters, so the pulse width does not follow the CLK slew.
 
-.. list-table:: Write window in the schematic, CLK ramp 18.6 ps (0 to 100 %)
+The stacks form two regions, A (N0 and N1) and B (N2 and N3), so that only
+CLKC, PB and X1B cross the node columns of the layout. The PMOS stacks take
+CLKC and PB directly. Each region makes its own NMOS enables, CLKDA (or
+CLKDB) = not CLKC, which has the timing of CLKD, and PLA (or PLB) = not PB.
+The N0 stacks take X1, the N1 and N3 stacks X1B, and the N2 stacks X1L = not
+X1B, made in region B. The transistors of the stacks are listed in the table
+below.
+
+.. list-table:: Write stacks of node Ni
+   :header-rows: 1
+   :widths: 16 24 30 30
+
+   * - Stack
+     - At the node
+     - Middle
+     - At the rail
+   * - Pull-down
+     - MNWi (data)
+     - MNAi (CLKDA or CLKDB)
+     - MNVi (PLA or PLB)
+   * - Pull-up
+     - MPWi (data)
+     - MPAi (CLKC)
+     - MPVi (PB)
+
+The stacks conduct only while both enables are on, from the CLKDA rise to
+the PLA fall in region A. The deck benches/dice_ddff_1_write.sp (its first
+lines say how it is run) writes 0, 1, 0, 0, 1, 1, 0 through seven edges, and
+the schematic wrote them correctly at tt, ss and ff (1.32 V, -40 C), and at
+ss with a CLK ramp of 1.58 ns. A one captured over a one left Q above
+99.9 % of VDD. The window it measured is given in the table below.
+
+.. list-table:: Write window of region A in the schematic, CLK ramp 18.6 ps (0 to 100 %)
    :header-rows: 1
    :widths: 40 20 20 20
 
@@ -76,49 +100,49 @@ Q above 99.9 % of VDD. The window it measured is given in the table below.
      - tt
      - ss
      - ff
-   * - CLKD rise (window opens)
-     - 160 ps
-     - 249 ps
-     - 107 ps
+   * - CLKDA rise (window opens)
+     - 133 ps
+     - 214 ps
+     - 88 ps
    * - CLKB fall (evaluation ends)
-     - 210 ps
-     - 334 ps
-     - 139 ps
-   * - P fall (window closes)
-     - 524 ps
-     - 717 ps
-     - 353 ps
+     - 214 ps
+     - 343 ps
+     - 142 ps
+   * - PLA fall (window closes)
+     - 421 ps
+     - 691 ps
+     - 276 ps
 
-The window starts at the CLKD rise, as the X2 pull-down of ddff_1 does, and
-closes 210 to 390 ps after the CLKB fall, when X1 no longer moves. With the
-1.58 ns CLK ramp at ss the overlap is 341 ps. In earlier runs of the same
-deck, a pulse made with two long devices in series in place of three failed
-to write at ss at 176 ps of overlap, and one long device of 0.50 um failed at
-every corner.
+The window starts about where the X2 pull-down of ddff_1 is enabled and
+closes 130 to 350 ps after the CLKB fall, when X1 no longer moves. With the
+1.58 ns CLK ramp at ss it is 444 ps long. The nodes have switched about
+120 ps (tt) to 160 ps (ss) after the window opens.
 
 A strike on a net of one clock buffer can open only that buffer's enables.
 With CLK low, a strike that raises CLKI runs the first buffer through a
-whole edge and X1 evaluates D, but P stays low and nothing is written. With
-CLK high, after the pulse, a strike that lowers CLKI lets X1 precharge and
-evaluate D again, but P is low. A strike on P, PB or a net of the second
-buffer with CLK high writes the captured value again from X1 and X1B, which
-no longer follow D. With CLK low, CLKD and CLKC keep the stacks off.
+whole edge and X1 evaluates D, but PB stays high and nothing is written.
+With CLK high, after the pulse, a strike that lowers CLKI lets X1 precharge
+and evaluate D again, but PB is high. A strike on PB, PLA, PLB or a net of
+the second buffer with CLK high writes the captured value again from X1 and
+X1B, which no longer follow D. With CLK low, CLKC, CLKDA and CLKDB keep the
+stacks off. A strike on CLKDA, PLA, CLKDB or PLB opens one enable of the
+stacks of one region only.
 
 3. Sensitive pairs
 ==================
 
 Each node Ni has two kinds of diffusion. A strike on its NMOS drains (Ni/n)
 can only pull Ni down and one on its PMOS drains (Ni/p) can only push it up.
-benches/seu/run_pairs.py struck the schematic with equal charges on two
-kinds at once, for all 28 pairs of the eight kinds, in the middle of CLK low
-and of CLK high with each stored value, at tt and ss (752 ngspice runs,
-328 core-seconds, report doc/seu/dice_ddff_1_pairs.txt). No single strike
-upset the cell at 200 fC, nor did a single strike of 200 fC on any of the 16
-inner nodes of the write stacks. The pairs that upset are listed in the table
-below with their least charge over both phases and stored values. Every
-other pair held at 200 fC.
+The inner nets of the write stacks have one kind each. benches/seu/run_pairs.py
+struck the schematic in the middle of CLK low, with D opposite to the stored
+value, with equal charges on two kinds at once, at tt and ss (1374 ngspice
+runs, 675 core-seconds, report doc/seu/dice_ddff_1_pairs.txt). The charges
+are bisected from 1 fC to 200 fC to 10 %. No single strike of 200 fC upset the
+cell, on a node, an inner stack net or a clock net. The node pairs that upset
+are listed in the table below with their least charge. Every other node pair
+held at 200 fC.
 
-.. list-table:: Double strikes that upset the schematic, least charge
+.. list-table:: Node pairs that upset the schematic, least charge in CLK low
    :header-rows: 1
    :widths: 30 20 25 25
 
@@ -128,41 +152,52 @@ other pair held at 200 fC.
      - ss
    * - N0/n with N3/p
      - one
-     - 3.27 fC
-     - 2.47 fC
+     - 3.46 fC
+     - 2.49 fC
    * - N1/n with N0/p
      - zero
-     - 5.51 fC
-     - 4.06 fC
+     - 5.69 fC
+     - 4.09 fC
    * - N2/n with N1/p
      - one
-     - 4.47 fC
-     - 2.89 fC
+     - 4.82 fC
+     - 2.93 fC
    * - N3/n with N2/p
      - zero
-     - 4.21 fC
-     - 3.16 fC
+     - 4.44 fC
+     - 3.19 fC
    * - N0/n with N2/n
      - one
-     - 6.43 fC
-     - 4.68 fC
+     - 6.71 fC
+     - 4.82 fC
    * - N0/p with N2/p
      - zero
-     - 9.75 fC
-     - 6.98 fC
+     - 10.2 fC
+     - 7.29 fC
    * - N1/n with N3/n
      - zero
-     - 8.85 fC
-     - 6.53 fC
+     - 9.35 fC
+     - 6.71 fC
    * - N1/p with N3/p
      - one
-     - 9.68 fC
-     - 6.98 fC
+     - 10.2 fC
+     - 7.29 fC
 
-The result is the list of rule 4 in section 6. It is written in the
+The node pairs are the list of rule 4 in section 7. It is written in the
 ``[hardening]`` table of the cell, where N0 with N2 and N1 with N3 are taken
-whole, and rules/hardening.drc holds each pair 2.0 um apart (rule H.1). The
-pairs of neighbouring nodes of opposite kind upset at the least charge.
+whole, and rules/hardening.drc holds each pair 2.0 um apart (rule H.1). An
+earlier run of the study on the schematic before the stack enables were split
+into two regions, in both clock phases, gave the same eight pairs.
+
+The inner stack nets add 63 pairs that upset, from 2.49 fC (the inner net
+next to N3 of its pull-up stack, with N0/n, at ss), because a data transistor
+that is on joins the inner net next to the node. Nine pairs of one net of
+each clock buffer (CLKN, CLKI or CLKC with CLKM, CLKE or PB) fire both buffers
+and write D, from 10.2 fC at tt; at ss only the pairs with PB do so (from
+15.4 fC), because CLKL has not recharged 1 ns after the CLK fall. These 72
+pairs are not in the ``[hardening]`` table yet (finding D3 in section 6).
+The inner stack nets have no Metal1 in a stack of shared diffusion, so the
+hardening deck could not name them.
 
 4. Schematic figures
 ====================
@@ -181,45 +216,49 @@ the specification, which are judged on the extracted netlist.
      - ss
      - Limit
    * - Clock-to-Q, Q rise / Q fall
-     - 387 / 379 ps
-     - 608 / 604 ps
+     - 372 / 339 ps
+     - 583 / 540 ps
      - no limit
    * - Setup, D rise / D fall
-     - -89 / -70 ps
-     - -149 / -107 ps
+     - -77 / -73 ps
+     - -128 / -110 ps
      - no limit
    * - Hold, D rise / D fall
-     - 157 / 126 ps
-     - 260 / 193 ps
+     - 150 / 115 ps
+     - 244 / 175 ps
      - 120 ps (tt), 250 ps (ss)
    * - D to Q over sg13g2_dfrbpq_1's
-     - 0.945
-     - 0.939
+     - 0.902
+     - 0.860
      - at most 1.0
    * - Window margin at a 1.263 ns CLK slew
-     - 29.5 %
-     - 33.1 %
+     - 41.7 %
+     - 46.0 %
      - at least 20 %
    * - Stored one kept through a 1.263 ns CLK fall
      - yes
      - yes
      - yes
    * - Charge-sharing margin of X1
-     - 438 mV
-     - 382 mV
+     - 417 mV
+     - 361 mV
      - at least 200 mV
 
-The hold is set by the front end, as in ddff_1, and is already past its
-limit before any wiring is added. D to Q has about 6 % left at both corners,
-which the wiring of a drawn cell is likely to take.
+The hold is set by the front end, as in ddff_1, and is past its limit at tt
+before any wiring is added. D to Q has 10 % (tt) and 14 % (ss) left for the
+wiring of a drawn cell.
 
 The SEU bench was run on the schematic with ``python3 benches/seu/run_seu.py
 --cell dice_ddff_1 --schematic --corner tt`` (and ss). Every strike is made
-with D opposite to the stored value, on the four nodes, X1, X1B, CLKI, CLKD,
-CLKC, P, PB and Q, in the middle of CLK high (CLK high for 2.5 ns, so that
+with D opposite to the stored value, on the four nodes, X1, X1B, X1L, CLKI,
+CLKC, CLKDA, CLKDB, PB, PLA, PLB and Q, in the middle of CLK high (CLK high for 2.5 ns, so that
 the strike comes after the write window) and of CLK low, with each stored
 value. X1 and X1B are also struck at ten times of the write window while the
-opposite value is captured.
+opposite value is captured. In the late case, CLKN, CLKI, CLKC, CLKD, CLKB,
+CLKDA and CLKDB are struck while the write window is still open after the
+CLKB fall, with D changed to the other value at that fall (finding D2 of
+the review). The storage upset row of the specification counts the
+middle-of-phase and the late cases.
 
 .. list-table:: dice_ddff_1 critical charge on the schematic
    :header-rows: 1
@@ -229,26 +268,42 @@ opposite value is captured.
      - tt
      - ss
      - Limit
-   * - Strikes of the nodes, enables, CLKI and Q that upset at 200 fC
-     - 0 of 48
-     - 0 of 48
+   * - Strikes in the middle of CLK high or CLK low that upset at 200 fC
+     - 0 of 60
+     - 0 of 60
      - 0
+   * - Late strikes that upset at 200 fC
+     - 1 of 14
+     - 2 of 14
+     - 0
+   * - CLKB, late, one stored
+     - 15.1 fC
+     - 8.40 fC
+     - no limit
+   * - CLKD, late, one stored
+     - > 200 fC
+     - 9.33 fC
+     - no limit
    * - X1 in the write window, least
-     - 4.44 fC
-     - 3.69 fC
+     - 4.78 fC
+     - 3.55 fC
      - no limit
    * - X1B in the write window, least
-     - 9.46 fC
-     - 6.78 fC
+     - 11.9 fC
+     - 8.28 fC
      - no limit
    * - sg13g2_dfrbpq_1, least over its storage nodes
      - 9.05 fC
      - 7.14 fC
      - no limit
 
-The least charge of the cell is that of X1 early in the write window, while
-the stacks can still be turned by X1. It is half the reference's least, so
-X1 and X1B are the nodes of the next revision (doc/seu/seu.rst, section 7).
+The least charge of the cell is that of X1 at the opening of the write
+window (CLKDA rise), while the stacks can still be turned by X1. It is half
+the reference's least, so X1 and X1B are the nodes of the next revision
+(doc/design_review.rst, section 4, finding D1). The late strikes that
+upset pull CLKB up, or CLKD down, so that the evaluation opens again and X1
+takes the late D while the stacks are still open. The runs took 615 runs and
+187 core-seconds at tt, and 639 runs and 266 core-seconds at ss.
 
 5. Layout
 =========
@@ -268,7 +323,35 @@ tried. The width goal of 42 sites (76.21 um2) cannot be met by either, since
 the DICE and its stacks alone take about 25 columns beside the 24 of the
 front end and about 14 of the second clock buffer.
 
-6. Rules from the second review
+6. Open design decision
+=======================
+
+The review of the write pulse (doc/design_review.rst, section 4) found that
+the write window outlasts the evaluation window. While the stacks are still
+open after the CLKB fall, X1 is held by INV2 alone (finding D1), and a strike
+on CLKB, CLKD, CLKI or CLKC can reopen the evaluation or precharge X1 and
+write a D that changed after the hold time (finding D2). The write needs
+about 120 ps (tt) to 160 ps (ss) after the window opens, while the evaluation
+window leaves 80 ps (tt) and 130 ps (ss) after the CLKDA rise. Two ways out
+are open, and neither has been simulated on the cell.
+
+1. Lengthen the CLKB chain by two inverters and end the pulse before the
+   CLKB fall, so that every write lies inside the evaluation window. The
+   hold grows by about two inverter delays, past its limit at both corners.
+2. Keep the window and gate the front end from the second buffer as well: a
+   transistor in series with the evaluation stack, driven by a copy of CLKB
+   made in the second buffer, and one in series with the precharge, so that
+   no net of one buffer can reopen or reset X1. This adds about eight
+   transistors and a fourth transistor to the evaluation stack, and leaves
+   X1 as soft as INV2 makes it for the rest of the write window.
+
+Findings D3, D5 and D6 have fixes that fit either way: the pulse enable next
+to the node and the data transistor at the rail, so that the inner stack
+diffusions are cut off from the node outside the pulse and the nodes do not
+kick X1, and a slow fall only for CLKL. The cell is drawn once the choice has
+been reviewed.
+
+7. Rules from the second review
 ===============================
 
 The rules below come from the cases of the second review of the plan
@@ -278,8 +361,8 @@ cell and bench have run on the extracted netlist.
 1. No single net may enable a write stack on its own (case S2). Each write
    stack has two series enable devices driven from separate clock buffers,
    so that one strike on an enable net or on CLKI cannot write all four
-   nodes. dice_ddff_1 does so with CLKD or CLKC from the first buffer and P
-   or PB from the second (section 2).
+   nodes. dice_ddff_1 does so with CLKC, CLKDA or CLKDB from the first buffer
+   and PB, PLA or PLB from the second (section 2).
 2. In dice_ddffr_1, each reset pull-down has its own inverter (case S2), so
    that one strike on an inverter output cannot pull down both nodes of a
    sensitive pair.
@@ -296,8 +379,8 @@ cell and bench have run on the extracted netlist.
 5. The SEU bench strikes X1 and X1B at several times while the write stacks
    are enabled, for both captured values, and reports the least critical
    charge over all strike times (case S5). For dice_ddff_1 the window opens
-   at the CLKD rise and closes at the P fall (``window_nets``), and X1 and
-   X1B are struck at ten times in it.
+   at the CLKDA rise and closes at the PLA fall (``window_nets``), and X1
+   and X1B are struck at ten times in it.
 
 dice_ddffr_1 adds RESET_B, which forces the four nodes and X1 to the reset
 state with separate devices per node. It is not drawn.

@@ -97,6 +97,11 @@ the table below.
      - at the shares of the window in window_shares (default a quarter, a
        half and three quarters)
      - the start of the CLK fall
+   * - late
+     - as for window, then D goes back to the stored value after the
+       late_after fall
+     - at the shares of the late window in window_shares
+     - the start of the CLK fall
 
 The window runs from the rise of its opening net to the fall of its closing
 net (50 % points), read from a run with no strike. These are CLKI and CLKB
@@ -113,6 +118,24 @@ is at the stored value at the rising edge, so that the edge keeps it, and
 changes 100 ps before the strike (50 % point). The bench fails unless the
 window has closed before the D ramp starts. The run with no strike must
 still keep its value.
+
+The late phase is run where the [seu] table lists late nets. The edge
+captures the value opposite to the stored one, as in the window phase, and D
+then goes back to the stored value. Its ramp starts where the late_after net
+falls through VDD/2, which ends the evaluation window of the front end as
+the timing bench measures it, so the 50 % point of D is 15.5 ps after that
+fall. The late window runs from that point to the fall of the closing window
+net, and the late nets are struck at its window_shares. A strike that turns
+the evaluation stack on again or precharges X1 lets X1 take the late D, and
+the write stacks, still open, then store it. Q is expected at the captured
+value. A first run with no strike times the late_after fall and the closing
+net. A second run with the late D and no strike must keep the captured value,
+so D must change after the hold time of the cell, and the bench fails where
+it does not or where the late window is empty. A late net with no level in
+[char.state] is struck from the nearer rail at each strike time, and the run
+fails only where the net is within 10 % of VDD of VDD/2. The usual 25 % is
+too tight here because CLKB of the dice_ddff_1 schematic is still at about
+18 % to 28 % of VDD at the first strike time.
 
 The phase lengths follow from the slowest corner. At ss X1 reaches 90 % of
 VDD 704 ps after the CLK fall in ddff_1 and 743 ps in ddff_slp_1 when a one
@@ -186,18 +209,30 @@ form fails the run.
    * - window_nets
      - ["CLKI", "CLKB"]
      - the net whose rise opens the window and the net whose fall closes it
+       (the second also closes the late window)
    * - window_shares
      - [0.25, 0.5, 0.75]
-     - strike times as shares of the window, rising, from 0 to 1
+     - strike times as shares of the window and of the late window, rising,
+       from 0 to 1
+   * - late
+     - []
+     - nets struck in the late phase, schematic names, not necessarily in
+       nodes
+   * - late_after
+     - none
+     - the net whose fall starts the D ramp of the late phase, required
+       with late
    * - high_ns
      - 1.5
      - CLK high of every run, in ns, above 0 and at most 10; the CLK-high
        strike falls in its middle
 
-The figure storage_upsets_200fc counts the CLK-high and CLK-low cases (node,
-phase and stored value) that upset at 200 fC. The search tries 200 fC first,
-so the count comes from the searches with no further run. Each counted case
-is named in a note, and the window cases are not counted. The tables of
+The figure storage_upsets_200fc counts the CLK-high, CLK-low and late cases
+(node, phase and stored value) that upset at 200 fC. A late case is counted
+because the strike stores a value that D did not present at the edge, although
+it acts through an enable net. The search tries 200 fC first, so the count
+comes from the searches with no further run. Each counted case is named in a
+note, and the window cases are not counted. The tables of
 ddff_1 and ddff_slp_1 read as below, with no key but nodes and window, so
 their runs are those of sections 3 and 4.
 
@@ -663,21 +698,26 @@ CLK-high strikes with D at the opposite value.
 dice_ddff_1 has no extracted netlist yet. The figures of this section come
 from ``python3 benches/seu/run_seu.py --cell dice_ddff_1 --schematic
 --corner tt`` (and ss), which strike the schematic of cells/dice_ddff_1.toml
-with no wiring. The [seu] table of the cell reads as below.
+with no wiring. Its write stacks are enabled by CLKC and PB and by CLKDA and
+PLA (region A) or CLKDB and PLB (region B), made from them
+(doc/cells/dice_ddff_1.rst, section 2). The [seu] table of the cell reads as
+below.
 
 .. code-block:: toml
 
    data          = "opposite"
-   window_nets   = ["CLKD", "P"]
+   window_nets   = ["CLKDA", "PLA"]
    window_shares = [0, 0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.4, 0.5, 0.75]
    high_ns       = 2.5
+   late          = ["CLKN", "CLKI", "CLKC", "CLKD", "CLKB", "CLKDA", "CLKDB"]
+   late_after    = "CLKB"
 
-At ss P falls about 0.7 ns after the CLK rise, after the strike of a 1.5 ns
-CLK-high phase, so CLK is high for 2.5 ns. None of the 48 CLK-high and
-CLK-low cases (N0 to N3, X1, X1B, CLKI, CLKD, CLKC, P, PB and Q, each stored
-value) upset at 200 fC at either corner, so storage_upsets_200fc is 0. The
-window charges are listed in the table below, in fC, with the time after the
-CLKD rise at which each was least.
+At ss PLA falls about 0.7 ns after the CLK rise, after the strike of a
+1.5 ns CLK-high phase, so CLK is high for 2.5 ns. None of the 60 CLK-high
+and CLK-low cases (N0 to N3, X1, X1B, X1L, CLKI, CLKC, CLKDA, CLKDB, PB, PLA,
+PLB and Q, each stored value) upset at 200 fC at either corner. The window
+charges are listed in the table below, in fC, with the time after the CLKDA
+rise at which each was least.
 
 .. list-table:: Window charges of dice_ddff_1 on the schematic (fC)
    :header-rows: 1
@@ -686,47 +726,109 @@ CLKD rise at which each was least.
    * - Node
      - Stored
      - tt
-     - ps after CLKD
+     - ps after CLKDA
      - ss
-     - ps after CLKD
+     - ps after CLKDA
    * - X1
      - zero
-     - 10.3
-     - 55.5
-     - 8.10
-     - 95.1
+     - 10.6
+     - 72.5
+     - 7.98
+     - 124.1
    * - X1
      - one
-     - 4.44
-     - 18.8
-     - 3.69
-     - 63.8
+     - 4.78
+     - 0.0
+     - 3.55
+     - 0.0
    * - X1B
      - zero
-     - 20.9
+     - 16.8
      - 0.0
-     - 16.9
+     - 14.9
      - 0.0
    * - X1B
      - one
-     - 9.46
-     - 94.2
-     - 6.78
-     - 159.5
+     - 11.9
+     - 74.3
+     - 8.28
+     - 127.3
 
-The least of the cell is X1 in the window with a one stored, 4.44 fC at tt
-and 3.69 fC at ss, against 9.05 fC and 7.14 fC for the reference, ratios of
-0.49 and 0.52. The runs took 487 runs and 208 core-seconds at tt and 461
-runs and 196 core-seconds at ss, on three workers.
+The least of the cell is X1 at the opening of the window with a one stored,
+4.78 fC at tt and 3.55 fC at ss, against 9.05 fC and 7.14 fC for the
+reference, ratios of 0.53 and 0.50. Two of the least charges fell at the
+first strike time, so a strike before the CLKDA rise may need less. The
+runs took 615 runs and 187 core-seconds at tt and 639 runs and 266
+core-seconds at ss, on three workers.
 
-The ten strike times follow from a study on the schematic with CLK high for
-1.5 ns that bisected each of 14 times from 0 to 1 alone (514 runs, tt). The
-least charges fell at 0.15 of the window (X1, zero), 0.05 (X1, one), 0 (X1B,
-zero) and 0.25 (X1B, one). The three default times gave 5.15 fC for X1 with
-a one stored and 49.2 fC for X1B with a zero stored, against 4.44 fC and
-20.9 fC at the least times. Before the window opens, X1B with a zero stored
-upset at 19.0 fC at 0.05 and 0.1 of the window ahead of the CLKD rise. Those
-strikes are outside rule 5 and outside the bench.
+The ten strike times follow from an earlier study on the schematic before
+the stack enables were split into two regions, with CLK high for 1.5 ns,
+that bisected each of 14 times from 0 to 1 alone (514 runs, tt). The least
+charges there fell at 0.15 of the window (X1, zero), 0.05 (X1, one), 0 (X1B,
+zero) and 0.25 (X1B, one), and the three default times gave up to 2.3 times
+the least charge.
+
+The late case strikes the nets of the first clock buffer while the write
+window is still open after the CLKB fall, with D changed to the other value
+at that fall (section 2.2). The late window and the least charges are listed
+in the table below. Times are in ps after the CLK rise (50 % points). The
+hold times are those of ``python3 benches/timing/run_timing.py --cell
+dice_ddff_1 --schematic`` on the same schematic.
+
+.. list-table:: Late case of dice_ddff_1 on the schematic
+   :header-rows: 1
+   :widths: 52 24 24
+
+   * - Figure
+     - tt
+     - ss
+   * - CLKB fall (zero captured, one captured)
+     - 209, 222
+     - 338, 354
+   * - D change (50 % point)
+     - 224, 237
+     - 354, 369
+   * - PLA fall
+     - 425, 426
+     - 713, 714
+   * - Hold time of the timing bench (D rise, D fall)
+     - 150, 115
+     - 244, 175
+   * - CLKB, stored one, fC
+     - 15.1
+     - 8.40
+   * - CLKD, stored one, fC
+     - > 200
+     - 9.33
+   * - Every other late case, fC
+     - > 200
+     - > 200
+   * - storage_upsets_200fc
+     - 1
+     - 2
+
+Both cases that upset have a one stored, so the edge captures a zero and X1
+stays precharged, and D rises late. A strike that pulls CLKB up, or CLKD
+down so that CLKB rises, turns MN1 on again, X1 discharges through the
+evaluation stack and the write stacks store the one. Each least charge fell at
+the first strike time, the 50 % point of D. With a zero stored X1 is already
+low after the edge, and no strike on a late net upset the cell at 200 fC.
+CLKI, CLKC and CLKN, whose strikes also reach CLKB through the chain, held at
+200 fC at both corners. With a one stored the late window is 201 ps long at
+tt and 359 ps at ss. These are the only cases of the runs that upset at 200 fC, so storage_upsets_200fc is 1 at
+tt and 2 at ss. Neither late figure is the least of the cell, which is X1 in
+the window with a one stored (4.78 fC at tt and 3.55 fC at ss).
+
+The late figures depend strongly on when D changes. This was seen in a
+separate sweep on the same schematic, made with the bench's StrikeBench and a
+bisection to 3 %, of CLKB strikes with a one stored at 0 ps to 60 ps after the
+CLKB fall. With the 50 % point of D at the CLKB fall, a strike at that fall
+upset at 11.6 fC at tt. With the 50 % point of D 20 ps or more after the fall,
+no strike tried upset at 200 fC at tt. At ss every D time tried (up to 30 ps
+after the fall) upset, at 7.2 fC to 10.4 fC. With the D time of the bench,
+strikes between the CLKB fall and the D change upset with less charge than a
+strike at the change (13.6 fC at the fall against 15.1 fC at tt, 7.98 fC
+against 8.47 fC at ss). The bench does not strike before the D change.
 
 8. Cost
 =======
@@ -736,8 +838,9 @@ took 335 runs at tt and 329 at ss. In the runs of section 1 the bench
 reported 61.6 and 56.1 core-seconds, and in earlier runs with the same
 settings 64.6 and 62.9, against a budget of about 90 per corner. ddff_slp_1 with the
 reference took 371 and 368 runs and 58.2 and 56.2 core-seconds. dice_ddff_1
-with the reference took 487 runs and 208 core-seconds at tt on its schematic
-(section 7), most of them in the two window jobs with ten strike times. A run costs
+with the reference took 615 runs and 187 core-seconds at tt and 639 runs and
+266 core-seconds at ss on its schematic (section 7), of which the two late
+jobs took 190 and 218 runs. A late case that holds at 200 fC costs one run per strike time. A run costs
 about 0.1 core-second for its operating point under .ic and about 0.1 for its
 transient. The bench limits its work by the number of charges a search may
 try, not by time. The study of section 6 took 19 to 29 core-seconds per cell,
@@ -764,3 +867,7 @@ corner and form, and tests/test_seu.py about 5.
    from the hardening deck rules/hardening.drc, and ``scstick seu`` only
    reports it. Double strikes of dice_ddff_1 are run by
    benches/seu/run_pairs.py (doc/seu/dice_ddff_1_pairs.txt).
+6. The late phase changes D at one time, 15.5 ps after the late_after fall,
+   and strikes only from that time on. An earlier D change that still meets
+   the hold time, or a strike between the late_after fall and the D change,
+   upsets with less charge (section 7).

@@ -333,17 +333,25 @@ on CLKB, CLKD, CLKI or CLKC can reopen the evaluation or precharge X1 and
 write a D that changed after the hold time (finding D2). The write needs
 about 120 ps (tt) to 160 ps (ss) after the window opens, while the evaluation
 window leaves 80 ps (tt) and 130 ps (ss) after the CLKDA rise. Two ways out
-are open, and neither has been simulated on the cell.
+are open.
 
 1. Lengthen the CLKB chain by two inverters and end the pulse before the
    CLKB fall, so that every write lies inside the evaluation window. The
    hold grows by about two inverter delays, past its limit at both corners.
+   A trial of this way on variants of the schematic (with the pulse enable
+   next to the node and a fast CLKL rise), made by a scratch script that was
+   not kept, with benches/dice_ddff_1_write.sp, did not
+   write at tt and ff when the windows were 196 ps (NMOS stacks) and 160 ps
+   (PMOS stacks) long. The windows that wrote at all four corners ended
+   155 to 210 ps after the CLKB fall at tt even with four more inverters in
+   the CLKB chain, so this way costs far more hold than two inverters.
 2. Keep the window and gate the front end from the second buffer as well: a
    transistor in series with the evaluation stack, driven by a copy of CLKB
    made in the second buffer, and one in series with the precharge, so that
    no net of one buffer can reopen or reset X1. This adds about eight
    transistors and a fourth transistor to the evaluation stack, and leaves
-   X1 as soft as INV2 makes it for the rest of the write window.
+   X1 as soft as INV2 makes it for the rest of the write window. It has not
+   been simulated.
 
 Findings D3, D5 and D6 have fixes that fit either way: the pulse enable next
 to the node and the data transistor at the rail, so that the inner stack

@@ -358,3 +358,87 @@ Checked by the reviewer and not held: a stored one survives a 1.263 ns CLK
 fall, also with a strike on CLKL holding the pulse up to that fall, no pulse
 is made on the CLK fall, and with CLK low no conducting path joins two nodes
 or a node to X1 or X1B.
+
+5. Review of the stack regions
+==============================
+
+To fit the layout, the enables of dice_ddff_1 were changed a second time.
+The stacks form two regions, the PMOS stacks take CLKC and PB directly, each
+region makes its NMOS enables CLKDA (or CLKDB) and PLA (or PLB) from them, and
+X1L = not X1B drives the N2 stacks. One reviewer, given only the requirements
+and the changed section with its schematic figures, looked for faults. The
+reviewer ran ngspice on a netlist of their own with assumed sizes and some
+wiring capacitance, at tt and ss (ff for timing only), with single strikes
+of 5 to 200 fC, and did not run double strikes, mismatch, a 180 fF load or
+the project's benches. The findings and what was done about them are listed
+in the table below.
+
+.. list-table:: Findings of the review of the stack regions
+   :header-rows: 1
+   :widths: 6 30 8 56
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Outcome
+   * - E1
+     - A strike on CLKB or CLKD while the write window is still open, with D
+       changed just after the hold time, writes the late D (10 to 20 fC).
+       The two buffers protect the enables but not the data the stacks read.
+     - high
+     - Held, the same case as D2 of section 4. The bench's late case gives
+       15.1 fC (CLKB, tt) and 8.40 and 9.33 fC (CLKB, CLKD, ss). The
+       reviewer's fix, a device from the second buffer in series with the
+       evaluation stack and with the precharge, is the second way of
+       doc/cells/dice_ddff_1.rst, section 6. Open.
+   * - E2
+     - Hold misses its limit at tt (150 ps against 120 ps) and has 6 ps to
+       spare at ss, and CLKC now carries the stack load ahead of CLKD.
+     - high
+     - Held. The hold is listed with the specification rows in
+       signoff/pending. Moving the stack load off CLKC and widening the
+       evaluation stack is not tried.
+   * - E3
+     - Strikes on CLKC, CLKI, CLKN, CLKL or PB early in the window cancel
+       the write (from about 40 fC), so Q keeps the old value for a cycle.
+     - medium
+     - Held by reasoning. The bench counts an upset of the stored value
+       only, and a lost capture is not counted. Open.
+   * - E4
+     - CLKL recharges slowly, so a CLK low under about 0.5 ns (tt) or
+       0.7 ns (ss) gives no pulse on the next rise.
+     - medium
+     - Held, the same case as D5. Open.
+   * - E5
+     - The area goal is missed by a wide margin.
+     - medium
+     - Held. Listed in signoff/pending.
+   * - E6
+     - Rule 4 is not shown for the new grouping, with N0 beside N1 and N2
+       beside N3.
+     - medium
+     - Done after the review ran. The pair study on the changed schematic
+       found the same eight node pairs (doc/seu/dice_ddff_1_pairs.txt).
+       The layout keeps the node columns of each pair ten or more columns
+       apart in its floorplan.
+   * - E7
+     - The SEU evidence of rules 3 and 5 is missing, and rule 1 holds only
+       in its series-pair reading.
+     - medium
+     - Done after the review ran: storage upsets, late case and window
+       figures of the SEU bench on the schematic (doc/seu/seu.rst, section
+       7). The cell meets rule 1 only in the reading of its second
+       sentence, and doc/cells/dice_ddff_1.rst, section 7, says so. Whether
+       that reading stands is open.
+   * - E8
+     - The stacks open before X1 has settled and X1L reaches the N2 stacks
+       last. With D at the setup edge, a one over a one dips Q to 97.8 %
+       of VDD, and the cell can take a value that X1 later leaves.
+     - low
+     - Held by reasoning. The one-over-one run of
+       benches/dice_ddff_1_write.sp holds D early and gives 99.9 %. Not run
+       at the setup edge. Open.
+
+Checked by the reviewer and not held: no strike on CLKDA, CLKDB, PLA, PLB,
+X1L, CLKC or PB upset the cell with CLK low, inside or after the window or at
+a 1.263 ns CLK fall, also with 6 fF of extra wiring on one region's enables.

@@ -366,11 +366,14 @@ The rules below come from the cases of the second review of the plan
 (doc/design_review.rst, section 2). Each stays in signoff/pending until its
 cell and bench have run on the extracted netlist.
 
-1. No single net may enable a write stack on its own (case S2). Each write
+1. No single net may enable more than one write stack (case S2). Each write
    stack has two series enable devices driven from separate clock buffers,
    so that one strike on an enable net or on CLKI cannot write all four
-   nodes. dice_ddff_1 does so with CLKC, CLKDA or CLKDB from the first buffer
-   and PB, PLA or PLB from the second (section 2).
+   nodes. dice_ddff_1 has the two series enables, CLKC, CLKDA or CLKDB from
+   the first buffer and PB, PLA or PLB from the second (section 2), but each
+   enable net serves two or four stacks, so it meets the rule only in the
+   reading of its second sentence, that no single net can open a stack on
+   its own. A strike on CLKB or CLKD can still write a late D (section 6).
 2. In dice_ddffr_1, each reset pull-down has its own inverter (case S2), so
    that one strike on an inverter output cannot pull down both nodes of a
    sensitive pair.

@@ -350,8 +350,15 @@ are open.
    made in the second buffer, and one in series with the precharge, so that
    no net of one buffer can reopen or reset X1. This adds about eight
    transistors and a fourth transistor to the evaluation stack, and leaves
-   X1 as soft as INV2 makes it for the rest of the write window. It has not
-   been simulated.
+   X1 as soft as INV2 makes it for the rest of the write window. A trial on
+   a variant of the schematic, made by the same kind of scratch script
+   (CLKBB from CLKE through three inverters of 0.30 um by 0.20 um, 0.84 um
+   in the evaluation stack, the precharge transistor gated by CLKE), gave a
+   hold of 123 ps (tt) and 206 ps (ss), D to Q of 1.01 and 0.94 of the
+   reference's, a window margin of 22 % and 27 % and a charge-sharing margin
+   of 298 mV and 265 mV. In the late case at tt CLKB and CLKD no longer
+   upset the cell, but CLKC (23.6 fC and 27.8 fC) and CLKI (60.5 fC) did,
+   which was not looked into further.
 
 Findings D3, D5 and D6 have fixes that fit either way: the pulse enable next
 to the node and the data transistor at the rail, so that the inner stack

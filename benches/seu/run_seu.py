@@ -359,6 +359,27 @@ def phase_job(target, corner, phase, value, folder, ledger, signs=None, d_level=
     return {"charges": results, "windows": {}, "runs": runs, "levels": measured}
 
 
+def least_over_times(bench, clk, data, net, sign_of, moments, tstop, lines, captured, vdd, name):
+    """Least charge on net over the strike times, and the index of the time
+    that gave it (None if nothing upset). The least over the times is
+    bisected at once: a charge upsets when it upsets at any time, and the
+    time that upset last is tried first."""
+    order, hit = list(range(len(moments))), {}
+
+    def upsets(charge):
+        for index in list(order):
+            run = bench.run(clk, data, (net, sign_of(index) * charge, moments[index]), tstop, lines, ["qsample"])
+            if seu.upset(run["qsample"], captured, vdd):
+                order.remove(index)
+                order.insert(0, index)
+                hit[charge] = index
+                return True
+        return False
+
+    critical = search(upsets, name)
+    return critical, (None if critical.charge is None else hit[critical.charge])
+
+
 def window_job(target, corner, value, folder, ledger):
     """Critical charge of the window nodes while the opposite of value is
     captured, least over the strike times of the window (shares of the rise
@@ -392,27 +413,11 @@ def window_job(target, corner, value, folder, ledger):
         for node in target.nodes.window:
             expected = level(cell, state, node)
             sign = 1 if (captured if expected is None else expected) else -1
-            order = list(range(len(shares)))
-            hit = {}
-
-            # The least over the times is bisected at once: a charge upsets
-            # when it upsets at any time, and the time that upset last is
-            # tried first.
-            def upsets(charge, node=node, sign=sign, order=order, hit=hit):
-                for index in list(order):
-                    run = bench.run(clk, data, (node, sign * charge, moments[index]), tstop, lines, ["qsample"])
-                    if seu.upset(run["qsample"], captured, vdd):
-                        order.remove(index)
-                        order.insert(0, index)
-                        hit[charge] = index
-                        return True
-                return False
-
             name = seu.figure(node, "window", value, target.prefix)
-            critical = search(upsets, name)
+            critical, index = least_over_times(bench, clk, data, node, lambda index, sign=sign: sign, moments,
+                                               tstop, lines, captured, vdd, name)
             results[name] = critical
-            if critical.charge is not None:
-                index = hit[critical.charge]
+            if index is not None:
                 windows[name] = (shares[index], moments[index] - opens)
         runs = bench.session.runs
     return {"charges": results, "windows": windows, "runs": runs}
@@ -483,26 +488,11 @@ def late_job(target, corner, value, folder, ledger):
 
         results, late = {}, {}
         for net in struck.nodes.nodes:
-            order = list(range(len(shares)))
-            hit = {}
-
-            # as in window_job, one search over all the times
-            def upsets(charge, net=net, order=order, hit=hit):
-                for index in list(order):
-                    run = bench.run(clk, data, (net, signs[net][index] * charge, moments[index]), tstop, lines,
-                                    ["qsample"])
-                    if seu.upset(run["qsample"], captured, vdd):
-                        order.remove(index)
-                        order.insert(0, index)
-                        hit[charge] = index
-                        return True
-                return False
-
             name = seu.figure(net, "late", value, target.prefix)
-            critical = search(upsets, name)
+            critical, index = least_over_times(bench, clk, data, net, lambda index, net=net: signs[net][index],
+                                               moments, tstop, lines, captured, vdd, name)
             results[name] = critical
-            if critical.charge is not None:
-                index = hit[critical.charge]
+            if index is not None:
                 late[name] = (shares[index], moments[index] - falls)
         runs = bench.session.runs
     return {"charges": results, "windows": {}, "late": late, "runs": runs}

@@ -157,13 +157,18 @@ def net_name(value):
     return isinstance(value, str) and re.fullmatch(r"[A-Za-z]\w*", value) is not None
 
 
-def load_nodes(cell, root=ROOT):
-    """The [seu] table of cells/CELL.toml."""
+def cell_table(cell, root=ROOT):
+    """The path and contents of cells/CELL.toml."""
     path = table.table_path(cell, root)
     try:
-        data = table.read(path)
+        return path, table.read(path)
     except table.TableError as error:
         raise SeuError(str(error))
+
+
+def load_nodes(cell, root=ROOT):
+    """The [seu] table of cells/CELL.toml."""
+    path, data = cell_table(cell, root)
     entry = data.get("seu")
     if not entry or not entry.get("nodes"):
         raise SeuError(f"{path}: no [seu] nodes")
@@ -535,11 +540,7 @@ LATE_TEXT = ("In the late phase the edge captures the value opposite to the stor
 
 def hardening_pairs(cell, root=ROOT):
     """The sensitive pairs of the [hardening] table of cells/CELL.toml."""
-    path = table.table_path(cell, root)
-    try:
-        data = table.read(path)
-    except table.TableError as error:
-        raise SeuError(str(error))
+    path, data = cell_table(cell, root)
     entry = data.get("hardening")
     if not isinstance(entry, dict) or not isinstance(entry.get("pairs"), list):
         raise SeuError(f"{path}: no [hardening] pairs")

@@ -72,6 +72,8 @@ file, on any of the following:
   device's drain and source;
 - a gate contact closer than Cnt.e or Gat.d to any diffusion, or a gate that
   reaches no gate contact or strap;
+- a contact column whose widest neighbour gate is narrower than a contact
+  with its Activ enclosure (Cnt.a and Cnt.c, 0.30 um);
 - a diffusion step between columns of unequal width that cannot keep Gat.d,
   Act.c and Cnt.c, or GatPoly that crosses Activ where no gate of the size
   table stands;

@@ -143,3 +143,14 @@ def test_poly_over_diffusion_outside_a_gate(tmp_path, monkeypatch):
     monkeypatch.setattr(layout, "_check_gate_contacts", lambda stick, drawing: None)
     with pytest.raises(layout.LayoutError, match=r"GatPoly crosses Activ near x = 1\.34\d, y = 1\.39\d"):
         read_and_draw("tser", case_root(tmp_path, {("tser", "MNB"): 0.92}))
+
+
+def test_contact_in_a_narrow_diffusion(tmp_path):
+    # a contact column takes the width of its widest gate; under 0.30 um the
+    # contact and its Activ enclosure (Cnt.c) do not fit
+    template = spec.template(ROOT)
+    least = round(template["cont_size"] + 2 * template["cont_activ_encl"], 2)
+    read_and_draw("good", case_root(tmp_path / "fits", {("tinv", "MN0"): least}))
+    with pytest.raises(layout.LayoutError, match=r"good\.stk:\d+:\d+: contact \w+ at column \d has only 0\.29 um "
+                                                 r"of diffusion, under Cnt\.c"):
+        read_and_draw("good", case_root(tmp_path / "past", {("tinv", "MN0"): round(least - 0.01, 2)}))

@@ -308,20 +308,32 @@ takes the late D while the stacks are still open. The runs took 615 runs and
 5. Layout
 =========
 
-The stick diagram is not drawn. A first floorplan placed the four nodes in
-groups of six columns (node contacts 2.88 um apart, which meets rule H.1),
-but it does not route in one row with Metal1 and Metal2. Each node joins its
-NMOS and PMOS drains with a vertical Metal1 in its contact column, which
-blocks every Metal1 track there. Metal2 lines must keep M2.b (0.21 um), so no
-more than five run over a column, on every other track. The four enables
-CLKD, CLKC, P and PB reach all eight stacks, X1 and X1B reach two nodes each,
-and the DICE ring needs one node net across the whole group in any
-left-to-right order. About ten nets cross the middle of the DICE in that
-floorplan. A floorplan that keeps the enables of two stacks local (two stacks
-sharing a rail contact, joined by poly straps and short Metal1) is being
-tried. The width goal of 42 sites (76.21 um2) cannot be met by either, since
-the DICE and its stacks alone take about 25 columns beside the 24 of the
-front end and about 14 of the second clock buffer.
+The stick diagram is not drawn. Each node joins its NMOS and PMOS drains in
+its contact column, so a node column blocks every Metal1 track from rail to
+rail. Only Metal2 and a GatPoly strap cross it. Metal2 lines must keep M2.b
+(0.21 um), so no more than five run over a column, on every other track, and
+a strap can pass under the node column only where no gate stands beside it
+on its track. A node column therefore passes at most six nets.
+
+With the enables of section 2 as first drawn up (CLKD, CLKC, P and PB to all
+eight stacks, X1 and X1B to two nodes each), a search over every order of the
+four node columns, every side of each node's stacks and every place of the
+front end and the second buffer found no floorplan with fewer than eight
+nets over one of the two inner node columns. The stack regions of section 2,
+with the NMOS enables and X1L made inside them, bring the count to six or
+fewer. The floorplan chosen on that count places the node columns in the
+order N0, N1, N3, N2, ten or more columns apart, and is estimated at about
+87 sites (front end 24, second buffer about 14, DICE and stacks about 49).
+Its routing was still being searched when this page was written. The width
+goal of 42 sites (76.21 um2) cannot be met by a one-row stick diagram of
+this circuit.
+
+A contact column takes the width of the wider gate beside it, so a rail
+contact between two 0.15 um gates (the DICE transistors, or the long devices
+of CLKL) would hold a 0.16 um contact in a 0.15 um diffusion, against the
+kit's rule Cnt.c. The stick writer stops on such a column (a contact needs a
+gate of at least 0.30 um beside it), which is why MNL0 and MPL0 are 0.30 um
+wide and why each DICE transistor shares its rail contact with a wider gate.
 
 6. Open design decision
 =======================

@@ -333,7 +333,8 @@ contact between two 0.15 um gates (the DICE transistors, or the long devices
 of CLKL) would hold a 0.16 um contact in a 0.15 um diffusion, against the
 kit's rule Cnt.c. The stick writer stops on such a column (a contact needs a
 gate of at least 0.30 um beside it), which is why MNL0 and MPL0 are 0.30 um
-wide and why each DICE transistor shares its rail contact with a wider gate.
+wide and why each DICE transistor must share its rail contact with a wider
+gate.
 
 6. Open design decision
 =======================

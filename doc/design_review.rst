@@ -287,7 +287,7 @@ about them are listed in the table below.
        flips the X1 latch and the open stacks write all four nodes.
      - high
      - Held. The SEU bench strikes X1 and X1B at ten times of the write
-       window and finds 4.78 fC at tt and 3.55 fC at ss on the schematic as
+       window and finds 4.82 fC at tt and 3.58 fC at ss on the schematic as
        changed for the layout (doc/seu/seu.rst, section 7), at the opening
        of the window. Not fixed. Ending the pulse at the CLKB fall leaves 80
        to 130 ps to write, against about 120 to 160 ps needed. Two ways out
@@ -300,8 +300,8 @@ about them are listed in the table below.
      - high
      - Held. The SEU bench has a late case (keys late and late_after,
        doc/seu/seu.rst): with D changed at the CLKB fall, a strike on CLKB
-       upsets the schematic at 15.1 fC (tt) and 8.40 fC (ss), and one on CLKD
-       at 9.33 fC (ss), so storage_upsets_200fc is 1 and 2. Not fixed, open
+       upsets the schematic at 15.2 fC (tt) and 8.40 fC (ss), and one on CLKD
+       at 9.05 fC (ss), so storage_upsets_200fc is 1 and 2. Not fixed, open
        in signoff/pending.
    * - D3
      - Inner stack diffusions act as storage nodes while the data
@@ -387,7 +387,7 @@ in the table below.
        The two buffers protect the enables but not the data the stacks read.
      - high
      - Held, the same case as D2 of section 4. The bench's late case gives
-       15.1 fC (CLKB, tt) and 8.40 and 9.33 fC (CLKB, CLKD, ss). The
+       15.2 fC (CLKB, tt) and 8.40 and 9.05 fC (CLKB, CLKD, ss). The
        reviewer's fix, a device from the second buffer in series with the
        evaluation stack and with the precharge, is the second way of
        doc/cells/dice_ddff_1.rst, section 6. Open.

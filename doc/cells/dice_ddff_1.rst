@@ -136,7 +136,7 @@ can only pull Ni down and one on its PMOS drains (Ni/p) can only push it up.
 The inner nets of the write stacks have one kind each. benches/seu/run_pairs.py
 struck the schematic in the middle of CLK low, with D opposite to the stored
 value, with equal charges on two kinds at once, at tt and ss (1374 ngspice
-runs, 675 core-seconds, report doc/seu/dice_ddff_1_pairs.txt). The charges
+runs, 698 core-seconds, report doc/seu/dice_ddff_1_pairs.txt). The charges
 are bisected from 1 fC to 200 fC to 10 %. No single strike of 200 fC upset the
 cell, on a node, an inner stack net or a clock net. The node pairs that upset
 are listed in the table below with their least charge. Every other node pair
@@ -220,20 +220,20 @@ the specification, which are judged on the extracted netlist.
      - 583 / 540 ps
      - no limit
    * - Setup, D rise / D fall
-     - -77 / -73 ps
-     - -128 / -110 ps
+     - -76 / -74 ps
+     - -126 / -110 ps
      - no limit
    * - Hold, D rise / D fall
      - 150 / 115 ps
-     - 244 / 175 ps
+     - 244 / 176 ps
      - 120 ps (tt), 250 ps (ss)
    * - D to Q over sg13g2_dfrbpq_1's
      - 0.902
-     - 0.860
+     - 0.858
      - at most 1.0
    * - Window margin at a 1.263 ns CLK slew
-     - 41.7 %
-     - 46.0 %
+     - 41.8 %
+     - 46.1 %
      - at least 20 %
    * - Stored one kept through a 1.263 ns CLK fall
      - yes
@@ -277,20 +277,20 @@ middle-of-phase and the late cases.
      - 2 of 14
      - 0
    * - CLKB, late, one stored
-     - 15.1 fC
+     - 15.2 fC
      - 8.40 fC
      - no limit
    * - CLKD, late, one stored
      - > 200 fC
-     - 9.33 fC
+     - 9.05 fC
      - no limit
    * - X1 in the write window, least
-     - 4.78 fC
-     - 3.55 fC
+     - 4.82 fC
+     - 3.58 fC
      - no limit
    * - X1B in the write window, least
-     - 11.9 fC
-     - 8.28 fC
+     - 12.1 fC
+     - 8.34 fC
      - no limit
    * - sg13g2_dfrbpq_1, least over its storage nodes
      - 9.05 fC
@@ -302,8 +302,8 @@ window (CLKDA rise), while the stacks can still be turned by X1. It is half
 the reference's least, so X1 and X1B are the nodes of the next revision
 (doc/design_review.rst, section 4, finding D1). The late strikes that
 upset pull CLKB up, or CLKD down, so that the evaluation opens again and X1
-takes the late D while the stacks are still open. The runs took 615 runs and
-187 core-seconds at tt, and 639 runs and 266 core-seconds at ss.
+takes the late D while the stacks are still open. The runs took 606 runs and
+239 core-seconds at tt, and 675 runs and 252 core-seconds at ss.
 
 5. Layout
 =========

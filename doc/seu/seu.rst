@@ -731,15 +731,15 @@ rise at which each was least.
      - ps after CLKDA
    * - X1
      - zero
-     - 10.6
+     - 10.5
      - 72.5
      - 7.98
      - 124.1
    * - X1
      - one
-     - 4.78
+     - 4.82
      - 0.0
-     - 3.55
+     - 3.58
      - 0.0
    * - X1B
      - zero
@@ -749,16 +749,16 @@ rise at which each was least.
      - 0.0
    * - X1B
      - one
-     - 11.9
+     - 12.1
      - 74.3
-     - 8.28
+     - 8.34
      - 127.3
 
 The least of the cell is X1 at the opening of the window with a one stored,
-4.78 fC at tt and 3.55 fC at ss, against 9.05 fC and 7.14 fC for the
+4.82 fC at tt and 3.58 fC at ss, against 9.05 fC and 7.14 fC for the
 reference, ratios of 0.53 and 0.50. Two of the least charges fell at the
 first strike time, so a strike before the CLKDA rise may need less. The
-runs took 615 runs and 187 core-seconds at tt and 639 runs and 266
+runs took 606 runs and 239 core-seconds at tt and 675 runs and 252
 core-seconds at ss, on three workers.
 
 The ten strike times follow from an earlier study on the schematic before
@@ -793,13 +793,13 @@ dice_ddff_1 --schematic`` on the same schematic.
      - 713, 714
    * - Hold time of the timing bench (D rise, D fall)
      - 150, 115
-     - 244, 175
+     - 244, 176
    * - CLKB, stored one, fC
-     - 15.1
+     - 15.2
      - 8.40
    * - CLKD, stored one, fC
      - > 200
-     - 9.33
+     - 9.05
    * - Every other late case, fC
      - > 200
      - > 200
@@ -815,12 +815,14 @@ the first strike time, the 50 % point of D. With a zero stored X1 is already
 low after the edge, and no strike on a late net upset the cell at 200 fC.
 CLKI, CLKC and CLKN, whose strikes also reach CLKB through the chain, held at
 200 fC at both corners. With a one stored the late window is 201 ps long at
-tt and 359 ps at ss. These are the only cases of the runs that upset at 200 fC, so storage_upsets_200fc is 1 at
-tt and 2 at ss. Neither late figure is the least of the cell, which is X1 in
-the window with a one stored (4.78 fC at tt and 3.55 fC at ss).
+tt and 359 ps at ss. No other case of the runs upset at 200 fC, so
+storage_upsets_200fc is 1 at tt and 2 at ss. Neither late figure is the
+least of the cell, which is X1 in the window with a one stored (4.82 fC at tt
+and 3.58 fC at ss).
 
 The late figures depend strongly on when D changes. This was seen in a
-separate sweep on the same schematic, made with the bench's StrikeBench and a
+separate sweep on the schematic as it was before MNX went from 0.20 um to
+0.30 um, made with the bench's StrikeBench and a
 bisection to 3 %, of CLKB strikes with a one stored at 0 ps to 60 ps after the
 CLKB fall. With the 50 % point of D at the CLKB fall, a strike at that fall
 upset at 11.6 fC at tt. With the 50 % point of D 20 ps or more after the fall,
@@ -828,7 +830,7 @@ no strike tried upset at 200 fC at tt. At ss every D time tried (up to 30 ps
 after the fall) upset, at 7.2 fC to 10.4 fC. With the D time of the bench,
 strikes between the CLKB fall and the D change upset with less charge than a
 strike at the change (13.6 fC at the fall against 15.1 fC at tt, 7.98 fC
-against 8.47 fC at ss). The bench does not strike before the D change.
+against 8.47 fC at ss, in that sweep). The bench does not strike before the D change.
 
 8. Cost
 =======
@@ -838,8 +840,8 @@ took 335 runs at tt and 329 at ss. In the runs of section 1 the bench
 reported 61.6 and 56.1 core-seconds, and in earlier runs with the same
 settings 64.6 and 62.9, against a budget of about 90 per corner. ddff_slp_1 with the
 reference took 371 and 368 runs and 58.2 and 56.2 core-seconds. dice_ddff_1
-with the reference took 615 runs and 187 core-seconds at tt and 639 runs and
-266 core-seconds at ss on its schematic (section 7), of which the two late
+with the reference took 606 runs and 239 core-seconds at tt and 675 runs and
+252 core-seconds at ss on its schematic (section 7), of which the two late
 jobs took 190 and 218 runs. A late case that holds at 200 fC costs one run per strike time. A run costs
 about 0.1 core-second for its operating point under .ic and about 0.1 for its
 transient. The bench limits its work by the number of charges a search may

@@ -429,22 +429,17 @@ def check_log(log, cell, nodes, path):
     if sorted(log.upsets) != sorted(upset):
         raise SeuError(f"{path}: the cases noted as counted in {UPSETS} are not those that upset "
                        f"({' '.join(log.upsets) or 'none'} against {' '.join(upset) or 'none'})")
-    opens = nodes.window_nets[0]
-    wrong = [name for name, (_, _, net) in log.window.items() if net.lower() != opens.lower()]
-    if wrong:
-        raise SeuError(f"{path}: the window of {' '.join(wrong)} is not timed from the {opens} rise")
-    wrong = [name for name, (share, _, _) in log.window.items()
-             if not any(math.isclose(share, given, abs_tol=1e-9) for given in nodes.shares)]
-    if wrong:
-        raise SeuError(f"{path}: {' '.join(wrong)} is least at a strike time that window_shares does not list")
-    falls = nodes.late_after or "late_after"
-    wrong = [name for name, (_, _, net) in log.late.items() if net.lower() != falls.lower()]
-    if wrong:
-        raise SeuError(f"{path}: the late window of {' '.join(wrong)} is not timed from the {falls} fall")
-    wrong = [name for name, (share, _, _) in log.late.items()
-             if not any(math.isclose(share, given, abs_tol=1e-9) for given in nodes.shares)]
-    if wrong:
-        raise SeuError(f"{path}: {' '.join(wrong)} is least at a late strike time that window_shares does not list")
+    timed = ((log.window, "window", "", nodes.window_nets[0], "rise"),
+             (log.late, "late window", "late ", nodes.late_after or "late_after", "fall"))
+    for entries, what, kind, edge_net, edge in timed:
+        wrong = [name for name, (_, _, net) in entries.items() if net.lower() != edge_net.lower()]
+        if wrong:
+            raise SeuError(f"{path}: the {what} of {' '.join(wrong)} is not timed from the {edge_net} {edge}")
+        wrong = [name for name, (share, _, _) in entries.items()
+                 if not any(math.isclose(share, given, abs_tol=1e-9) for given in nodes.shares)]
+        if wrong:
+            raise SeuError(f"{path}: {' '.join(wrong)} is least at a {kind}strike time that window_shares "
+                           "does not list")
     return reference
 
 

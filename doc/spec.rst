@@ -40,6 +40,9 @@ test tests/test_template.py measures them again on the built GDS.
    track_first          0.52    um    y of Metal1 track 0
    track_pitch          0.34    um    Metal1 track pitch
    track_count          9       \-    tracks 0 to 8
+   m2_first             0.52    um    y of Metal2 row 0
+   m2_pitch             0.41    um    Metal2 row pitch (M2.a plus M2.b)
+   m2_count             8       \-    Metal2 rows 0 to 7
    m1_width             0.16    um    Metal1 line width
    cont_size            0.16    um    Cont edge (Cnt.a)
    cont_space           0.18    um    Cont to Cont (Cnt.b)
@@ -81,7 +84,11 @@ strap.
 
 Nets that must cross a column in which another net joins its NMOS and PMOS
 contacts go over it on Metal2, with a Via1 at each end. Metal2 stays inside
-the cell and is given as OBS in the LEF. A poly strap may also run between
+the cell and is given as OBS in the LEF. Metal2 runs horizontally on the
+tracks or on its own rows at y = m2_first + k m2_pitch, which fit eight lines
+between the rails where the tracks fit five. A Via1 on a row lands on a
+Metal1 line along a column. Its Metal1 pad must keep M1.b from the rails, so
+rows 0 to 6 take a Via1 and row 7 carries Metal2 only. A poly strap may also run between
 tracks (track 4 and a half) where a gate contact below and a diffusion above
 leave no room on a track.
 

@@ -30,7 +30,7 @@ are listed in the table below.
    ``nmos T0 T1 ...``        one token per column for the NMOS row
    ``gc NET C:T``            gate contact on column C, track T
    ``m1 NET P0 P1 ...``      Metal1 path through points, each segment along a column or a track
-   ``m2 NET P0 P1 ...``      Metal2 path on tracks, with a Via1 at both ends
+   ``m2 NET P0 P1 ...``      Metal2 path on tracks or rows, with a Via1 at both ends
    ``poly NET C0:T C1:T``    horizontal GatPoly strap on track T between two columns (T+ is half a pitch above T)
    ========================  ====================================================================================
 
@@ -38,6 +38,9 @@ A row token is ``.`` (no diffusion), ``g:DEVICE`` (the gate of a device of
 the size table), ``c:NET`` (a diffusion contact stack) or ``c:NET/K`` (only
 the K contacts nearest the rail). A point is ``C:T`` with a track number, or
 ``C:N`` and ``C:P`` for the contact stack of the NMOS or PMOS row in column C.
+In ``m2`` and ``m1`` a point may also be ``C:rK``, Metal2 row K of the
+template (doc/spec.rst). Metal1 reaches a row only along a column, to meet a
+Via1 there.
 
 3. Drawing rules
 ================

@@ -95,6 +95,8 @@ def column_x(template, column):
 
 
 def track_y(template, track):
+    if isinstance(track, str):
+        return template["m2_first"] + int(track[1:]) * template["m2_pitch"]
     return template["track_first"] + track * template["track_pitch"]
 
 

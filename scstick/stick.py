@@ -32,7 +32,7 @@ class Site:
 @dataclass
 class Path:
     net: str
-    points: list         # (column, where) with where "N", "P" or a track number
+    points: list         # (column, where) with where "N", "P", a track number or "rK", a Metal2 row
     token: Token = None
 
 
@@ -71,7 +71,7 @@ class Stick:
 
 ROW_TYPE = {"nmos": "n", "pmos": "p"}
 NAME     = r"[A-Za-z_][A-Za-z0-9_]*"
-POINT    = re.compile(rf"^(\d+):(N|P|\d+)$")
+POINT    = re.compile(rf"^(\d+):(N|P|\d+|r\d+)$")
 HALF     = re.compile(rf"^(\d+):(\d+)\+$")
 
 
@@ -103,7 +103,7 @@ def _site(path, token):
     return Site("g", device=name, token=token)
 
 
-def _point(path, token, sites, tracks):
+def _point(path, token, sites, tracks, rows=0):
     match = POINT.match(token.text)
     if not match:
         _fail(path, token, f"unknown point '{token.text}' (expected COLUMN:N, COLUMN:P or COLUMN:TRACK)")
@@ -111,7 +111,12 @@ def _point(path, token, sites, tracks):
     where  = match.group(2)
     if column >= sites:
         _fail(path, token, f"column {column} is past the last column {sites - 1}")
-    if where not in ("N", "P"):
+    if where.startswith("r"):
+        if not rows:
+            _fail(path, token, f"a Metal2 row point '{token.text}' stands only in m1 and m2")
+        if int(where[1:]) >= rows:
+            _fail(path, token, f"Metal2 row {where[1:]} is past the last row {rows - 1}")
+    elif where not in ("N", "P"):
         where = int(where)
         if where >= tracks:
             _fail(path, token, f"track {where} is past the last track {tracks - 1}")
@@ -136,6 +141,7 @@ def read(path, root=table.ROOT):
     path     = pathlib.Path(path)
     template = spec.template(root)
     tracks   = int(template["track_count"])
+    rows_m2  = int(template["m2_count"])
 
     try:
         lines = path.read_text().splitlines()
@@ -214,10 +220,12 @@ def read(path, root=table.ROOT):
 
     # paths and gate contacts
     for keyword, arguments in raw_paths:
-        points = [_point(path, token, sites, tracks) for token in arguments[1:]]
+        points = [_point(path, token, sites, tracks, rows_m2) for token in arguments[1:]]
         for (c0, w0), (c1, w1), token in zip(points, points[1:], arguments[2:]):
             if c0 != c1 and (w0 != w1 or w0 in ("N", "P")):
                 _fail(path, token, "a segment runs along one column or one track")
+            if c0 != c1 and isinstance(w0, str):
+                _fail(path, token, "Metal1 runs along a Metal2 row only across it, along a column")
         stick.paths.append(Path(arguments[0].text, points, arguments[0]))
 
     for keyword, arguments in raw_contacts:
@@ -227,10 +235,10 @@ def read(path, root=table.ROOT):
         stick.gate_contacts.append(GateContact(arguments[0].text, column, where, arguments[0]))
 
     for keyword, arguments in raw_metal2:
-        points = [_point(path, token, sites, tracks) for token in arguments[1:]]
+        points = [_point(path, token, sites, tracks, rows_m2) for token in arguments[1:]]
         for (c0, w0), (c1, w1), token in zip(points, points[1:], arguments[2:]):
             if w0 in ("N", "P") or w1 in ("N", "P"):
-                _fail(path, token, "Metal2 stands on tracks only")
+                _fail(path, token, "Metal2 stands on tracks and rows only")
             if c0 != c1 and w0 != w1:
                 _fail(path, token, "a segment runs along one column or one track")
         stick.metal2.append(Path(arguments[0].text, points, arguments[0]))

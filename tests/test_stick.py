@@ -62,6 +62,9 @@ GARBLED = [
     ("bad_keyword",  r"bad_keyword\.stk:10:1: unknown keyword 'gate'"),
     ("bad_point",    r"bad_point\.stk:11:14: track 9 is past the last track 8"),
     ("wrong_side",   r"wrong_side\.stk:8:\d+: gate of MN0 has no diffusion on both sides"),
+    ("bad_row",      r"bad_row\.stk:13:10: Metal2 row 8 is past the last row 7"),
+    ("m1_row",       r"m1_row\.stk:13:15: Metal1 runs along a Metal2 row only across it"),
+    ("gc_row",       r"gc_row\.stk:10:10: a Metal2 row point '2:r2' stands only in m1 and m2"),
 ]
 
 
@@ -154,3 +157,17 @@ def test_contact_in_a_narrow_diffusion(tmp_path):
     with pytest.raises(layout.LayoutError, match=r"good\.stk:\d+:\d+: contact \w+ at column \d has only 0\.29 um "
                                                  r"of diffusion, under Cnt\.c"):
         read_and_draw("good", case_root(tmp_path / "past", {("tinv", "MN0"): round(least - 0.01, 2)}))
+
+
+def test_metal2_rows(tmp_path):
+    # row 6 (2.98 um) leaves the Via1's Metal1 pad 0.475 um under the VDD rail
+    # (3.56 um); row 7 (3.39 um) brings it to 0.065 um, under M1.b
+    root = case_root(tmp_path)
+    template = spec.template(ROOT)
+    _, drawing = read_and_draw("m2_row6", root)
+    row_y = round(template["m2_first"] + 6 * template["m2_pitch"], 3)
+    assert row_y == 2.98
+    vias = drawing.shapes["Via1"]
+    assert len(vias) == 2 and all(round((box[1] + box[3]) / 2, 3) == row_y for box in vias)
+    with pytest.raises(layout.LayoutError, match=r"m2_row7\.stk:\d+:\d+: Metal1 of (VDD and Y|Y and VDD)"):
+        read_and_draw("m2_row7", root)

@@ -48,8 +48,9 @@ Via1 there.
 The writer derives the following from the statements:
 
 - Diffusion runs without a break from the first to the last non-empty token
-  of a strip. A contact column takes the width of the wider gate beside it.
-  A wider diffusion ends Gat.d short of a narrower neighbour gate.
+  of a strip. A contact column takes the width of the wider gate beside it,
+  and at least that of a contact with its Activ enclosure (Cnt.a and Cnt.c,
+  0.30 um). A wider diffusion ends Gat.d short of a narrower neighbour gate.
 - VSS contacts in the NMOS row and VDD contacts in the PMOS row are joined to
   their rail in their own column.
 - A gate's poly reaches every gate contact and poly strap of its net in its
@@ -75,8 +76,6 @@ file, on any of the following:
   device's drain and source;
 - a gate contact closer than Cnt.e or Gat.d to any diffusion, or a gate that
   reaches no gate contact or strap;
-- a contact column whose widest neighbour gate is narrower than a contact
-  with its Activ enclosure (Cnt.a and Cnt.c, 0.30 um);
 - a diffusion step between columns of unequal width that cannot keep Gat.d,
   Act.c and Cnt.c, or GatPoly that crosses Activ where no gate of the size
   table stands;

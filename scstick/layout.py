@@ -163,10 +163,11 @@ def draw(stick):
             if w is None:
                 raise LayoutError(f"{stick.path}:{site.token.line}:{site.token.column}: "
                                   f"contact {site.net} at column {column} touches no gate")
-            if site.kind == "c" and w < cont + 2 * t["cont_activ_encl"] - 1e-9:
-                raise LayoutError(f"{stick.path}:{site.token.line}:{site.token.column}: contact {site.net} "
-                                  f"at column {column} has only {w:.2f} um of diffusion, under Cnt.c; "
-                                  f"it needs a gate of {cont + 2 * t['cont_activ_encl']:.2f} um beside it")
+
+            # A contact beside narrow gates only is widened to hold Cnt.c,
+            # and steps down to them below.
+            if site.kind == "c":
+                w = max(w, round(cont + 2 * t["cont_activ_encl"], 6))
             bottom, top = _diffusion_extent(t, row, w)
             start = column == 0 or sites[column - 1].kind == "."
             end   = column + 1 == len(sites) or sites[column + 1].kind == "."

@@ -149,14 +149,32 @@ def test_poly_over_diffusion_outside_a_gate(tmp_path, monkeypatch):
 
 
 def test_contact_in_a_narrow_diffusion(tmp_path):
-    # a contact column takes the width of its widest gate; under 0.30 um the
-    # contact and its Activ enclosure (Cnt.c) do not fit
+    # a contact column beside gates under Cnt.a plus twice Cnt.c (0.30 um) is
+    # widened to 0.30 um and steps down to the gate, Gat.d short of its poly
+    import klayout.db as db
     template = spec.template(ROOT)
     least = round(template["cont_size"] + 2 * template["cont_activ_encl"], 2)
-    read_and_draw("good", case_root(tmp_path / "fits", {("tinv", "MN0"): least}))
-    with pytest.raises(layout.LayoutError, match=r"good\.stk:\d+:\d+: contact \w+ at column \d has only 0\.29 um "
-                                                 r"of diffusion, under Cnt\.c"):
-        read_and_draw("good", case_root(tmp_path / "past", {("tinv", "MN0"): round(least - 0.01, 2)}))
+    for width in (0.15, round(least - 0.01, 2), least):
+        _, drawing = read_and_draw("good", case_root(tmp_path / str(width), {("tinv", "MN0"): width}))
+        activ = layout._region(drawing.shapes["Activ"])
+        poly  = layout._region(drawing.shapes["GatPoly"])
+        nmos  = [box for box in drawing.shapes["Cont"] if box[3] < template["nmos_top_max"]]
+        assert nmos
+        for box in nmos:
+            enclosed = layout._region([box]).sized(round(template["cont_activ_encl"] * 1000))
+            assert (enclosed - activ).is_empty()
+        gate = [box for box in layout._boxes(activ & poly) if box[3] < template["nwell_bottom"]]
+        assert [round(box[3] - box[1], 3) for box in gate] == [width]
+        gate_x = [(box[0], box[2]) for box in gate]
+        wide = [box for box in layout._boxes(activ) if 0.4 < box[1] and box[3] - box[1] > width + 1e-6
+                and box[3] < template["nmos_top_max"]]
+        if width >= least:
+            assert not wide
+            continue
+        for left, right in gate_x:
+            gap = min(min(abs(box[2] - left), abs(box[0] - right)) for box in wide)
+            assert abs(gap - template["gate_activ_space"]) < 1e-6
+
 
 
 def test_metal2_rows(tmp_path):

@@ -441,12 +441,21 @@ def _draw_pins(stick, drawing, t):
 
 
 def _draw_notes(stick, drawing):
-    """Internal nets are named on the text-only layer, for the hardening deck and probes."""
+    """Internal nets are named on the text-only layer, for the hardening deck and probes.
+    A name stands on its net's Metal1 where no Metal2 of another net covers it,
+    because an extractor gives a name to the top layer under it."""
     for net in sorted(drawing.metal):
         if net in stick.cell.ports:
             continue
-        x0, y0, x1, y1 = drawing.metal[net][0][0]
-        drawing.notes.append((net, (x0 + x1) / 2, (y0 + y1) / 2))
+        others = [box for other, items in drawing.metal2.items() if other != net for box, _ in items]
+        for (x0, y0, x1, y1), token in drawing.metal[net]:
+            x, y = (x0 + x1) / 2, (y0 + y1) / 2
+            if not any(box[0] <= x <= box[2] and box[1] <= y <= box[3] for box in others):
+                drawing.notes.append((net, x, y))
+                break
+        else:
+            raise LayoutError(f"{stick.path}: every Metal1 piece of {net} has another net's Metal2 "
+                              f"over its centre, so its name has no place")
 
 
 def _reachable(drawing, net, x, y):

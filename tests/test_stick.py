@@ -5,6 +5,7 @@
 import pathlib
 import re
 import shutil
+import types
 
 import pytest
 
@@ -189,3 +190,20 @@ def test_metal2_rows(tmp_path):
     assert len(vias) == 2 and all(round((box[1] + box[3]) / 2, 3) == row_y for box in vias)
     with pytest.raises(layout.LayoutError, match=r"m2_row7\.stk:\d+:\d+: Metal1 of (VDD and Y|Y and VDD)"):
         read_and_draw("m2_row7", root)
+
+
+def test_internal_name_clear_of_other_metal2(tmp_path):
+    # the first Metal1 piece of X lies under the Metal2 of Y, so its name goes
+    # to the second piece; with both covered the writer stops
+    template = spec.template(ROOT)
+    diagram = types.SimpleNamespace(path="case.stk", cell=types.SimpleNamespace(ports=["Y", "VDD", "VSS"]))
+    drawing = layout.Drawing("case", 2.4, template)
+    drawing.m1("X", 0.16, 0.5, 0.32, 1.0)
+    drawing.m1("X", 1.12, 0.5, 1.28, 1.0)
+    drawing.m2("Y", 0.0, 0.65, 0.8, 0.85)
+    layout._draw_notes(diagram, drawing)
+    assert [(net, round(x, 3), round(y, 3)) for net, x, y in drawing.notes] == [("X", 1.2, 0.75)]
+    drawing.m2("Y", 0.8, 0.65, 1.6, 0.85)
+    drawing.notes.clear()
+    with pytest.raises(layout.LayoutError, match="every Metal1 piece of X has another net's Metal2 over its centre"):
+        layout._draw_notes(diagram, drawing)

@@ -448,14 +448,27 @@ def _draw_notes(stick, drawing):
         if net in stick.cell.ports:
             continue
         others = [box for other, items in drawing.metal2.items() if other != net for box, _ in items]
-        for (x0, y0, x1, y1), token in drawing.metal[net]:
-            x, y = (x0 + x1) / 2, (y0 + y1) / 2
+        for x, y in _note_points(drawing.metal[net]):
             if not any(box[0] <= x <= box[2] and box[1] <= y <= box[3] for box in others):
                 drawing.notes.append((net, x, y))
                 break
         else:
-            raise LayoutError(f"{stick.path}: every Metal1 piece of {net} has another net's Metal2 "
-                              f"over its centre, so its name has no place")
+            raise LayoutError(f"{stick.path}: another net's Metal2 covers all the Metal1 of {net}, "
+                              f"so its name has no place")
+
+
+def _note_points(items):
+    """The centre of each Metal1 piece, then points every 0.05 um along it."""
+    boxes = [box for box, _ in items]
+    for x0, y0, x1, y1 in boxes:
+        yield (x0 + x1) / 2, (y0 + y1) / 2
+    for x0, y0, x1, y1 in boxes:
+        steps = int(max(x1 - x0, y1 - y0) / 0.05)
+        for k in range(steps + 1):
+            if x1 - x0 >= y1 - y0:
+                yield x0 + k * 0.05, (y0 + y1) / 2
+            else:
+                yield (x0 + x1) / 2, y0 + k * 0.05
 
 
 def _reachable(drawing, net, x, y):

@@ -193,8 +193,9 @@ def test_metal2_rows(tmp_path):
 
 
 def test_internal_name_clear_of_other_metal2(tmp_path):
-    # the first Metal1 piece of X lies under the Metal2 of Y, so its name goes
-    # to the second piece; with both covered the writer stops
+    # the first Metal1 piece of X lies under the Metal2 of Y at its centre, so
+    # the name goes to the centre of the second piece, then to an open point
+    # along a piece; with all of X covered the writer stops
     template = spec.template(ROOT)
     diagram = types.SimpleNamespace(path="case.stk", cell=types.SimpleNamespace(ports=["Y", "VDD", "VSS"]))
     drawing = layout.Drawing("case", 2.4, template)
@@ -203,7 +204,13 @@ def test_internal_name_clear_of_other_metal2(tmp_path):
     drawing.m2("Y", 0.0, 0.65, 0.8, 0.85)
     layout._draw_notes(diagram, drawing)
     assert [(net, round(x, 3), round(y, 3)) for net, x, y in drawing.notes] == [("X", 1.2, 0.75)]
+
     drawing.m2("Y", 0.8, 0.65, 1.6, 0.85)
     drawing.notes.clear()
-    with pytest.raises(layout.LayoutError, match="every Metal1 piece of X has another net's Metal2 over its centre"):
+    layout._draw_notes(diagram, drawing)
+    assert [(net, round(x, 3), round(y, 3)) for net, x, y in drawing.notes] == [("X", 0.24, 0.5)]
+
+    drawing.m2("Y", 0.0, 0.4, 1.6, 1.1)
+    drawing.notes.clear()
+    with pytest.raises(layout.LayoutError, match="another net's Metal2 covers all the Metal1 of X"):
         layout._draw_notes(diagram, drawing)

@@ -12,8 +12,10 @@ export VERILOG_FILES   = $(SCSTICK_ROOT)/block/scstick_block.v
 export SDC_FILE        = $(SCSTICK_ROOT)/block/constraint.sdc
 
 # scstick cells, as built
-export ADDITIONAL_LEFS      = $(SCSTICK_ROOT)/build/lef/ddff_1.lef $(SCSTICK_ROOT)/build/lef/ddff_slp_1.lef
-export ADDITIONAL_GDS       = $(SCSTICK_ROOT)/build/gds/ddff_1.gds $(SCSTICK_ROOT)/build/gds/ddff_slp_1.gds
+export ADDITIONAL_LEFS      = $(SCSTICK_ROOT)/build/lef/ddff_1.lef $(SCSTICK_ROOT)/build/lef/ddff_slp_1.lef \
+                              $(SCSTICK_ROOT)/build/lef/dice_ddff_1.lef
+export ADDITIONAL_GDS       = $(SCSTICK_ROOT)/build/gds/ddff_1.gds $(SCSTICK_ROOT)/build/gds/ddff_slp_1.gds \
+                              $(SCSTICK_ROOT)/build/gds/dice_ddff_1.gds
 export ADDITIONAL_TYP_LIBS  = $(SCSTICK_ROOT)/build/lib/tt/scstick_tt.lib
 export ADDITIONAL_SLOW_LIBS = $(SCSTICK_ROOT)/build/lib/ss/scstick_ss.lib
 export ADDITIONAL_FAST_LIBS = $(SCSTICK_ROOT)/build/lib/ff/scstick_ff.lib

@@ -3,8 +3,9 @@
 // ---------------------------------------------------------------------------
 
 // The 4-bit Johnson up/down counter of "Design of Low Power Dual Dynamic Node
-// Flip-Flop Using Sleep Transistor with NMOS", section 5. ddff_1 has no reset,
-// so CLEAR_B low loads 0000 at the next rising edge.
+// Flip-Flop Using Sleep Transistor with NMOS", section 5. The registers have no
+// reset, so CLEAR_B low loads 0000 at the next rising edge. Each scstick cell
+// holds one bit.
 
 module scstick_block (
     input  wire       CLK,
@@ -24,7 +25,7 @@ module scstick_block (
 
     ddff_1 bit0 (.Q(Q[0]), .CLK(CLK), .D(next[0]));
     ddff_1 bit1 (.Q(Q[1]), .CLK(CLK), .D(next[1]));
-    ddff_1 bit2 (.Q(Q[2]), .CLK(CLK), .D(next[2]));
+    dice_ddff_1 bit2 (.Q(Q[2]), .CLK(CLK), .D(next[2]));
     ddff_slp_1 bit3 (.Q(Q[3]), .CLK(CLK), .D(next[3]), .SLEEP_B(SLEEP_B));
 
 endmodule

@@ -442,3 +442,88 @@ in the table below.
 Checked by the reviewer and not held: no strike on CLKDA, CLKDB, PLA, PLB,
 X1L, CLKC or PB upset the cell with CLK low, inside or after the window or at
 a 1.263 ns CLK fall, also with 6 fF of extra wiring on one region's enables.
+
+6. Review of the front-end gating and stack order
+=================================================
+
+The third change of dice_ddff_1 answers findings D1 to D6 and E1 to E4: the
+evaluation stack of X1 takes a fourth device, MN1B, gated by CLKBB from the
+second clock buffer (three inverters after CLKE), the precharge device MP0D
+is gated by CLKE, D moves to second place in the evaluation stack, each write
+stack has its pulse enable next to the node and its data device in the
+middle, and CLKL rises through one short PMOS and falls through three long
+NMOS. One reviewer, given only the requirements (architecture section 2.3,
+the specification rows, issue 10 and rules 1 to 5) and the changed plan with
+its size table, write deck and schematic figures, looked for faults. The
+reviewer ran ngspice on the size table at tt, ss and ff with no wiring, 62
+bisected single strikes of their own shape (2 ps rise, 50 ps fall), a hold
+sweep and the write deck, and did not run the project's benches, double
+strikes, mismatch, the fs and sf corners or the layout. The findings and what
+was done about them are listed in the table below.
+
+.. list-table:: Findings of the review of the front-end gating and stack order
+   :header-rows: 1
+   :widths: 6 30 8 56
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Outcome
+   * - F1
+     - A strike that pulls CLKL down during the pulse, or just before the
+       CLK rise, ends or prevents the pulse, so no node is written and the
+       cell keeps its old value. 0.80 fC at tt and 0.69 fC at ss at the CLKE
+       rise, 2.1 to 2.6 fC 30 ps before the CLK rise.
+     - high
+     - Held (reviewer's runs). CLKL is the slow node that times the pulse,
+       held only by the three long NMOS while the pulse lasts. The SEU bench
+       strikes it in the late case only (below). Not fixed. Open in
+       signoff/pending.
+   * - F2
+     - PB is not struck in the late case. Raising PB at the CLKB fall
+       closes every stack and cuts the write: 6.9 fC at tt and 6.3 fC at ss.
+     - high
+     - Done. PB and CLKL are in the late list of the cell's ``[seu]`` table.
+       The cut write itself is open with F1.
+   * - F3
+     - The upset row of the specification fails by the plan's own figures:
+       the late CLKC strike upsets at 25.6 fC (tt) and 16.4 fC (ss).
+     - high
+     - Held. The row is in signoff/pending with its figures.
+   * - F4
+     - Strikes on CLKBB (4.1 fC at tt, 3.4 fC at ss), CLKB (6.0 fC, 4.5 fC)
+       and CLKI (18 fC) during the evaluation stop the discharge of X1, so a
+       one is not captured over a zero. CLKBB is new and driven by a 0.30 um
+       inverter.
+     - medium
+     - Held (reviewer's runs). The SEU bench does not strike the
+       evaluation clocks inside the evaluation window. Not fixed. Open in
+       signoff/pending.
+   * - F5
+     - Hold at tt is 160 ps against 120 ps.
+     - high
+     - Held. Listed with the specification rows in signoff/pending, as for
+       ddff_1.
+   * - F6
+     - The width misses the 42-site goal.
+     - high
+     - Held. The drawn cell has 113 sites, listed in signoff/pending.
+   * - F7
+     - The PMOS stacks open at the PB fall (136 ps at tt), 12 ps before the
+       CLKDA rise from which the X1 window strikes start, and a strike on X1
+       in those 12 ps upsets at 6.9 fC against 7.63 fC.
+     - low
+     - Held. The window of the bench starts at a rising net, and PB falls.
+       Open in signoff/pending.
+   * - F8
+     - In the literal reading of rule 1, PB and CLKC each enable all eight
+       stacks.
+     - low
+     - Held, the same as E7. Open.
+
+Checked by the reviewer and held: the write sequence at tt, ss and ff, the
+stored one through a 1.263 ns CLK fall with no pulse, the window margin
+(21.5 % and 22.7 %), CLKBB falling 49 to 111 ps after CLKB at every corner
+and slew tried, the charge-sharing margin (532 mV and 478 mV), no upset from
+PLA, PLB, CLKE or CLKM strikes at the CLKB fall, and a pulse with a 250 ps
+CLK low.

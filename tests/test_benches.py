@@ -110,6 +110,14 @@ def test_hold_takes_the_greater_edge(swap):
 
 
 @pytest.mark.parametrize("swap", [False, True])
+def test_window_ends_at_the_first_closing_fall(swap):
+    falls = (310e-12, 290e-12)
+    first, second = falls[::-1] if swap else falls
+    assert timing.window_end({"tclkb": first, "tclkbb": second}, ["tclkb", "tclkbb"]) == pytest.approx(290e-12)
+    assert timing.CLOSING["dice_ddff_1"] == ("CLKB", "CLKBB")
+
+
+@pytest.mark.parametrize("swap", [False, True])
 def test_share_takes_the_lower_slew(swap):
     lows = (1.10, 1.05)
     fast, slow = lows[::-1] if swap else lows

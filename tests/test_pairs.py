@@ -53,9 +53,17 @@ def test_inner_nets_are_found_outward_from_each_node():
     assert pairs.stacks(source("stacks")) == {"A0": ("N0", "n"), "B0": ("N0", "n"), "C1": ("N1", "p")}
 
 
-def test_enables_are_the_gates_away_from_the_nodes():
-    found = source("stacks")
+@pytest.mark.parametrize("name", ["stacks", "stacks_node"])
+def test_enables_are_the_stack_gates_other_than_data(name):
+    # stacks_node has the enable PL next to N0 and the data gate X1 at the rail
+    found = source(name)
     assert pairs.enable_gates(found, pairs.stacks(found)) == {"EN": "n", "PL": "n", "PB": "p"}
+
+
+def test_stack_with_data_gates_only_fails():
+    found = source("stacks_data")
+    with pytest.raises(pairs.PairsError, match="the stack from N1 through MPW1 has no enable"):
+        pairs.enable_gates(found, pairs.stacks(found))
 
 
 @pytest.mark.parametrize("name, words", [("stacks_none", "no stack from N0 N1 N2 N3 has an inner net"),

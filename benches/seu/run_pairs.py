@@ -23,6 +23,7 @@ import study_nodes  # noqa: E402
 
 CELL       = "dice_ddff_1"
 NODES      = ("N0", "N1", "N2", "N3")
+DATA       = ("X1", "X1B", "X1L")     # stack gates that follow D, not enables
 RAILS      = ("VDD", "VSS")
 SIGNS      = {"n": 1, "p": -1}        # NMOS diffusion pulls its net down, PMOS diffusion pushes it up
 CLASSES    = tuple(f"{node}/{kind}" for node in NODES for kind in SIGNS)
@@ -99,14 +100,24 @@ def stacks(source, nodes=NODES):
     return found
 
 
-def enable_gates(source, inner, nodes=NODES):
-    """Gate nets of the stack devices away from the nodes, and the device
-    type each holds off."""
+def enable_gates(source, inner, nodes=NODES, data=DATA):
+    """Gate nets of the stack devices other than the data gates, and the
+    device type each holds off. Every stack must have one."""
     found = {}
-    for device in source.devices:
-        ends = {device.d, device.s}
-        if ends & set(inner) and not ends & set(nodes):
-            found.setdefault(device.g, set()).add(device.type)
+    for node in nodes:
+        for first in (device for device in source.devices if node in (device.d, device.s)):
+            if far_end(first, node) not in inner:
+                continue
+            chain, net = [first], far_end(first, node)
+            while net in inner:
+                chain += [device for device in source.devices
+                          if net in (device.d, device.s) and device not in chain]
+                net = far_end(chain[-1], net)
+            gates = [device for device in chain if device.g not in data]
+            if not gates:
+                raise PairsError(f"{source.name}: the stack from {node} through {first.name} has no enable")
+            for device in gates:
+                found.setdefault(device.g, set()).add(device.type)
     for gate, kinds in found.items():
         if len(kinds) != 1:
             raise PairsError(f"{source.name}: {gate} gates NMOS and PMOS stack devices, so no level holds both off")

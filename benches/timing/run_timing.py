@@ -37,6 +37,7 @@ DC_STEP    = 0.5e-3                   # V, sweep of X1
 
 # node that holds a stored one with CLK low, printed by the slow-fall run
 HOLDING    = {"dice_ddff_1": "N0"}
+CLOSING    = {"dice_ddff_1": ("CLKB", "CLKBB")}
 
 # ---------------------------------------------------------------------------
 # Reference
@@ -93,17 +94,23 @@ def window(cell, corner, folder, ledger):
     lines = ["meas tran tclki when v(xdut.clki)={half} rise=1",
              "meas tran tclki_low when v(xdut.clki)={low} rise=1",
              "meas tran tclki_high when v(xdut.clki)={high} rise=1",
-             "meas tran tclkb when v(xdut.clkb)={half} fall=1",
              f"meas tran tx1 when v(xdut.x1)={X1_LOW * vdd:.6g} fall=1",
              "meas tran qend find v(q) at={tstop}"]
-    names = ["tclki", "tclki_low", "tclki_high", "tclkb", "tx1", "qend"]
+    closing = [f"t{net.lower()}" for net in CLOSING.get(cell.name, ("CLKB",))]
+    lines += [f"meas tran {name} when v(xdut.{name[1:]})={{half}} fall=1" for name in closing]
+    names = ["tclki", "tclki_low", "tclki_high", "tx1", "qend"] + closing
     with ledger.open(cellbench.Bench(folder, cell, corner, 0, 0, corner.netlist)) as bench:
         found = cellbench.measured(bench.run((0, [(tclk, 1)], SLOW_SLEW), (1, [], SLEW), LOAD, tstop,
                                              lines, names, may_fail=("tx1",)))
     if found["tx1"] is None:
         raise cellbench.BenchError(f"X1 never fell to {X1_LOW:.0%} of VDD in the window run")
-    return {"window": found["tclkb"] - found["tclki"], "discharge": found["tx1"] - found["tclki"],
+    return {"window": window_end(found, closing) - found["tclki"], "discharge": found["tx1"] - found["tclki"],
             "clki_slew": found["tclki_high"] - found["tclki_low"], "q_end": found["qend"] / vdd}
+
+
+def window_end(found, closing):
+    """The evaluation ends at the first fall of the nets in series that close it."""
+    return min(found[name] for name in closing)
 
 
 def slow_fall(cell, corner, folder, ledger):

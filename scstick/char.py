@@ -395,7 +395,8 @@ def capture_probe(bench, target, waveforms, delay):
 
 # Time after the last ramp of a constraint or width run: TAIL_SHARE times
 # the settled clock-to-Q, at least TAIL_LEAST (TAIL for the reference run).
-TAIL       = 1.0e-9
+# dice_ddff_1 at ss takes over 1 ns from CLK to Q at the constraint load.
+TAIL       = 2.0e-9
 TAIL_SHARE = 2.5
 TAIL_LEAST = 0.4e-9
 

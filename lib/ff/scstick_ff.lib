@@ -520,4 +520,229 @@ library (scstick_ff) {
       fall_capacitance : 0.00480195;
     }
   }
+  cell (dice_ddff_1) {
+    area : 208.656;
+    cell_footprint : "ddff";
+    cell_leakage_power : 2598.78;
+    leakage_power () {
+      value : 1721.51;
+      when : "!CLK&!D&!Q";
+    }
+    leakage_power () {
+      value : 1576.33;
+      when : "!CLK&!D&Q";
+    }
+    leakage_power () {
+      value : 1726.75;
+      when : "!CLK&D&!Q";
+    }
+    leakage_power () {
+      value : 1581.58;
+      when : "!CLK&D&Q";
+    }
+    leakage_power () {
+      value : 3397.19;
+      when : "CLK&!D&!Q";
+    }
+    leakage_power () {
+      value : 3694.66;
+      when : "CLK&!D&Q";
+    }
+    leakage_power () {
+      value : 3397.57;
+      when : "CLK&D&!Q";
+    }
+    leakage_power () {
+      value : 3694.66;
+      when : "CLK&D&Q";
+    }
+    ff (IQ,IQN) {
+      clocked_on : "CLK";
+      next_state : "D";
+    }
+    pin (Q) {
+      direction : "output";
+      function : "IQ";
+      max_capacitance : 0.18;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
+          values ( \
+            "0.380128, 0.474996, 0.565942, 0.650678, 0.792106", \
+            "0.39846, 0.496614, 0.587933, 0.672615, 0.813979", \
+            "0.413121, 0.518795, 0.610813, 0.695356, 0.836606", \
+            "0.411948, 0.523508, 0.615854, 0.700252, 0.841424", \
+            "0.385876, 0.501061, 0.593402, 0.677759, 0.818858" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
+          values ( \
+            "0.0400104, 0.117624, 0.208323, 0.323548, 0.528699", \
+            "0.0415185, 0.120805, 0.209205, 0.323585, 0.52865", \
+            "0.0445579, 0.127652, 0.210713, 0.323953, 0.528742", \
+            "0.047543, 0.132662, 0.211567, 0.324131, 0.528778", \
+            "0.04923, 0.135712, 0.21202, 0.324111, 0.528719" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
+          values ( \
+            "0.354962, 0.422204, 0.492021, 0.548685, 0.636915", \
+            "0.372561, 0.440007, 0.509695, 0.566321, 0.654537", \
+            "0.385957, 0.453926, 0.523252, 0.579781, 0.667974", \
+            "0.384702, 0.453176, 0.522074, 0.5785, 0.666673", \
+            "0.36092, 0.429976, 0.498259, 0.554582, 0.642702" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
+          values ( \
+            "0.033264, 0.0834452, 0.142312, 0.204012, 0.315518", \
+            "0.0335121, 0.0835443, 0.142227, 0.203896, 0.31547", \
+            "0.0340639, 0.0836852, 0.141796, 0.203564, 0.31534", \
+            "0.0344464, 0.083805, 0.141263, 0.203179, 0.315212", \
+            "0.035116, 0.083881, 0.140669, 0.202744, 0.315095" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (energy_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
+          values ( \
+            "0.228544, 0.22705, 0.226972, 0.227, 0.22703", \
+            "0.22893, 0.227263, 0.227165, 0.227182, 0.22721", \
+            "0.231509, 0.22938, 0.229229, 0.229236, 0.229254", \
+            "0.235685, 0.233115, 0.232916, 0.232909, 0.232916", \
+            "0.243206, 0.240361, 0.240116, 0.240098, 0.240097" \
+          );
+        }
+        fall_power (energy_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
+          values ( \
+            "0.194957, 0.194106, 0.194117, 0.194167, 0.194224", \
+            "0.194792, 0.193939, 0.193948, 0.193991, 0.194047", \
+            "0.19658, 0.195689, 0.195691, 0.195735, 0.19579", \
+            "0.199958, 0.199023, 0.199013, 0.199054, 0.199106", \
+            "0.207469, 0.206487, 0.206464, 0.2065, 0.206548" \
+          );
+        }
+      }
+    }
+    pin (CLK) {
+      clock : true;
+      direction : "input";
+      max_transition : 1.263;
+      capacitance : 0.00500413;
+      rise_capacitance : 0.00506673;
+      fall_capacitance : 0.00494153;
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (width_3) {
+          index_1 ("0.0186, 0.51636, 1.263");
+          values ("0.229345, 0.131458, 0.001");
+        }
+        fall_constraint (width_3) {
+          index_1 ("0.0186, 0.51636, 1.263");
+          values ("0.730349, 0.942637, 1.17932");
+        }
+      }
+      internal_power () {
+        when : "!D&!Q";
+        rise_power (energy_5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          values ("0.138507, 0.138319, 0.140006, 0.143179, 0.150312");
+        }
+        fall_power (energy_5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          values ("0.0720506, 0.0720907, 0.0739989, 0.0772427, 0.0843269");
+        }
+      }
+      internal_power () {
+        when : "D&Q";
+        rise_power (energy_5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          values ("0.176686, 0.176678, 0.178264, 0.181513, 0.188248");
+        }
+        fall_power (energy_5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          values ("0.102889, 0.102934, 0.104939, 0.108217, 0.115393");
+        }
+      }
+    }
+    pin (D) {
+      direction : "input";
+      nextstate_type : "data";
+      max_transition : 1.263;
+      capacitance : 0.00176408;
+      rise_capacitance : 0.00183591;
+      fall_capacitance : 0.00169226;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.0186, 0.51636, 1.263");
+          index_2 ("0.0186, 0.51636, 1.263");
+          values ( \
+            "-0.0367977, -0.0636205, -0.0292489", \
+            "0.241944, 0.223191, 0.254161", \
+            "0.70054, 0.699454, 0.729295" \
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.0186, 0.51636, 1.263");
+          index_2 ("0.0186, 0.51636, 1.263");
+          values ( \
+            "-0.0808464, -0.111757, -0.0790877", \
+            "-0.130838, -0.16036, -0.121556", \
+            "-0.148901, -0.178554, -0.131387" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.0186, 0.51636, 1.263");
+          index_2 ("0.0186, 0.51636, 1.263");
+          values ( \
+            "0.161222, 0.190706, 0.161167", \
+            "0.112383, 0.141601, 0.115992", \
+            "0.0945751, 0.125306, 0.108562" \
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.0186, 0.51636, 1.263");
+          index_2 ("0.0186, 0.51636, 1.263");
+          values ( \
+            "0.145016, 0.177856, 0.147359", \
+            "0.402713, 0.444137, 0.413344", \
+            "0.862177, 0.919147, 0.887716" \
+          );
+        }
+      }
+      internal_power () {
+        when : "!CLK";
+        rise_power (energy_5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          values ("-0.000202872, -0.000199236, -0.00019962, -0.000199523, -0.000199505");
+        }
+        fall_power (energy_5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          values ("0.000256739, 0.00020435, 0.000201815, 0.000201407, 0.000201125");
+        }
+      }
+    }
+  }
 }

@@ -520,4 +520,229 @@ library (scstick_ss) {
       fall_capacitance : 0.00459497;
     }
   }
+  cell (dice_ddff_1) {
+    area : 208.656;
+    cell_footprint : "ddff";
+    cell_leakage_power : 4391.43;
+    leakage_power () {
+      value : 5224.19;
+      when : "!CLK&!D&!Q";
+    }
+    leakage_power () {
+      value : 5044.83;
+      when : "!CLK&!D&Q";
+    }
+    leakage_power () {
+      value : 5356.84;
+      when : "!CLK&D&!Q";
+    }
+    leakage_power () {
+      value : 5177.48;
+      when : "!CLK&D&Q";
+    }
+    leakage_power () {
+      value : 3805.62;
+      when : "CLK&!D&!Q";
+    }
+    leakage_power () {
+      value : 3349.49;
+      when : "CLK&!D&Q";
+    }
+    leakage_power () {
+      value : 3823.53;
+      when : "CLK&D&!Q";
+    }
+    leakage_power () {
+      value : 3349.46;
+      when : "CLK&D&Q";
+    }
+    ff (IQ,IQN) {
+      clocked_on : "CLK";
+      next_state : "D";
+    }
+    pin (Q) {
+      direction : "output";
+      function : "IQ";
+      max_capacitance : 0.18;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
+          values ( \
+            "0.882379, 1.03718, 1.23245, 1.44198, 1.79226", \
+            "0.915171, 1.07008, 1.26539, 1.47494, 1.82522", \
+            "0.967272, 1.12297, 1.31856, 1.5282, 1.87845", \
+            "1.00335, 1.15993, 1.35591, 1.56563, 1.91584", \
+            "1.03583, 1.19363, 1.39024, 1.60005, 1.95022" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
+          values ( \
+            "0.0728625, 0.198836, 0.465811, 0.767444, 1.27461", \
+            "0.072775, 0.199037, 0.465881, 0.767525, 1.27461", \
+            "0.073038, 0.199752, 0.466358, 0.767877, 1.27471", \
+            "0.073451, 0.200605, 0.466955, 0.76831, 1.27483", \
+            "0.073699, 0.201807, 0.467816, 0.768939, 1.27498" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
+          values ( \
+            "0.803568, 0.941966, 1.10731, 1.26795, 1.49657", \
+            "0.836191, 0.974645, 1.14012, 1.30074, 1.52931", \
+            "0.887643, 1.02675, 1.19301, 1.35354, 1.58181", \
+            "0.923331, 1.06329, 1.23057, 1.39095, 1.61882", \
+            "0.956838, 1.09838, 1.26758, 1.42753, 1.65471" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
+          values ( \
+            "0.0675453, 0.171968, 0.357478, 0.523792, 0.791828", \
+            "0.0674897, 0.172059, 0.357583, 0.523826, 0.791751", \
+            "0.067661, 0.172893, 0.358275, 0.52397, 0.791339", \
+            "0.068296, 0.174036, 0.359168, 0.524096, 0.790782", \
+            "0.069098, 0.17624, 0.360751, 0.52419, 0.789626" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (energy_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
+          values ( \
+            "0.130402, 0.141621, 0.141852, 0.141919, 0.14196", \
+            "0.132226, 0.14143, 0.141642, 0.14171, 0.14175", \
+            "0.13863, 0.141346, 0.141509, 0.141576, 0.141618", \
+            "0.140973, 0.141581, 0.141719, 0.141787, 0.141831", \
+            "0.142191, 0.142244, 0.14237, 0.142439, 0.142483" \
+          );
+        }
+        fall_power (energy_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
+          values ( \
+            "0.109983, 0.121276, 0.121554, 0.121622, 0.121684", \
+            "0.111479, 0.121079, 0.121329, 0.121396, 0.121458", \
+            "0.117733, 0.120972, 0.121148, 0.121213, 0.121274", \
+            "0.12046, 0.121192, 0.121322, 0.121385, 0.121444", \
+            "0.121855, 0.121865, 0.121968, 0.122026, 0.122083" \
+          );
+        }
+      }
+    }
+    pin (CLK) {
+      clock : true;
+      direction : "input";
+      max_transition : 1.263;
+      capacitance : 0.00461992;
+      rise_capacitance : 0.00464754;
+      fall_capacitance : 0.00459229;
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (width_3) {
+          index_1 ("0.0186, 0.51636, 1.263");
+          values ("0.443096, 0.302582, 0.273113");
+        }
+        fall_constraint (width_3) {
+          index_1 ("0.0186, 0.51636, 1.263");
+          values ("1.23148, 1.3265, 1.5183");
+        }
+      }
+      internal_power () {
+        when : "!D&!Q";
+        rise_power (energy_5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          values ("0.0771593, 0.078447, 0.0847706, 0.0878407, 0.089246");
+        }
+        fall_power (energy_5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          values ("0.0522776, 0.0517432, 0.0474536, 0.0459625, 0.0465359");
+        }
+      }
+      internal_power () {
+        when : "D&Q";
+        rise_power (energy_5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          values ("0.104309, 0.105623, 0.111965, 0.114731, 0.116006");
+        }
+        fall_power (energy_5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          values ("0.0706837, 0.0705326, 0.0664225, 0.0651406, 0.0657386");
+        }
+      }
+    }
+    pin (D) {
+      direction : "input";
+      nextstate_type : "data";
+      max_transition : 1.263;
+      capacitance : 0.00162525;
+      rise_capacitance : 0.00169694;
+      fall_capacitance : 0.00155355;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.0186, 0.51636, 1.263");
+          index_2 ("0.0186, 0.51636, 1.263");
+          values ( \
+            "-0.143803, -0.255069, -0.297864", \
+            "0.0588718, -0.0537977, -0.0979529", \
+            "0.437063, 0.322448, 0.276576" \
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.0186, 0.51636, 1.263");
+          index_2 ("0.0186, 0.51636, 1.263");
+          values ( \
+            "-0.186553, -0.29816, -0.342467", \
+            "-0.325876, -0.438552, -0.480804", \
+            "-0.423228, -0.53918, -0.579009" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.0186, 0.51636, 1.263");
+          index_2 ("0.0186, 0.51636, 1.263");
+          values ( \
+            "0.401576, 0.509051, 0.553871", \
+            "0.269382, 0.373775, 0.419022", \
+            "0.168098, 0.269796, 0.31627" \
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.0186, 0.51636, 1.263");
+          index_2 ("0.0186, 0.51636, 1.263");
+          values ( \
+            "0.318806, 0.429075, 0.473063", \
+            "0.513462, 0.623169, 0.66718", \
+            "0.885229, 0.992232, 1.03612" \
+          );
+        }
+      }
+      internal_power () {
+        when : "!CLK";
+        rise_power (energy_5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          values ("-0.000135402, -0.00013308, -0.000133449, -0.000133381, -0.000133303");
+        }
+        fall_power (energy_5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          values ("0.000199248, 0.000150026, 0.000142112, 0.000140352, 0.000139356");
+        }
+      }
+    }
+  }
 }

@@ -520,4 +520,229 @@ library (scstick_tt) {
       fall_capacitance : 0.00469268;
     }
   }
+  cell (dice_ddff_1) {
+    area : 208.656;
+    cell_footprint : "ddff";
+    cell_leakage_power : 1080.48;
+    leakage_power () {
+      value : 959.77;
+      when : "!CLK&!D&!Q";
+    }
+    leakage_power () {
+      value : 902.025;
+      when : "!CLK&!D&Q";
+    }
+    leakage_power () {
+      value : 979.898;
+      when : "!CLK&D&!Q";
+    }
+    leakage_power () {
+      value : 922.153;
+      when : "!CLK&D&Q";
+    }
+    leakage_power () {
+      value : 1210.37;
+      when : "CLK&!D&!Q";
+    }
+    leakage_power () {
+      value : 1228.57;
+      when : "CLK&!D&Q";
+    }
+    leakage_power () {
+      value : 1212.47;
+      when : "CLK&D&!Q";
+    }
+    leakage_power () {
+      value : 1228.56;
+      when : "CLK&D&Q";
+    }
+    ff (IQ,IQN) {
+      clocked_on : "CLK";
+      next_state : "D";
+    }
+    pin (Q) {
+      direction : "output";
+      function : "IQ";
+      max_capacitance : 0.18;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
+          values ( \
+            "0.556572, 0.66321, 0.794468, 0.928615, 1.15212", \
+            "0.582395, 0.689597, 0.821126, 0.955252, 1.17876", \
+            "0.614105, 0.723572, 0.856177, 0.990237, 1.21368", \
+            "0.630306, 0.74234, 0.876195, 1.01018, 1.23355", \
+            "0.632055, 0.747198, 0.882508, 1.01641, 1.2397" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
+          values ( \
+            "0.0468327, 0.138932, 0.309012, 0.5011, 0.824692", \
+            "0.0469517, 0.139674, 0.309297, 0.501241, 0.824703", \
+            "0.0475191, 0.14258, 0.31064, 0.501619, 0.824722", \
+            "0.048294, 0.145947, 0.31218, 0.501994, 0.824781", \
+            "0.048769, 0.149896, 0.313946, 0.502428, 0.824795" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
+          values ( \
+            "0.521944, 0.614616, 0.722722, 0.811292, 0.944466", \
+            "0.547578, 0.640453, 0.748608, 0.8371, 0.970247", \
+            "0.578412, 0.67181, 0.7801, 0.868328, 1.00141", \
+            "0.594372, 0.688583, 0.796982, 0.884888, 1.01787", \
+            "0.598026, 0.693513, 0.801989, 0.889364, 1.02222" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
+          values ( \
+            "0.0439962, 0.11587, 0.216015, 0.308186, 0.465576", \
+            "0.0441079, 0.116127, 0.215989, 0.308065, 0.46548", \
+            "0.0443315, 0.116679, 0.215922, 0.307694, 0.465178", \
+            "0.04467, 0.117549, 0.21575, 0.307109, 0.464766", \
+            "0.045337, 0.118874, 0.215395, 0.306141, 0.46413" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (energy_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
+          values ( \
+            "0.179697, 0.179678, 0.179805, 0.179885, 0.179948", \
+            "0.179369, 0.179308, 0.179434, 0.179516, 0.179576", \
+            "0.179918, 0.179754, 0.179874, 0.179953, 0.180014", \
+            "0.180893, 0.180687, 0.180801, 0.180878, 0.180937", \
+            "0.183008, 0.182767, 0.182873, 0.182947, 0.183005" \
+          );
+        }
+        fall_power (energy_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
+          values ( \
+            "0.153967, 0.154064, 0.154187, 0.154257, 0.154323", \
+            "0.153573, 0.153616, 0.153736, 0.153808, 0.153874", \
+            "0.15396, 0.153884, 0.153999, 0.154067, 0.15413", \
+            "0.154769, 0.154658, 0.154768, 0.154834, 0.154896", \
+            "0.15691, 0.156775, 0.156876, 0.156939, 0.156999" \
+          );
+        }
+      }
+    }
+    pin (CLK) {
+      clock : true;
+      direction : "input";
+      max_transition : 1.263;
+      capacitance : 0.00482364;
+      rise_capacitance : 0.00488378;
+      fall_capacitance : 0.0047635;
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (width_3) {
+          index_1 ("0.0186, 0.51636, 1.263");
+          values ("0.331468, 0.233183, 0.129053");
+        }
+        fall_constraint (width_3) {
+          index_1 ("0.0186, 0.51636, 1.263");
+          values ("0.892132, 1.03852, 1.2503");
+        }
+      }
+      internal_power () {
+        when : "!D&!Q";
+        rise_power (energy_5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          values ("0.110228, 0.109843, 0.110214, 0.110977, 0.112946");
+        }
+        fall_power (energy_5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          values ("0.0575832, 0.0573724, 0.0576567, 0.0584528, 0.0603918");
+        }
+      }
+      internal_power () {
+        when : "D&Q";
+        rise_power (energy_5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          values ("0.142885, 0.142573, 0.143019, 0.143866, 0.145707");
+        }
+        fall_power (energy_5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          values ("0.0825566, 0.0823434, 0.0826464, 0.0834743, 0.0854579");
+        }
+      }
+    }
+    pin (D) {
+      direction : "input";
+      nextstate_type : "data";
+      max_transition : 1.263;
+      capacitance : 0.00168924;
+      rise_capacitance : 0.00176307;
+      fall_capacitance : 0.00161542;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.0186, 0.51636, 1.263");
+          index_2 ("0.0186, 0.51636, 1.263");
+          values ( \
+            "-0.07364, -0.140501, -0.142441", \
+            "0.160178, 0.0967581, 0.0938352", \
+            "0.569166, 0.512175, 0.511655" \
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.0186, 0.51636, 1.263");
+          index_2 ("0.0186, 0.51636, 1.263");
+          values ( \
+            "-0.11845, -0.188819, -0.192608", \
+            "-0.212316, -0.283003, -0.283685", \
+            "-0.269598, -0.342392, -0.339046" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.0186, 0.51636, 1.263");
+          index_2 ("0.0186, 0.51636, 1.263");
+          values ( \
+            "0.248188, 0.315811, 0.321736", \
+            "0.156955, 0.222926, 0.230015", \
+            "0.100325, 0.164905, 0.176721" \
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.0186, 0.51636, 1.263");
+          index_2 ("0.0186, 0.51636, 1.263");
+          values ( \
+            "0.206307, 0.277383, 0.283489", \
+            "0.425311, 0.49752, 0.504244", \
+            "0.830926, 0.910947, 0.920242" \
+          );
+        }
+      }
+      internal_power () {
+        when : "!CLK";
+        rise_power (energy_5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          values ("-0.00016717, -0.00016526, -0.000164913, -0.000164855, -0.00016483");
+        }
+        fall_power (energy_5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          values ("0.000214218, 0.000172571, 0.000168733, 0.000167954, 0.000167456");
+        }
+      }
+    }
+  }
 }

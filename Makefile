@@ -58,6 +58,10 @@ build/cdl/%.cdl: cells/%.toml netlist_writer.txt scstick/netlist.py scstick/hdl2
 build/gds/%.gds build/lef/%.lef: cells/%.stk cells/%.toml doc/spec.rst scstick/stick.py scstick/layout.py | setup
 	$(SCSTICK) stick cells/$*.stk
 
+# A cell with a placement file has its stick diagram wired by scstick/route.py.
+cells/%.stk: cells/%.place.stk cells/%.toml doc/spec.rst scstick/route.py scstick/stick.py scstick/layout.py | setup
+	$(PYTHON) -m scstick.route $< $@
+
 extract: $(SPICE)
 
 build/extracted/%.spice: build/gds/%.gds build/cdl/%.cdl

@@ -456,13 +456,14 @@ means that the top of the bracket did not upset.
 PHASES_TEXT = """
 Only CLK low is struck. X1 is precharged there whatever the stored value, so
 the data transistor of every stack that would write a zero is on and joins
-its inner net next to the node, and a glitch through both clock buffers can
-start a write. In CLK high after the write pulse each stack whose data
-transistor is on would write the stored value, so a strike on its inner nets
-drives the node towards the level it holds. The earlier run of this study
-(commit a8e5f37, before the stack enables were split into regions) struck
-the node pairs in CLK high as well, and every pair that upset there upset in
-CLK low at a lower charge.
+the two inner nets on either side of it, and a glitch through both clock
+buffers can start a write. The pulse enable between the node and its inner
+nets is off, but a strike that drives an inner net past the rail turns it on.
+In CLK high after the write pulse each stack whose data transistor is on
+would write the stored value, so a strike on its inner nets drives the node
+towards the level it holds. An earlier run of this study (commit a8e5f37, on
+an earlier schematic) struck the node pairs in CLK high as well, and every
+pair that upset there upset in CLK low at a lower charge.
 """
 
 VALUES_TEXT = """
@@ -476,10 +477,9 @@ rule.
 
 LEVELS_TEXT = """
 The run with no strike found the inner nets and the clock nets at the levels
-below (V) at the strike time. An inner net next to a node whose data
-transistor is on sits at the level of the node, or a threshold short of it
-where the transistor passes the other rail. The other inner nets float
-between two devices that are off and can sit beyond the rails. Kind gives
+below (V) at the strike time. The two inner nets of a stack whose data
+transistor is on sit at one level. The inner nets of the other stacks float
+between devices that are off and can sit beyond the rails. Kind gives
 the diffusion struck. CLKL is not struck and is shown because the write pulse
 needs it high.
 """

@@ -477,14 +477,16 @@ was done about them are listed in the table below.
      - high
      - Held (reviewer's runs). CLKL is the slow node that times the pulse,
        held only by the three long NMOS while the pulse lasts. The SEU bench
-       strikes it in the late case only (below). Not fixed. Open in
-       signoff/pending.
+       does not strike it (F2). Not fixed. Open in signoff/pending.
    * - F2
      - PB is not struck in the late case. Raising PB at the CLKB fall
        closes every stack and cuts the write: 6.9 fC at tt and 6.3 fC at ss.
      - high
-     - Done. PB and CLKL are in the late list of the cell's ``[seu]`` table.
-       The cut write itself is open with F1.
+     - Held (reviewer's runs). Not struck by the SEU bench. On the extracted
+       cell PB is at mid-rail (0.50 V at tt) at the first late strike time,
+       so the bench, which takes a late strike's direction from the nearer
+       rail, stops on it, and PB and CLKL were taken out of the late list
+       again. The cut write is open with F1.
    * - F3
      - The upset row of the specification fails by the plan's own figures:
        the late CLKC strike upsets at 25.6 fC (tt) and 16.4 fC (ss).

@@ -63,6 +63,7 @@ class Cell:
     states: dict = field(default_factory=dict)    # (clk, q) -> {node: share of VDD}
     area:   float = 0.0
     ties:   dict = field(default_factory=dict)    # input held at a level: pin -> 0 or 1
+    prior:  bool = False                          # delay edges follow a capture of the stored value
 
     @property
     def inputs(self):
@@ -95,8 +96,11 @@ def load_cell(name, root=ROOT):
     for pin, level in ties.items():
         if pin not in data["ports"] or level not in (0, 1):
             raise CharError(f"{path}: [char] ties {pin} = {level!r}, not a port at 0 or 1")
+    prior = char.get("prior_edge", False)
+    if prior not in (True, False):
+        raise CharError(f"{path}: [char] prior_edge = {prior!r}, not true or false")
     return Cell(name, tuple(data["ports"]), char["clock"], char["data"], char["output"],
-                states, lef_area(lef), ties)
+                states, lef_area(lef), ties, prior)
 
 
 def lef_area(path):
@@ -250,12 +254,14 @@ def edge(level):
     return "rise" if level else "fall"
 
 
-def output_lines(q):
-    """Measures of an output edge towards level q: 50 % time and 20-80 % slew."""
+def output_lines(q, after=None):
+    """Measures of an output edge towards level q: 50 % time and 20-80 % slew,
+    the first such edge after the time after when it is given."""
     first, second = ("low", "high") if q else ("high", "low")
-    return [f"meas tran tq when v({{output}})={{half}} {edge(q)}=1",
-            f"meas tran ta when v({{output}})={{{first}}} {edge(q)}=1",
-            f"meas tran tb when v({{output}})={{{second}}} {edge(q)}=1"]
+    start = "" if after is None else f" from={after:.6g}"
+    return [f"meas tran tq when v({{output}})={{half}} {edge(q)}=1{start}",
+            f"meas tran ta when v({{output}})={{{first}}} {edge(q)}=1{start}",
+            f"meas tran tb when v({{output}})={{{second}}} {edge(q)}=1{start}"]
 
 
 def fill(cell, lines):
@@ -275,22 +281,40 @@ def settle(load):
     return SETTLE + 30e-9 * load
 
 
+# A prior capture cycle: CLK high and low times beyond the ramps, and the D
+# change after the end of the first CLK ramp
+PRIOR_HIGH = 1.5e-9
+PRIOR_LOW  = 2.5e-9
+PRIOR_D    = 0.75e-9
+
+
 def delay_task(bench, slew, load, d):
-    """Capture d over its complement: clock-to-Q, output slew, energy."""
+    """Capture d over its complement: clock-to-Q, output slew, energy. A cell
+    with prior_edge first captures its stored value one cycle earlier, so
+    that its inner nodes hold what an earlier write left there."""
     cell = bench.cell
     full = ramp(slew)
-    tclk = LEAD + full / 2
+    if cell.prior:
+        first = LEAD + full / 2
+        tclk = first + full + PRIOR_HIGH + full + PRIOR_LOW
+        clk = (0, [(first, 1), (first + full / 2 + PRIOR_HIGH + full / 2, 0), (tclk, 1)], slew)
+        data = (1 - d, [(first + full + PRIOR_D, d)], slew)
+        rise = 2
+    else:
+        tclk = LEAD + full / 2
+        clk, data, rise = (0, [(tclk, 1)], slew), (d, [], slew), 1
     tstop = tclk + full / 2 + settle(load)
-    lines = fill(cell, ["meas tran tclk when v({clock})={half} rise=1"] + output_lines(d) + [
+    start = tclk - full / 2
+    lines = fill(cell, [f"meas tran tclk when v({{clock}})={{half}} rise={rise}"]
+                 + output_lines(d, start if cell.prior else None) + [
         "meas tran qend find v({output}) at={tstop}",
-        f"meas tran charge integ i(vdd) from={tclk - full / 2:.6g} to={{tstop}}"])
-    found = bench.run((0, [(tclk, 1)], slew), (d, [], slew), load, tstop, lines,
-                      ["tclk", "tq", "ta", "tb", "qend", "charge"])
+        f"meas tran charge integ i(vdd) from={start:.6g} to={{tstop}}"])
+    found = bench.run(clk, data, load, tstop, lines, ["tclk", "tq", "ta", "tb", "qend", "charge"])
     if abs(found["qend"] - d * bench.vdd) > 0.1 * bench.vdd:
         raise CharError(f"{cell.name}: capture of {d} failed at slew {slew}, load {load}")
     energy = -found["charge"] * bench.vdd
     return {"delay": found["tq"] - found["tclk"], "transition": found["tb"] - found["ta"],
-            "energy": energy, "window": tstop - (tclk - full / 2)}
+            "energy": energy, "window": tstop - start}
 
 
 def toggle_task(bench, pin, slew, state):

@@ -4,6 +4,7 @@
 
 import pathlib
 import re
+import types
 
 import pytest
 
@@ -378,3 +379,46 @@ def test_sleep_b_capacitance_against_an_ac_run(tmp_path):
     measured = found["cin"]
     assert measured > 0
     assert 1 / 1.5 < stated / measured < 1.5, (stated, measured)
+
+
+def test_prior_edge_is_read_and_a_garbled_one_fails(tmp_path):
+    assert char.load_cell("dice_ddff_1").prior is True
+    assert char.load_cell("ddff_1").prior is False
+    (tmp_path / "cells").mkdir()
+    text = (ROOT / "cells" / "dice_ddff_1.toml").read_text().replace("prior_edge = true", 'prior_edge = "yes"')
+    (tmp_path / "cells" / "dice_ddff_1.toml").write_text(text)
+    with pytest.raises(char.CharError, match="prior_edge = 'yes'"):
+        char.load_cell("dice_ddff_1", tmp_path)
+
+
+@pytest.mark.parametrize("prior", [False, True])
+def test_delay_run_with_and_without_a_prior_capture(prior):
+    # with a prior capture, CLK rises twice, D changes after the end of the
+    # first CLK ramp and well before the second, and every measure is taken
+    # on the second edge
+    runs = []
+
+    class Bench:
+        vdd = 1.2
+        cell = types.SimpleNamespace(name="cell", clock="CLK", data="D", output="Q", prior=prior)
+
+        def run(self, clk, data, load, tstop, lines, names):
+            runs.append((clk, data, tstop, lines))
+            return {"tclk": 1e-9, "tq": 1.3e-9, "ta": 1.25e-9, "tb": 1.35e-9, "qend": 1.2, "charge": -1e-14}
+
+    found = char.delay_task(Bench(), 0.3294, 23.4e-15, 1)
+    clk, data, tstop, lines = runs[0]
+    full = char.ramp(0.3294)
+    assert found["delay"] == pytest.approx(0.3e-9) and found["transition"] == pytest.approx(0.1e-9)
+    if not prior:
+        assert clk[1] == [(char.LEAD + full / 2, 1)] and data == (1, [], 0.3294)
+        assert not any("from=" in line for line in lines if "v(Q)" in line and "when" in line)
+        return
+    rises = [time for time, level in clk[1] if level == 1]
+    assert len(rises) == 2
+    (change, level), = data[1]
+    assert data[0] == 0 and level == 1
+    assert rises[0] + full / 2 < change - full / 2 and change + full / 2 < rises[1] - full / 2
+    assert any("rise=2" in line for line in lines)
+    assert all(f"from={rises[1] - full / 2:.6g}" in line for line in lines if line.startswith("meas tran t")
+               and "v(Q)" in line)

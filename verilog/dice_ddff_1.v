@@ -16,7 +16,7 @@ module dice_ddff_1 (Q, CLK, D);
 	buf (Q, IQ);
 
 	specify
-		(posedge CLK => (Q : D)) = (0.6632, 0.6146);
+		(posedge CLK => (Q : D)) = (0.6940, 0.6459);
 		$setuphold (posedge CLK, posedge D, -0.0736, 0.2482, notifier);
 		$setuphold (posedge CLK, negedge D, -0.1184, 0.2063, notifier);
 		$width (posedge CLK, 0.3315, 0, notifier);

@@ -572,44 +572,44 @@ library (scstick_ff) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.380128, 0.474996, 0.565942, 0.650678, 0.792106", \
-            "0.39846, 0.496614, 0.587933, 0.672615, 0.813979", \
-            "0.413121, 0.518795, 0.610813, 0.695356, 0.836606", \
-            "0.411948, 0.523508, 0.615854, 0.700252, 0.841424", \
-            "0.385876, 0.501061, 0.593402, 0.677759, 0.818858" \
+            "0.398516, 0.539215, 0.631163, 0.714877, 0.855524", \
+            "0.419213, 0.567632, 0.658929, 0.7424, 0.882871", \
+            "0.441311, 0.60826, 0.696997, 0.779806, 0.9198", \
+            "0.446917, 0.624511, 0.711051, 0.793359, 0.932973", \
+            "0.424065, 0.604334, 0.6898, 0.77187, 0.91135" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.0400104, 0.117624, 0.208323, 0.323548, 0.528699", \
-            "0.0415185, 0.120805, 0.209205, 0.323585, 0.52865", \
-            "0.0445579, 0.127652, 0.210713, 0.323953, 0.528742", \
-            "0.047543, 0.132662, 0.211567, 0.324131, 0.528778", \
-            "0.04923, 0.135712, 0.21202, 0.324111, 0.528719" \
+            "0.066985, 0.156877, 0.21495, 0.324643, 0.52876", \
+            "0.07624, 0.162589, 0.215365, 0.324753, 0.528812", \
+            "0.142293, 0.174909, 0.215804, 0.324837, 0.528844", \
+            "0.188152, 0.180412, 0.215562, 0.324843, 0.528837", \
+            "0.201735, 0.180749, 0.215309, 0.324713, 0.52879" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.354962, 0.422204, 0.492021, 0.548685, 0.636915", \
-            "0.372561, 0.440007, 0.509695, 0.566321, 0.654537", \
-            "0.385957, 0.453926, 0.523252, 0.579781, 0.667974", \
-            "0.384702, 0.453176, 0.522074, 0.5785, 0.666673", \
-            "0.36092, 0.429976, 0.498259, 0.554582, 0.642702" \
+            "0.360915, 0.42978, 0.498195, 0.55455, 0.642684", \
+            "0.378257, 0.447295, 0.515609, 0.571935, 0.660071", \
+            "0.391202, 0.460488, 0.528475, 0.58475, 0.672865", \
+            "0.389352, 0.458876, 0.526566, 0.582785, 0.670886", \
+            "0.365605, 0.435445, 0.50257, 0.558697, 0.64677" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.033264, 0.0834452, 0.142312, 0.204012, 0.315518", \
-            "0.0335121, 0.0835443, 0.142227, 0.203896, 0.31547", \
-            "0.0340639, 0.0836852, 0.141796, 0.203564, 0.31534", \
-            "0.0344464, 0.083805, 0.141263, 0.203179, 0.315212", \
-            "0.035116, 0.083881, 0.140669, 0.202744, 0.315095" \
+            "0.034869, 0.083825, 0.140808, 0.202805, 0.315136", \
+            "0.035007, 0.083722, 0.140542, 0.202726, 0.315099", \
+            "0.035342, 0.083707, 0.140252, 0.202511, 0.315032", \
+            "0.035737, 0.083716, 0.13995, 0.202315, 0.314981", \
+            "0.036259, 0.083341, 0.139108, 0.201976, 0.314837" \
           );
         }
       }
@@ -619,22 +619,22 @@ library (scstick_ff) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.228544, 0.22705, 0.226972, 0.227, 0.22703", \
-            "0.22893, 0.227263, 0.227165, 0.227182, 0.22721", \
-            "0.231509, 0.22938, 0.229229, 0.229236, 0.229254", \
-            "0.235685, 0.233115, 0.232916, 0.232909, 0.232916", \
-            "0.243206, 0.240361, 0.240116, 0.240098, 0.240097" \
+            "0.234725, 0.229553, 0.228959, 0.22884, 0.228765", \
+            "0.23625, 0.230284, 0.229549, 0.229381, 0.229266", \
+            "0.241922, 0.234159, 0.233015, 0.232704, 0.232473", \
+            "0.247903, 0.239059, 0.2376, 0.237164, 0.236832", \
+            "0.255956, 0.246741, 0.245143, 0.244652, 0.244275" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.194957, 0.194106, 0.194117, 0.194167, 0.194224", \
-            "0.194792, 0.193939, 0.193948, 0.193991, 0.194047", \
-            "0.19658, 0.195689, 0.195691, 0.195735, 0.19579", \
-            "0.199958, 0.199023, 0.199013, 0.199054, 0.199106", \
-            "0.207469, 0.206487, 0.206464, 0.2065, 0.206548" \
+            "0.193608, 0.192679, 0.192674, 0.192717, 0.192771", \
+            "0.193443, 0.192515, 0.192508, 0.192543, 0.192595", \
+            "0.19512, 0.194167, 0.194153, 0.194193, 0.194244", \
+            "0.198497, 0.197515, 0.197491, 0.197527, 0.197575", \
+            "0.206006, 0.20495, 0.204913, 0.204944, 0.204988" \
           );
         }
       }

@@ -572,44 +572,44 @@ library (scstick_ss) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.882379, 1.03718, 1.23245, 1.44198, 1.79226", \
-            "0.915171, 1.07008, 1.26539, 1.47494, 1.82522", \
-            "0.967272, 1.12297, 1.31856, 1.5282, 1.87845", \
-            "1.00335, 1.15993, 1.35591, 1.56563, 1.91584", \
-            "1.03583, 1.19363, 1.39024, 1.60005, 1.95022" \
+            "0.894907, 1.05698, 1.2565, 1.46648, 1.81645", \
+            "0.927492, 1.08956, 1.28911, 1.49908, 1.84906", \
+            "0.97932, 1.14204, 1.34209, 1.55207, 1.90201", \
+            "1.01499, 1.17861, 1.37932, 1.58929, 1.93919", \
+            "1.04694, 1.21176, 1.41345, 1.62341, 1.97325" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.0728625, 0.198836, 0.465811, 0.767444, 1.27461", \
-            "0.072775, 0.199037, 0.465881, 0.767525, 1.27461", \
-            "0.073038, 0.199752, 0.466358, 0.767877, 1.27471", \
-            "0.073451, 0.200605, 0.466955, 0.76831, 1.27483", \
-            "0.073699, 0.201807, 0.467816, 0.768939, 1.27498" \
+            "0.074778, 0.207288, 0.471721, 0.771331, 1.27535", \
+            "0.074776, 0.207257, 0.471681, 0.771344, 1.27534", \
+            "0.074946, 0.208208, 0.472337, 0.771673, 1.27538", \
+            "0.075035, 0.209519, 0.473188, 0.772116, 1.27542", \
+            "0.07541, 0.21123, 0.47438, 0.77275, 1.27549" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.803568, 0.941966, 1.10731, 1.26795, 1.49657", \
-            "0.836191, 0.974645, 1.14012, 1.30074, 1.52931", \
-            "0.887643, 1.02675, 1.19301, 1.35354, 1.58181", \
-            "0.923331, 1.06329, 1.23057, 1.39095, 1.61882", \
-            "0.956838, 1.09838, 1.26758, 1.42753, 1.65471" \
+            "0.84283, 0.995003, 1.17564, 1.32961, 1.55368", \
+            "0.874873, 1.02691, 1.20745, 1.36149, 1.58558", \
+            "0.925576, 1.07798, 1.25882, 1.41264, 1.63666", \
+            "0.960351, 1.11316, 1.29435, 1.4479, 1.67183", \
+            "0.99252, 1.14634, 1.32833, 1.48121, 1.70494" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.0675453, 0.171968, 0.357478, 0.523792, 0.791828", \
-            "0.0674897, 0.172059, 0.357583, 0.523826, 0.791751", \
-            "0.067661, 0.172893, 0.358275, 0.52397, 0.791339", \
-            "0.068296, 0.174036, 0.359168, 0.524096, 0.790782", \
-            "0.069098, 0.17624, 0.360751, 0.52419, 0.789626" \
+            "0.074277, 0.190557, 0.366753, 0.522114, 0.780589", \
+            "0.074206, 0.190434, 0.366738, 0.522153, 0.780708", \
+            "0.074374, 0.190802, 0.366812, 0.522007, 0.780432", \
+            "0.074564, 0.191429, 0.366945, 0.521853, 0.78005", \
+            "0.07517, 0.19281, 0.36709, 0.52134, 0.77924" \
           );
         }
       }
@@ -619,22 +619,22 @@ library (scstick_ss) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.130402, 0.141621, 0.141852, 0.141919, 0.14196", \
-            "0.132226, 0.14143, 0.141642, 0.14171, 0.14175", \
-            "0.13863, 0.141346, 0.141509, 0.141576, 0.141618", \
-            "0.140973, 0.141581, 0.141719, 0.141787, 0.141831", \
-            "0.142191, 0.142244, 0.14237, 0.142439, 0.142483" \
+            "0.130064, 0.141282, 0.141498, 0.141565, 0.141606", \
+            "0.132054, 0.141096, 0.141295, 0.141362, 0.141404", \
+            "0.13849, 0.141041, 0.141197, 0.141264, 0.141306", \
+            "0.140764, 0.141297, 0.14143, 0.141498, 0.14154", \
+            "0.141978, 0.141995, 0.142117, 0.142186, 0.142231" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.109983, 0.121276, 0.121554, 0.121622, 0.121684", \
-            "0.111479, 0.121079, 0.121329, 0.121396, 0.121458", \
-            "0.117733, 0.120972, 0.121148, 0.121213, 0.121274", \
-            "0.12046, 0.121192, 0.121322, 0.121385, 0.121444", \
-            "0.121855, 0.121865, 0.121968, 0.122026, 0.122083" \
+            "0.111509, 0.122292, 0.122559, 0.122626, 0.122691", \
+            "0.113076, 0.122092, 0.122333, 0.122401, 0.122466", \
+            "0.118984, 0.121972, 0.122144, 0.122209, 0.122273", \
+            "0.121496, 0.122176, 0.122305, 0.122367, 0.122429", \
+            "0.122832, 0.122836, 0.122938, 0.122996, 0.123054" \
           );
         }
       }

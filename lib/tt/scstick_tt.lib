@@ -572,44 +572,44 @@ library (scstick_tt) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.556572, 0.66321, 0.794468, 0.928615, 1.15212", \
-            "0.582395, 0.689597, 0.821126, 0.955252, 1.17876", \
-            "0.614105, 0.723572, 0.856177, 0.990237, 1.21368", \
-            "0.630306, 0.74234, 0.876195, 1.01018, 1.23355", \
-            "0.632055, 0.747198, 0.882508, 1.01641, 1.2397" \
+            "0.567731, 0.694048, 0.834434, 0.967958, 1.19096", \
+            "0.593685, 0.721264, 0.862222, 0.995697, 1.21868", \
+            "0.625714, 0.758007, 0.900993, 1.03433, 1.25719", \
+            "0.642209, 0.779742, 0.924887, 1.05804, 1.28077", \
+            "0.64421, 0.78741, 0.93465, 1.06763, 1.29023" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.0468327, 0.138932, 0.309012, 0.5011, 0.824692", \
-            "0.0469517, 0.139674, 0.309297, 0.501241, 0.824703", \
-            "0.0475191, 0.14258, 0.31064, 0.501619, 0.824722", \
-            "0.048294, 0.145947, 0.31218, 0.501994, 0.824781", \
-            "0.048769, 0.149896, 0.313946, 0.502428, 0.824795" \
+            "0.050633, 0.164496, 0.320189, 0.50361, 0.824791", \
+            "0.051086, 0.166156, 0.320892, 0.503794, 0.82481", \
+            "0.051933, 0.172208, 0.323479, 0.504224, 0.824823", \
+            "0.053243, 0.178909, 0.326176, 0.504711, 0.824901", \
+            "0.054404, 0.18594, 0.32893, 0.50519, 0.82493" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.521944, 0.614616, 0.722722, 0.811292, 0.944466", \
-            "0.547578, 0.640453, 0.748608, 0.8371, 0.970247", \
-            "0.578412, 0.67181, 0.7801, 0.868328, 1.00141", \
-            "0.594372, 0.688583, 0.796982, 0.884888, 1.01787", \
-            "0.598026, 0.693513, 0.801989, 0.889364, 1.02222" \
+            "0.545806, 0.645925, 0.753181, 0.839067, 0.971513", \
+            "0.571356, 0.671595, 0.778787, 0.864645, 0.997085", \
+            "0.602013, 0.702608, 0.809601, 0.895351, 1.02776", \
+            "0.617713, 0.718815, 0.825483, 0.911112, 1.04349", \
+            "0.620953, 0.72292, 0.82901, 0.91442, 1.04674" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.0439962, 0.11587, 0.216015, 0.308186, 0.465576", \
-            "0.0441079, 0.116127, 0.215989, 0.308065, 0.46548", \
-            "0.0443315, 0.116679, 0.215922, 0.307694, 0.465178", \
-            "0.04467, 0.117549, 0.21575, 0.307109, 0.464766", \
-            "0.045337, 0.118874, 0.215395, 0.306141, 0.46413" \
+            "0.04794, 0.122999, 0.212965, 0.302129, 0.46228", \
+            "0.047924, 0.12309, 0.212886, 0.302044, 0.462239", \
+            "0.048571, 0.123275, 0.212552, 0.301696, 0.462116", \
+            "0.048671, 0.123571, 0.212179, 0.301296, 0.461915", \
+            "0.049228, 0.12394, 0.21143, 0.30049, 0.46167" \
           );
         }
       }
@@ -619,22 +619,22 @@ library (scstick_tt) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.179697, 0.179678, 0.179805, 0.179885, 0.179948", \
-            "0.179369, 0.179308, 0.179434, 0.179516, 0.179576", \
-            "0.179918, 0.179754, 0.179874, 0.179953, 0.180014", \
-            "0.180893, 0.180687, 0.180801, 0.180878, 0.180937", \
-            "0.183008, 0.182767, 0.182873, 0.182947, 0.183005" \
+            "0.180174, 0.17997, 0.18007, 0.180146, 0.180205", \
+            "0.17986, 0.1796, 0.179698, 0.179775, 0.179833", \
+            "0.180504, 0.18013, 0.18022, 0.180292, 0.180348", \
+            "0.181581, 0.181129, 0.181208, 0.181279, 0.181334", \
+            "0.18383, 0.183315, 0.183383, 0.18345, 0.183504" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.153967, 0.154064, 0.154187, 0.154257, 0.154323", \
-            "0.153573, 0.153616, 0.153736, 0.153808, 0.153874", \
-            "0.15396, 0.153884, 0.153999, 0.154067, 0.15413", \
-            "0.154769, 0.154658, 0.154768, 0.154834, 0.154896", \
-            "0.15691, 0.156775, 0.156876, 0.156939, 0.156999" \
+            "0.155029, 0.155073, 0.155187, 0.155256, 0.15532", \
+            "0.154608, 0.154598, 0.154711, 0.154779, 0.154843", \
+            "0.154973, 0.154856, 0.154964, 0.15503, 0.155091", \
+            "0.155735, 0.155585, 0.155686, 0.155749, 0.155811", \
+            "0.157874, 0.157697, 0.157789, 0.157851, 0.157909" \
           );
         }
       }

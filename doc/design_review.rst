@@ -469,7 +469,7 @@ was done about them are listed in the table below.
      - Failing case
      - Severity
      - Outcome
-   * - F1
+   * - G1
      - A strike that pulls CLKL down during the pulse, or just before the
        CLK rise, ends or prevents the pulse, so no node is written and the
        cell keeps its old value. 0.80 fC at tt and 0.69 fC at ss at the CLKE
@@ -477,8 +477,8 @@ was done about them are listed in the table below.
      - high
      - Held (reviewer's runs). CLKL is the slow node that times the pulse,
        held only by the three long NMOS while the pulse lasts. The SEU bench
-       does not strike it (F2). Not fixed. Open in signoff/pending.
-   * - F2
+       does not strike it (G2). Not fixed. Open in signoff/pending.
+   * - G2
      - PB is not struck in the late case. Raising PB at the CLKB fall
        closes every stack and cuts the write: 6.9 fC at tt and 6.3 fC at ss.
      - high
@@ -486,13 +486,13 @@ was done about them are listed in the table below.
        cell PB is at mid-rail (0.50 V at tt) at the first late strike time,
        so the bench, which takes a late strike's direction from the nearer
        rail, stops on it, and PB and CLKL were taken out of the late list
-       again. The cut write is open with F1.
-   * - F3
+       again. The cut write is open with G1.
+   * - G3
      - The upset row of the specification fails by the plan's own figures:
        the late CLKC strike upsets at 25.6 fC (tt) and 16.4 fC (ss).
      - high
      - Held. The row is in signoff/pending with its figures.
-   * - F4
+   * - G4
      - Strikes on CLKBB (4.1 fC at tt, 3.4 fC at ss), CLKB (6.0 fC, 4.5 fC)
        and CLKI (18 fC) during the evaluation stop the discharge of X1, so a
        one is not captured over a zero. CLKBB is new and driven by a 0.30 um
@@ -501,23 +501,23 @@ was done about them are listed in the table below.
      - Held (reviewer's runs). The SEU bench does not strike the
        evaluation clocks inside the evaluation window. Not fixed. Open in
        signoff/pending.
-   * - F5
+   * - G5
      - Hold at tt is 160 ps against 120 ps.
      - high
      - Held. Listed with the specification rows in signoff/pending, as for
        ddff_1.
-   * - F6
+   * - G6
      - The width misses the 42-site goal.
      - high
      - Held. The drawn cell has 113 sites, listed in signoff/pending.
-   * - F7
+   * - G7
      - The PMOS stacks open at the PB fall (136 ps at tt), 12 ps before the
        CLKDA rise from which the X1 window strikes start, and a strike on X1
        in those 12 ps upsets at 6.9 fC against 7.63 fC.
      - low
      - Held. The window of the bench starts at a rising net, and PB falls.
        Open in signoff/pending.
-   * - F8
+   * - G8
      - In the literal reading of rule 1, PB and CLKC each enable all eight
        stacks.
      - low

@@ -129,7 +129,8 @@ def least(charges):
 DATA        = ("stored", "opposite")
 WINDOW_NETS = ("CLKI", "CLKB")
 SHARES      = (0.25, 0.5, 0.75)
-SEU_KEYS    = ("nodes", "window", "data", "window_nets", "window_shares", "high_ns", "late", "late_after")
+SEU_KEYS    = ("nodes", "window", "data", "window_nets", "window_shares", "high_ns", "low_ns", "late",
+               "late_after")
 
 
 @dataclasses.dataclass(frozen=True)
@@ -142,6 +143,7 @@ class Nodes:
     high:        float | None = None    # s, CLK high of the runs; None: the bench's own
     late:        tuple = ()             # struck after the evaluation closes, with D back at the stored value
     late_after:  str | None = None      # D starts to change where this net falls through VDD/2
+    low:         float | None = None    # s, CLK low of the runs; None: the bench's own
 
     @property
     def opposite(self):
@@ -213,11 +215,15 @@ def load_nodes(cell, root=ROOT):
         raise SeuError(f"{path}: [seu] late_after {after!r} is not the net after whose fall D changes")
     if after is not None and not late:
         raise SeuError(f"{path}: [seu] late_after is given, but no late nets")
-    high = entry.get("high_ns")
-    if high is not None and not (isinstance(high, (int, float)) and not isinstance(high, bool) and 0 < high <= 10):
-        raise SeuError(f"{path}: [seu] high_ns {high!r} is not a time above 0 and up to 10 ns")
+    phases = {}
+    for key in ("high_ns", "low_ns"):
+        value = entry.get(key)
+        if value is not None and not (isinstance(value, (int, float)) and not isinstance(value, bool)
+                                      and 0 < value <= 10):
+            raise SeuError(f"{path}: [seu] {key} {value!r} is not a time above 0 and up to 10 ns")
+        phases[key] = None if value is None else value * 1e-9
     return Nodes(tuple(nodes), tuple(window), level, tuple(nets), tuple(float(share) for share in shares),
-                 None if high is None else high * 1e-9, tuple(late), after)
+                 phases["high_ns"], tuple(late), after, phases["low_ns"])
 
 
 def figure(node, phase, value, prefix=""):

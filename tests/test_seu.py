@@ -619,6 +619,8 @@ SEU_KEYS = {
     "high_past":    (WINDOWED + "high_ns = 10.001\n", "high_ns 10.001 is not a time above 0"),
     "high_zero":    (WINDOWED + "high_ns = 0\n", "high_ns 0 is not a time above 0"),
     "high_text":    (WINDOWED + 'high_ns = "2.5"\n', "high_ns '2.5' is not a time"),
+    "low_past":     (WINDOWED + "low_ns = 10.001\n", "low_ns 10.001 is not a time above 0"),
+    "low_zero":     (WINDOWED + "low_ns = 0\n", "low_ns 0 is not a time above 0"),
     "late_text":    (LATE_TABLE + 'late = "CLKB"\nlate_after = "CLKB"\n', "nodes, window and late must be lists"),
     "late_bad":     (LATE_TABLE + 'late = ["CLKB", "1B"]\nlate_after = "CLKB"\n', "node '1B' is not a net name"),
     "late_twice":   (LATE_TABLE + 'late = ["CLKB", "clkb"]\nlate_after = "CLKB"\n', "late names a net twice"),
@@ -1012,6 +1014,17 @@ def test_x2_critical_charge_against_a_hand_estimate(cell, tt):
     estimate = sum((b - a) * (c_a + c_b) / 2 for a, b, c_a, c_b
                    in zip(levels, levels[1:], capacitances, capacitances[1:]))
     assert 1 / 1.25 < estimate / critical < 1.25
+
+
+@pytest.mark.parametrize("low, strike", [(None, 1e-9), (10, 5e-9)])
+def test_clk_low_of_a_table(low, strike, tmp_path):
+    (tmp_path / "cells").mkdir()
+    text = "" if low is None else f"low_ns = {low}\n"
+    (tmp_path / "cells" / "cell.toml").write_text(f'cell = "cell"\nports = ["Q"]\n{WINDOWED}{text}')
+    nodes = seu.load_nodes("cell", tmp_path)
+    start, events, at, sample = bench.times("low", nodes.high, nodes.low)
+    assert start == 1 and at - events[0][0] == pytest.approx(strike)
+    assert events[1][0] - events[0][0] == pytest.approx(2 * strike)
 
 
 @pytest.mark.parametrize("high, strike", [(None, 0.75e-9), (10, 5e-9)])

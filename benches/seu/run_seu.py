@@ -240,14 +240,15 @@ class StrikeBench:
 # Runs
 # ---------------------------------------------------------------------------
 
-def times(phase, high=None):
+def times(phase, high=None, low=None):
     """CLK start level and events, the strike time of the phase (None for
     the window) and the sampling point, where the phase ends: the start of
     the ramp that ends it."""
     full = char.ramp(SLEW)
     edge = char.LEAD + full / 2
     if phase == "low":
-        return 1, [(edge, 0), (edge + LOW, 1)], edge + LOW / 2, edge + LOW - full / 2
+        low = low or LOW
+        return 1, [(edge, 0), (edge + low, 1)], edge + low / 2, edge + low - full / 2
     high = high or HIGH
     strike = edge + high / 2 if phase == "high" else None
     return 0, [(edge, 1), (edge + high, 0)], strike, edge + high - full / 2
@@ -315,7 +316,7 @@ def phase_job(target, corner, phase, value, folder, ledger, signs=None, d_level=
     follows data_wave unless d_level holds it at another level."""
     signs = signs or {}
     cell, vdd = target.cell, corner.vdd
-    start, events, at, sample = times(phase, target.nodes.high)
+    start, events, at, sample = times(phase, target.nodes.high, target.nodes.low)
     watch = watched(target)
     state = cell.states[(1 if phase == "high" else 0, value)]
     clk = (start, events)

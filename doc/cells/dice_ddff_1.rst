@@ -7,10 +7,10 @@ dice_ddff_1 and dice_ddffr_1
 
 dice_ddff_1 is a rising-edge flip-flop (Q takes the value of D at the rising
 edge of CLK) that keeps its stored value through a single event on any one
-node. Its schematic is the size table cells/dice_ddff_1.toml (75
-transistors). The stick diagram is not drawn yet (section 5), so the cell is
-not in the library and every figure on this page comes from the schematic,
-with no wiring. The ports are listed in the table below.
+storage node. Its schematic is the size table cells/dice_ddff_1.toml (82
+transistors) and its layout the stick diagram cells/dice_ddff_1.stk, wired by
+scstick/route.py from the placement cells/dice_ddff_1.place.stk. The ports
+are listed in the table below.
 
 .. list-table:: Ports of dice_ddff_1
    :header-rows: 1
@@ -35,62 +35,65 @@ with no wiring. The ports are listed in the table below.
 2. Circuit
 ==========
 
-The front end is that of ddff_1 (doc/cells/ddff_1_design.rst): the clock
-chain CLKN, CLKI, CLKC, CLKD and CLKB, X1 precharged through MP0D and MP0,
-the evaluation stack MN0 to MN2 and the latch INV1 and INV2, which holds X1
-and X1B from the CLKB fall until CLK falls. X2 and INV3-4 of ddff_1 are
-replaced by a four-node dual interlocked storage cell (DICE).
+The front end is that of ddff_1 (doc/cells/ddff_1_design.rst). The first
+clock buffer (CLKN, CLKI, CLKC, CLKD, CLKB) opens the evaluation of X1 at the
+CLKI rise and closes it at the CLKB fall. X1 is precharged through MP0 (gate
+CLKI) and MP0D, and INV1 with the weak INV2 hold X1 and X1B while CLK is
+high. X2 and INV3-4 of ddff_1 are replaced by a four-node dual interlocked
+storage cell (DICE) with nodes N0 to N3. N0 and N2 hold the stored value, N1
+and N3 its complement, and Q is driven from N1 by the inverter MNQ and MPQ.
 
-Node Ni is pulled up by MPDi, whose gate is N(i-1), and pulled down by MNDi,
-whose gate is N(i+1) (indices modulo 4). Both are 0.15 um wide. N0 and N2
-hold the stored value and N1 and N3 its complement. Q is driven from N1 by
-the inverter MNQ and MPQ.
+A second clock buffer is fed from CLK by its own inverter MNM and MPM, and
+MNE and MPE drive CLKE, which has the timing of CLKI. From CLKE it makes the
+nets listed below.
 
-Every node has a pull-up and a pull-down stack of its own, of three series
-transistors. From the node outward, each stack holds a data transistor, an
-enable from the first clock buffer and an enable from the second clock
-buffer at the rail. The NMOS stacks are 0.50 um wide and the PMOS stacks
-0.84 um. No two stacks share a transistor or an inner node, so no conducting
-path joins two nodes, and X1 and X1B reach the stacks on gates only.
+- CLKL = not CLKE, which falls slowly through three NMOS of 0.30/0.50 um in
+  series and rises through one PMOS of 0.30/0.13 um.
+- PB = CLKE NAND CLKL, the write pulse, low from the CLKE rise until the
+  CLKL fall has passed the NAND. There is no pulse at the CLK fall.
+- CLKBB = not CLKE after three inverters of 0.30/0.34 um, a copy of CLKB.
 
-The second clock buffer makes the write pulse. It is fed from CLK by its own
-inverter MNM and MPM (sized as CLKN), then MNE and MPE drive CLKE, two long
-transistors in series on each side (0.50 um long) drive the slow copy CLKL,
-and PB is CLKE NAND CLKL. PB is low from the CLKE rise until the CLKL fall
-has passed the NAND, and there is no pulse at the CLK fall. CLKE is restored
-by two inverters, so the pulse width does not follow the CLK slew.
+The evaluation stack from X1 to VSS is MN0 (CLKI), MN2 (D), MN1 (CLKB) and
+MN1B (CLKBB), 0.94 um wide, so it conducts only while nets of both buffers
+allow it. D is second from X1, so that with D low X1 shares its charge with
+S0 only. MP0D is gated by CLKE, so X1 is precharged only while CLKI and CLKE
+are both low. A net of one buffer alone can neither reopen the evaluation
+nor reset X1 while CLK is high.
 
-The stacks form two regions, A (N0 and N1) and B (N2 and N3), so that only
-CLKC, PB and X1B cross the node columns of the layout. The PMOS stacks take
-CLKC and PB directly. Each region makes its own NMOS enables, CLKDA (or
-CLKDB) = not CLKC, which has the timing of CLKD, and PLA (or PLB) = not PB.
-The N0 stacks take X1, the N1 and N3 stacks X1B, and the N2 stacks X1L = not
-X1B, made in region B. The transistors of the stacks are listed in the table
-below.
+Node Ni is pulled up by MPDi (gate N(i-1)) and pulled down by MNDi (gate
+N(i+1)), both 0.15 um wide. Every node has its own pull-up and pull-down
+write stack of three series transistors, 0.50 um (NMOS) and 0.84 um (PMOS)
+wide. The order from the node outward is given in the table below.
 
 .. list-table:: Write stacks of node Ni
    :header-rows: 1
-   :widths: 16 24 30 30
+   :widths: 16 28 28 28
 
    * - Stack
      - At the node
      - Middle
      - At the rail
    * - Pull-down
+     - MNVi (PLA or PLB)
      - MNWi (data)
      - MNAi (CLKDA or CLKDB)
-     - MNVi (PLA or PLB)
    * - Pull-up
+     - MPVi (PB)
      - MPWi (data)
      - MPAi (CLKC)
-     - MPVi (PB)
 
-The stacks conduct only while both enables are on, from the CLKDA rise to
-the PLA fall in region A. The deck benches/dice_ddff_1_write.sp (its first
-lines say how it is run) writes 0, 1, 0, 0, 1, 1, 0 through seven edges, and
-the schematic wrote them correctly at tt, ss and ff (1.32 V, -40 C), and at
-ss with a CLK ramp of 1.58 ns. A one captured over a one left Q above
-99.9 % of VDD. The window it measured is given in the table below.
+The data gate is X1 for N0, X1B for N1 and N3, and X1L = not X1B for N2. The
+stacks form two regions, A (N0 and N1) and B (N2 and N3), and each region
+makes its own NMOS enables CLKDA (or CLKDB) = not CLKC and PLA (or PLB) = not
+PB. No two stacks share a transistor or an inner net, and X1, X1B and X1L
+reach the stacks on gates only. The stacks conduct from the CLKDA rise to the
+PLA fall in region A. Outside the pulse the transistor next to the node is
+off, so the node's swing does not reach the data gate.
+
+The deck benches/dice_ddff_1_write.sp (its first lines say how it is run)
+writes 0, 1, 0, 0, 1, 1, 0 through seven edges. The schematic wrote them
+correctly at tt, ss and ff (1.32 V, -40 C), and at ss with a CLK ramp of
+1.58 ns. The window it measured on the schematic is given in the table below.
 
 .. list-table:: Write window of region A in the schematic, CLK ramp 18.6 ps (0 to 100 %)
    :header-rows: 1
@@ -101,46 +104,30 @@ ss with a CLK ramp of 1.58 ns. A one captured over a one left Q above
      - ss
      - ff
    * - CLKDA rise (window opens)
-     - 133 ps
-     - 214 ps
-     - 88 ps
+     - 146 ps
+     - 232 ps
+     - 98 ps
    * - CLKB fall (evaluation ends)
-     - 214 ps
-     - 343 ps
-     - 142 ps
+     - 204 ps
+     - 326 ps
+     - 136 ps
    * - PLA fall (window closes)
-     - 421 ps
-     - 691 ps
-     - 276 ps
-
-The window starts about where the X2 pull-down of ddff_1 is enabled and
-closes 130 to 350 ps after the CLKB fall, when X1 no longer moves. With the
-1.58 ns CLK ramp at ss it is 444 ps long. The nodes have switched about
-120 ps (tt) to 160 ps (ss) after the window opens.
-
-A strike on a net of one clock buffer can open only that buffer's enables.
-With CLK low, a strike that raises CLKI runs the first buffer through a
-whole edge and X1 evaluates D, but PB stays high and nothing is written.
-With CLK high, after the pulse, a strike that lowers CLKI lets X1 precharge
-and evaluate D again, but PB is high. A strike on PB, PLA, PLB or a net of
-the second buffer with CLK high writes the captured value again from X1 and
-X1B, which no longer follow D. With CLK low, CLKC, CLKDA and CLKDB keep the
-stacks off. A strike on CLKDA, PLA, CLKDB or PLB opens one enable of the
-stacks of one region only.
+     - 415 ps
+     - 698 ps
+     - 269 ps
 
 3. Sensitive pairs
 ==================
 
 Each node Ni has two kinds of diffusion. A strike on its NMOS drains (Ni/n)
 can only pull Ni down and one on its PMOS drains (Ni/p) can only push it up.
-The inner nets of the write stacks have one kind each. benches/seu/run_pairs.py
-struck the schematic in the middle of CLK low, with D opposite to the stored
-value, with equal charges on two kinds at once, at tt and ss (1374 ngspice
-runs, 698 core-seconds, report doc/seu/dice_ddff_1_pairs.txt). The charges
-are bisected from 1 fC to 200 fC to 10 %. No single strike of 200 fC upset the
-cell, on a node, an inner stack net or a clock net. The node pairs that upset
-are listed in the table below with their least charge. Every other node pair
-held at 200 fC.
+benches/seu/run_pairs.py struck the schematic in the middle of CLK low, with
+D opposite to the stored value, with equal charges on two kinds at once, at
+tt and ss (1422 ngspice runs, 829 core-seconds, report
+doc/seu/dice_ddff_1_pairs.txt). The charges are bisected from 1 fC to 200 fC
+to 10 %. No single strike of 200 fC upset the cell, on a node, an inner stack
+net or a clock net. The node pairs that upset are listed in the table below
+with their least charge. Every other node pair held at 200 fC.
 
 .. list-table:: Node pairs that upset the schematic, least charge in CLK low
    :header-rows: 1
@@ -152,234 +139,339 @@ held at 200 fC.
      - ss
    * - N0/n with N3/p
      - one
-     - 3.46 fC
-     - 2.49 fC
+     - 3.19 fC
+     - 2.29 fC
    * - N1/n with N0/p
-     - zero
-     - 5.69 fC
-     - 4.09 fC
-   * - N2/n with N1/p
-     - one
-     - 4.82 fC
-     - 2.93 fC
-   * - N3/n with N2/p
      - zero
      - 4.44 fC
      - 3.19 fC
+   * - N2/n with N1/p
+     - one
+     - 4.44 fC
+     - 2.93 fC
+   * - N3/n with N2/p
+     - zero
+     - 3.19 fC
+     - 2.29 fC
    * - N0/n with N2/n
      - one
-     - 6.71 fC
-     - 4.82 fC
+     - 6.18 fC
+     - 4.44 fC
    * - N0/p with N2/p
      - zero
-     - 10.2 fC
-     - 7.29 fC
+     - 8.61 fC
+     - 6.18 fC
    * - N1/n with N3/n
      - zero
-     - 9.35 fC
-     - 6.71 fC
+     - 7.29 fC
+     - 5.24 fC
    * - N1/p with N3/p
      - one
-     - 10.2 fC
-     - 7.29 fC
+     - 9.35 fC
+     - 6.71 fC
 
 The node pairs are the list of rule 4 in section 7. It is written in the
-``[hardening]`` table of the cell, where N0 with N2 and N1 with N3 are taken
-whole, and rules/hardening.drc holds each pair 2.0 um apart (rule H.1). An
-earlier run of the study on the schematic before the stack enables were split
-into two regions, in both clock phases, gave the same eight pairs.
+``[hardening]`` table of the cell, and rules/hardening.drc holds each pair
+2.0 um apart (rule H.1). The inner stack nets add 64 pairs that upset, from
+2.93 fC (VP2 with N3/n, at ss): a strike that drives an inner net past its
+rail turns on the pulse enable between it and the node, although that enable
+is off. Pairs of one net of each clock buffer upset from 8.61 fC. These pairs
+are not in the ``[hardening]`` table, because the deck finds a net by its
+label and an inner net of shared diffusion has no Metal1 to carry one
+(finding D3 of doc/design_review.rst).
 
-The inner stack nets add 63 pairs that upset, from 2.49 fC (the inner net
-next to N3 of its pull-up stack, with N0/n, at ss), because a data transistor
-that is on joins the inner net next to the node. Nine pairs of one net of
-each clock buffer (CLKN, CLKI or CLKC with CLKM, CLKE or PB) fire both buffers
-and write D, from 10.2 fC at tt; at ss only the pairs with PB do so (from
-15.4 fC), because CLKL has not recharged 1 ns after the CLK fall. These 72
-pairs are not in the ``[hardening]`` table yet (finding D3 in section 6).
-The inner stack nets have no Metal1 in a stack of shared diffusion, so the
-hardening deck could not name them.
+4. Characteristics
+==================
 
-4. Schematic figures
-====================
+The figures of dice_ddff_1 come from its Liberty, lib/tt/scstick_tt.lib and
+lib/ss/scstick_ss.lib, written by ``make lib`` (``scstick char dice_ddff_1
+--corner tt,ss,ff`` on build/extracted/dice_ddff_1.spice) and compared with
+fresh ngspice runs by the arcs check of ``signoff run signoff/scstick.toml``,
+which passed. Each delay run of this cell first captures the stored value one
+cycle earlier (``prior_edge`` in the ``[char]`` table), because the inner
+nets of the write stacks keep what the last write left, and a run from rest
+gave a Q rise 12 % faster than a run after an earlier cycle. The figures of
+sg13g2_dfrbpq_1 are the entries of the kit's Liberty at the same grid point,
+as in doc/cells/ddff_1.rst. Every entry is taken at a CLK and D slew of
+18.6 ps and 23.4 fF on Q. The figures are listed in the table below.
 
-The timing bench was run on the schematic with ``python3
-benches/timing/run_timing.py --cell dice_ddff_1 --schematic --corner tt``
-(and ss). Its figures are listed in the table below next to the limits of
-the specification, which are judged on the extracted netlist.
-
-.. list-table:: dice_ddff_1 timing on the schematic (smallest slews, 23.4 fF)
+.. list-table:: dice_ddff_1 beside sg13g2_dfrbpq_1 (Liberty entries)
    :header-rows: 1
-   :widths: 40 20 20 20
+   :widths: 34 16 18 16 16
+
+   * - Figure
+     - dice_ddff_1 tt
+     - dfrbpq_1 tt
+     - dice_ddff_1 ss
+     - dfrbpq_1 ss
+   * - Area
+     - 208.66 um2
+     - 48.99 um2
+     - 208.66 um2
+     - 48.99 um2
+   * - Clock-to-Q, Q rise / Q fall
+     - 694 / 646 ps
+     - 222 / 209 ps
+     - 1057 / 995 ps
+     - 344 / 331 ps
+   * - Setup, D rise / D fall
+     - -74 / -118 ps
+     - 113 / 113 ps
+     - -144 / -187 ps
+     - 191 / 179 ps
+   * - Hold, D rise / D fall
+     - 248 / 206 ps
+     - -59 / -34 ps
+     - 402 / 319 ps
+     - -98 / -49 ps
+   * - Minimum CLK pulse, high / low
+     - 331 / 892 ps
+     - 93 / 131 ps
+     - 443 / 1231 ps
+     - 144 / 214 ps
+   * - Leakage, mean of the states
+     - 1080 pW
+     - 511 pW
+     - 4391 pW
+     - 2384 pW
+   * - Pin capacitance, CLK / D
+     - 4.82 / 1.69 fF
+     - 2.77 / 1.42 fF
+     - 4.62 / 1.63 fF
+     - 2.59 / 1.35 fF
+   * - Internal energy of a Q edge, rise / fall
+     - 180 / 155 fJ
+     - 25.5 / 26.4 fJ
+     - 141 / 122 fJ
+     - 20.3 / 21.0 fJ
+   * - Internal energy of a CLK cycle, D = Q = 0
+     - 168 fJ
+     - 21.5 fJ
+     - 129 fJ
+     - 17.4 fJ
+
+The extracted cell is about three times slower from CLK to Q than the
+reference, and twice as slow as its own schematic (396 / 349 ps at tt). The
+enables CLKC and PB, X1B and X1L run over most of the 55 um of the cell and
+are driven by the 0.30 um devices of the schematic, so the write pulse and
+the data reach the far stacks late, and CLKC, X1B and X1L settle more than
+1 ns after the CLK fall at ss. The minimum CLK low is the time the cell needs
+to be ready for the next edge. Leakage of the eight states lies between 902
+and 1229 pW at tt and between 3349 and 5357 pW at ss.
+
+5. Specification figures
+========================
+
+The figures of the specification are measured by the benches
+dice_ddff_1_timing, dice_ddff_1_seu and dice_ddff_1_hardening inside
+``signoff run signoff/scstick.toml`` on the extracted netlist, with
+sg13g2_dfrbpq_1 read in place from the kit's SPICE netlist. The values were
+read from build/signoff/scstick/spec/values.csv and the bench logs of a run
+with ``--only spec`` after the full run of ``make signoff`` on this commit
+(2026-12-21), whose verdict was SIGNOFF OPEN with every failing item listed
+in signoff/pending. The schematic figures of the same benches (``--schematic``,
+no wiring) are given beside them. They are listed in the table below.
+
+.. list-table:: Specification rows of dice_ddff_1
+   :header-rows: 1
+   :widths: 34 13 13 13 13 14
 
    * - Figure
      - tt
      - ss
+     - Schematic tt
+     - Schematic ss
      - Limit
-   * - Clock-to-Q, Q rise / Q fall
-     - 372 / 339 ps
-     - 583 / 540 ps
-     - no limit
-   * - Setup, D rise / D fall
-     - -76 / -74 ps
-     - -126 / -110 ps
-     - no limit
-   * - Hold, D rise / D fall
-     - 150 / 115 ps
-     - 244 / 176 ps
-     - 120 ps (tt), 250 ps (ss)
    * - D to Q over sg13g2_dfrbpq_1's
-     - 0.902
-     - 0.858
+     - 1.897
+     - 1.724
+     - 0.991
+     - 0.954
      - at most 1.0
+   * - Hold
+     - 248 ps
+     - 402 ps
+     - 160 ps
+     - 233 ps
+     - 120 ps (tt), 250 ps (ss)
    * - Window margin at a 1.263 ns CLK slew
-     - 41.8 %
-     - 46.1 %
+     - 14.5 %
+     - 16.4 %
+     - 21.5 %
+     - 23.2 %
      - at least 20 %
    * - Stored one kept through a 1.263 ns CLK fall
      - yes
      - yes
      - yes
+     - yes
+     - yes
    * - Charge-sharing margin of X1
-     - 417 mV
-     - 361 mV
+     - 528 mV
+     - 467 mV
+     - 524 mV
+     - 476 mV
      - at least 200 mV
+   * - Strikes that upset at 200 fC (upset row)
+     - 7
+     - 5
+     - 1
+     - 1
+     - 0
+   * - Least pair spacing (rule H.1)
+     - 2.58 um
+     - 2.58 um
+     - 
+     - 
+     - at least 2.0 um
+   * - Markers of the hardening deck
+     - 0
+     - 0
+     - 
+     - 
+     - 0
 
-The hold is set by the front end, as in ddff_1, and is past its limit at tt
-before any wiring is added. D to Q has 10 % (tt) and 14 % (ss) left for the
-wiring of a drawn cell.
+The window margin is measured to the first of the CLKB and CLKBB falls. D to
+Q, hold and the window margin fail on the extracted cell, and the upset row
+fails on both. The window is 257 ps at tt and X1 takes 220 ps to fall to
+10 % of VDD in it.
 
-The SEU bench was run on the schematic with ``python3 benches/seu/run_seu.py
---cell dice_ddff_1 --schematic --corner tt`` (and ss). Every strike is made
-with D opposite to the stored value, on the four nodes, X1, X1B, X1L, CLKI,
-CLKC, CLKDA, CLKDB, PB, PLA, PLB and Q, in the middle of CLK high (CLK high for 2.5 ns, so that
-the strike comes after the write window) and of CLK low, with each stored
-value. X1 and X1B are also struck at ten times of the write window while the
-opposite value is captured. In the late case, CLKN, CLKI, CLKC, CLKD, CLKB,
-CLKDA and CLKDB are struck while the write window is still open after the
-CLKB fall, with D changed to the other value at that fall (finding D2 of
-the review). The storage upset row of the specification counts the
-middle-of-phase and the late cases.
+The SEU bench (report doc/seu/dice_ddff_1.txt, written by ``scstick seu
+dice_ddff_1`` from the same run) struck the four nodes, X1, X1B, X1L, CLKI,
+CLKC, CLKDA, CLKDB, PB, PLA, PLB and Q in the middle of CLK high (CLK high for
+2.5 ns) and of CLK low (CLK low for 4 ns, because CLKC and X1L of the
+extracted cell are still moving 1 ns after the CLK fall at ss), with each
+stored value and D opposite to it. None of these 64 cases per corner upset
+at 200 fC. X1 and X1B were struck at ten times of the write window, and CLKN,
+CLKI, CLKC, CLKD, CLKB, CLKDA and CLKDB in the late case, after the CLKB fall
+with D changed at that fall. The least charges are listed in the table
+below.
 
-.. list-table:: dice_ddff_1 critical charge on the schematic
+.. list-table:: Critical charge of the extracted dice_ddff_1
    :header-rows: 1
-   :widths: 46 18 18 18
+   :widths: 52 24 24
 
-   * - Figure
+   * - Case
      - tt
      - ss
-     - Limit
-   * - Strikes in the middle of CLK high or CLK low that upset at 200 fC
-     - 0 of 60
-     - 0 of 60
-     - 0
-   * - Late strikes that upset at 200 fC
-     - 1 of 14
-     - 2 of 14
-     - 0
-   * - CLKB, late, one stored
-     - 15.2 fC
-     - 8.40 fC
-     - no limit
-   * - CLKD, late, one stored
+   * - Middle of CLK high and CLK low, every struck net
      - > 200 fC
-     - 9.05 fC
-     - no limit
+     - > 200 fC
    * - X1 in the write window, least
-     - 4.82 fC
-     - 3.58 fC
-     - no limit
+     - 7.92 fC
+     - 7.52 fC
    * - X1B in the write window, least
-     - 12.1 fC
-     - 8.34 fC
-     - no limit
+     - 8.53 fC
+     - 12.2 fC
+   * - Late CLKC, least
+     - 17.5 fC
+     - 18.2 fC
+   * - Late CLKDA, least
+     - 16.3 fC
+     - 22.9 fC
+   * - Late CLKDB, least
+     - 12.9 fC
+     - 37.6 fC
+   * - Late CLKI, least
+     - 36.0 fC
+     - 37.9 fC
+   * - Late CLKN, CLKD, CLKB
+     - > 200 fC
+     - > 200 fC
    * - sg13g2_dfrbpq_1, least over its storage nodes
      - 9.05 fC
      - 7.14 fC
-     - no limit
 
-The least charge of the cell is that of X1 at the opening of the write
-window (CLKDA rise), while the stacks can still be turned by X1. It is half
-the reference's least, so X1 and X1B are the nodes of the next revision
-(doc/design_review.rst, section 4, finding D1). The late strikes that
-upset pull CLKB up, or CLKD down, so that the evaluation opens again and X1
-takes the late D while the stacks are still open. The runs took 606 runs and
-239 core-seconds at tt, and 675 runs and 252 core-seconds at ss.
+Every late strike that upsets closes the stacks while the nodes are still
+being written, and the cell keeps the old value, which is the late D. The
+write takes about 700 ps from the CLK rise on the extracted cell, so the
+stacks are still at work well after the CLKB fall. No strike reopens the
+evaluation: the late CLKB and CLKD strikes that wrote a late D into the
+previous schematic (finding D2) hold at 200 fC. The runs took 950 runs and
+465 core-seconds at tt, and 889 runs and 432 core-seconds at ss.
 
-5. Layout
+
+
+6. Layout
 =========
 
-The stick diagram is not drawn. Each node joins its NMOS and PMOS drains in
-its contact column, so a node column blocks every Metal1 track from rail to
-rail. Only Metal2 and a GatPoly strap cross it. Metal2 lines must keep M2.b
-(0.21 um), so no more than five run over a column, on every other track, and
-a strap can pass under the node column only where no gate stands beside it
-on its track. A node column therefore passes at most six nets.
+The cell is 115 sites wide (55.20 um, 208.66 um2), against the width goal of
+42 sites (76.21 um2). Its columns hold, from the left, the second clock
+buffer (columns 0 to 22), the first buffer and the X1 stage (23 to 55), Q and
+the region A enables (56 to 67), the N0 and N1 stacks (68 to 83), the N3 and
+N2 stacks (89 to 105) and the region B enables (106 to 114). Every node joins
+its NMOS and PMOS drains in its own column, which only Metal2 crosses, and
+the enables CLKC and PB run on Metal2 rows 5 and 6 over the whole region.
+The Metal2 rows of the template (doc/spec.rst, 0.41 um pitch) fit eight
+lines between the rails where the Metal1 tracks fit five.
 
-With the enables of section 2 as first drawn up (CLKD, CLKC, P and PB to all
-eight stacks, X1 and X1B to two nodes each), a search over every order of the
-four node columns, every side of each node's stacks and every place of the
-front end and the second buffer found no floorplan with fewer than eight
-nets over one of the two inner node columns. The stack regions of section 2,
-with the NMOS enables and X1L made inside them, bring the count to six or
-fewer. The floorplan chosen on that count places the node columns in the
-order N0, N1, N3, N2, ten or more columns apart, and is estimated at about
-87 sites (front end 24, second buffer about 14, DICE and stacks about 49).
-Its routing was still being searched when this page was written. The width
-goal of 42 sites (76.21 um2) cannot be met by a one-row stick diagram of
-this circuit.
+The stick diagram is written by ``python3 -m scstick.route
+cells/dice_ddff_1.place.stk cells/dice_ddff_1.stk`` (also a rule of the
+Makefile). The placement file holds the rows, gate contacts, poly straps, the
+node and output columns, the CLKC and PB rows and a few Metal1 pieces grown
+to the kit's least Metal1 area (M1.d). scstick/route.py wires every other net
+on Metal1 tracks, Metal1 along columns and Metal2 rows, by negotiated
+routing. It keeps Metal2 off rows 2 to 4 over the pins, so that each pin
+keeps two routing grid points for a Via1, and keeps the Via1 of two nets
+off adjacent rows of one column, which the extraction of signoff's lvs
+joined although the kit's DRC passes them. tests/test_route.py checks that
+the placement routes to the committed stick diagram.
 
-A contact column takes the width of the wider gate beside it, so a rail
-contact between two 0.15 um gates (the DICE transistors, or the long devices
-of CLKL) would hold a 0.16 um contact in a 0.15 um diffusion, against the
-kit's rule Cnt.c. The stick writer stops on such a column (a contact needs a
-gate of at least 0.30 um beside it), which is why MNL0 and MPL0 are 0.30 um
-wide and why each DICE transistor must share its rail contact with a wider
-gate.
+The MPD2 and MPD0 devices stand apart from their nodes, MPD2 beside N1 and
+MPD0 beside N3, with drains of their own that are wired to N2 and N0. So N1
+and N3 stay inside their own regions, and only N0, N2, CLKC, PB and X1B cross
+the middle of the cell. The pair spacings that rules/hardening.drc measures
+on the layout are listed in the table below (``dice_ddff_1_hardening`` in the
+signoff run). The deck finds no marker.
 
-6. Open design decision
-=======================
+.. list-table:: Pair spacings of dice_ddff_1 (rule H.1, at least 2.0 um)
+   :header-rows: 1
+   :widths: 50 50
 
-The review of the write pulse (doc/design_review.rst, section 4) found that
-the write window outlasts the evaluation window. While the stacks are still
-open after the CLKB fall, X1 is held by INV2 alone (finding D1), and a strike
-on CLKB, CLKD, CLKI or CLKC can reopen the evaluation or precharge X1 and
-write a D that changed after the hold time (finding D2). The write needs
-about 120 ps (tt) to 160 ps (ss) after the window opens, while the evaluation
-window leaves 80 ps (tt) and 130 ps (ss) after the CLKDA rise. Two ways out
-are open.
+   * - Pair
+     - Spacing
+   * - N0 with N2 (the MPD0 and MPD2 drains)
+     - 2.58 um
+   * - N1 with N3
+     - 5.89 um
+   * - N0/n with N3/p
+     - 9.97 um
+   * - N1/n with N0/p
+     - 3.59 um
+   * - N2/n with N1/p
+     - 9.97 um
+   * - N3/n with N2/p
+     - 3.59 um
 
-1. Lengthen the CLKB chain by two inverters and end the pulse before the
-   CLKB fall, so that every write lies inside the evaluation window. The
-   hold grows by about two inverter delays, past its limit at both corners.
-   A trial of this way on variants of the schematic (with the pulse enable
-   next to the node and a fast CLKL rise), made by a scratch script that was
-   not kept, with benches/dice_ddff_1_write.sp, did not
-   write at tt and ff when the windows were 196 ps (NMOS stacks) and 160 ps
-   (PMOS stacks) long. The windows that wrote at all four corners ended
-   155 to 210 ps after the CLKB fall at tt even with four more inverters in
-   the CLKB chain, so this way costs far more hold than two inverters.
-2. Keep the window and gate the front end from the second buffer as well: a
-   transistor in series with the evaluation stack, driven by a copy of CLKB
-   made in the second buffer, and one in series with the precharge, so that
-   no net of one buffer can reopen or reset X1. This adds about eight
-   transistors and a fourth transistor to the evaluation stack, and leaves
-   X1 as soft as INV2 makes it for the rest of the write window. A trial on
-   a variant of the schematic, made by the same kind of scratch script
-   (CLKBB from CLKE through three inverters of 0.30 um by 0.20 um, 0.84 um
-   in the evaluation stack, the precharge transistor gated by CLKE), gave a
-   hold of 123 ps (tt) and 206 ps (ss), D to Q of 1.01 and 0.94 of the
-   reference's, a window margin of 22 % and 27 % and a charge-sharing margin
-   of 298 mV and 265 mV. In the late case at tt CLKB and CLKD no longer
-   upset the cell, but CLKC (23.6 fC and 27.8 fC) and CLKI (60.5 fC) did,
-   which was not looked into further.
+The planted fault tests/faults/dice_pair_close.patch moves the MPD2 island
+four columns towards the MPD0 island. The deck then measures 0.66 um for
+N0 with N2, and the pair spacing row fails, as the faults check of the
+signoff run confirms.
 
-Findings D3, D5 and D6 have fixes that fit either way: the pulse enable next
-to the node and the data transistor at the rail, so that the inner stack
-diffusions are cut off from the node outside the pulse and the nodes do not
-kick X1, and a slow fall only for CLKL. The cell is drawn once the choice has
-been reviewed.
 
-7. Rules from the second review
+7. Open findings
+================
+
+The findings of the three reviews of this cell that are still open are listed
+in doc/design_review.rst (sections 4 to 6) and in signoff/pending. The ones
+that the next revision must answer are listed below.
+
+- The wiring of the drawn cell makes it three times slower than its
+  schematic. CLKC, PB, X1B and X1L need drivers sized for 30 to 45 um of
+  wire, and CLKC, which also starts the CLKB chain, should drive the stacks
+  from a copy of its own, so that the evaluation window does not follow the
+  stack load.
+- A strike on CLKL or PB can end the write pulse early, and one on CLKC,
+  CLKDA, CLKDB or CLKI can close the stacks during the write (G1, G2 and the
+  late row of section 5). The cell then keeps its old value. A faster write, ending
+  well before the CLKB fall, shortens the time in which this can happen.
+- Strikes on CLKBB, CLKB and CLKI during the evaluation stop the discharge
+  of X1 (G4), and the bench does not strike the evaluation clocks inside the
+  evaluation window.
+- The inner stack nets make 64 more sensitive pairs, which the hardening deck
+  cannot name (D3).
+
+8. Rules from the second review
 ===============================
 
 The rules below come from the cases of the second review of the plan
@@ -393,7 +485,8 @@ cell and bench have run on the extracted netlist.
    the first buffer and PB, PLA or PLB from the second (section 2), but each
    enable net serves two or four stacks, so it meets the rule only in the
    reading of its second sentence, that no single net can open a stack on
-   its own. A strike on CLKB or CLKD can still write a late D (section 6).
+   its own. The same holds for the evaluation of X1, which needs CLKB and
+   CLKBB.
 2. In dice_ddffr_1, each reset pull-down has its own inverter (case S2), so
    that one strike on an inverter output cannot pull down both nodes of a
    sensitive pair.

@@ -15,8 +15,8 @@ ddff_1 and ddff_slp_1, and of the storage nodes of the kit's
 sg13g2_dfrbpq_1, as the bench benches/seu/run_seu.py measures it on the
 extracted netlists. The least charge of ddff_1 over that of the reference is
 the figure ddff_1_seu.qcrit_ratio of the specification row
-ddff_1_qcrit_ratio, which asks for at least 1.0. Section 7 gives the first
-figures of dice_ddff_1, from its schematic.
+ddff_1_qcrit_ratio, which asks for at least 1.0. Section 7 gives the figures
+of dice_ddff_1 from the signoff run.
 
 All figures on this page come from runs of the bench outside ``signoff
 run``, on build/extracted/CELL.spice of the work tree at commit bddee9d with
@@ -692,14 +692,13 @@ not lower the least charge of either cell. CLKC, CLKD, CLKB, VSSV2, VDDV2 and
 SLEEP held at 200 fC in every case run. The study ran no window strikes and no
 CLK-high strikes with D at the opposite value.
 
-7. dice_ddff_1 from its schematic
-=================================
+7. dice_ddff_1
+==============
 
-dice_ddff_1 has no extracted netlist yet. The figures of this section come
-from ``python3 benches/seu/run_seu.py --cell dice_ddff_1 --schematic
---corner tt`` (and ss), which strike the schematic of cells/dice_ddff_1.toml
-with no wiring. Its write stacks are enabled by CLKC and PB and by CLKDA and
-PLA (region A) or CLKDB and PLB (region B), made from them
+dice_ddff_1 is struck on its extracted netlist by the bench dice_ddff_1_seu
+inside ``signoff run``, and ``scstick seu dice_ddff_1`` writes the report
+doc/seu/dice_ddff_1.txt. Its write stacks are enabled by CLKC and PB and by
+CLKDA and PLA (region A) or CLKDB and PLB (region B), made from them
 (doc/cells/dice_ddff_1.rst, section 2). The [seu] table of the cell reads as
 below.
 
@@ -709,128 +708,25 @@ below.
    window_nets   = ["CLKDA", "PLA"]
    window_shares = [0, 0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.4, 0.5, 0.75]
    high_ns       = 2.5
+   low_ns        = 4
    late          = ["CLKN", "CLKI", "CLKC", "CLKD", "CLKB", "CLKDA", "CLKDB"]
    late_after    = "CLKB"
 
 At ss PLA falls about 0.7 ns after the CLK rise, after the strike of a
-1.5 ns CLK-high phase, so CLK is high for 2.5 ns. None of the 60 CLK-high
-and CLK-low cases (N0 to N3, X1, X1B, X1L, CLKI, CLKC, CLKDA, CLKDB, PB, PLA,
-PLB and Q, each stored value) upset at 200 fC at either corner. The window
-charges are listed in the table below, in fC, with the time after the CLKDA
-rise at which each was least.
-
-.. list-table:: Window charges of dice_ddff_1 on the schematic (fC)
-   :header-rows: 1
-   :widths: 16 16 17 17 17 17
-
-   * - Node
-     - Stored
-     - tt
-     - ps after CLKDA
-     - ss
-     - ps after CLKDA
-   * - X1
-     - zero
-     - 10.5
-     - 72.5
-     - 7.98
-     - 124.1
-   * - X1
-     - one
-     - 4.82
-     - 0.0
-     - 3.58
-     - 0.0
-   * - X1B
-     - zero
-     - 16.8
-     - 0.0
-     - 14.9
-     - 0.0
-   * - X1B
-     - one
-     - 12.1
-     - 74.3
-     - 8.34
-     - 127.3
-
-The least of the cell is X1 at the opening of the window with a one stored,
-4.82 fC at tt and 3.58 fC at ss, against 9.05 fC and 7.14 fC for the
-reference, ratios of 0.53 and 0.50. Two of the least charges fell at the
-first strike time, so a strike before the CLKDA rise may need less. The
-runs took 606 runs and 239 core-seconds at tt and 675 runs and 252
-core-seconds at ss, on three workers.
-
-The ten strike times follow from an earlier study on the schematic before
-the stack enables were split into two regions, with CLK high for 1.5 ns,
-that bisected each of 14 times from 0 to 1 alone (514 runs, tt). The least
-charges there fell at 0.15 of the window (X1, zero), 0.05 (X1, one), 0 (X1B,
-zero) and 0.25 (X1B, one), and the three default times gave up to 2.3 times
-the least charge.
-
-The late case strikes the nets of the first clock buffer while the write
-window is still open after the CLKB fall, with D changed to the other value
-at that fall (section 2.2). The late window and the least charges are listed
-in the table below. Times are in ps after the CLK rise (50 % points). The
-hold times are those of ``python3 benches/timing/run_timing.py --cell
-dice_ddff_1 --schematic`` on the same schematic.
-
-.. list-table:: Late case of dice_ddff_1 on the schematic
-   :header-rows: 1
-   :widths: 52 24 24
-
-   * - Figure
-     - tt
-     - ss
-   * - CLKB fall (zero captured, one captured)
-     - 209, 222
-     - 338, 354
-   * - D change (50 % point)
-     - 224, 237
-     - 354, 369
-   * - PLA fall
-     - 425, 426
-     - 713, 714
-   * - Hold time of the timing bench (D rise, D fall)
-     - 150, 115
-     - 244, 176
-   * - CLKB, stored one, fC
-     - 15.2
-     - 8.40
-   * - CLKD, stored one, fC
-     - > 200
-     - 9.05
-   * - Every other late case, fC
-     - > 200
-     - > 200
-   * - storage_upsets_200fc
-     - 1
-     - 2
-
-Both cases that upset have a one stored, so the edge captures a zero and X1
-stays precharged, and D rises late. A strike that pulls CLKB up, or CLKD
-down so that CLKB rises, turns MN1 on again, X1 discharges through the
-evaluation stack and the write stacks store the one. Each least charge fell at
-the first strike time, the 50 % point of D. With a zero stored X1 is already
-low after the edge, and no strike on a late net upset the cell at 200 fC.
-CLKI, CLKC and CLKN, whose strikes also reach CLKB through the chain, held at
-200 fC at both corners. With a one stored the late window is 201 ps long at
-tt and 359 ps at ss. No other case of the runs upset at 200 fC, so
-storage_upsets_200fc is 1 at tt and 2 at ss. Neither late figure is the
-least of the cell, which is X1 in the window with a one stored (4.82 fC at tt
-and 3.58 fC at ss).
-
-The late figures depend strongly on when D changes. This was seen in a
-separate sweep on the schematic as it was before MNX went from 0.20 um to
-0.30 um, made with the bench's StrikeBench and a
-bisection to 3 %, of CLKB strikes with a one stored at 0 ps to 60 ps after the
-CLKB fall. With the 50 % point of D at the CLKB fall, a strike at that fall
-upset at 11.6 fC at tt. With the 50 % point of D 20 ps or more after the fall,
-no strike tried upset at 200 fC at tt. At ss every D time tried (up to 30 ps
-after the fall) upset, at 7.2 fC to 10.4 fC. With the D time of the bench,
-strikes between the CLKB fall and the D change upset with less charge than a
-strike at the change (13.6 fC at the fall against 15.1 fC at tt, 7.98 fC
-against 8.47 fC at ss, in that sweep). The bench does not strike before the D change.
+1.5 ns CLK-high phase, so CLK is high for 2.5 ns. CLKC and X1L of the
+extracted cell are still moving 1 ns after the CLK fall at ss, where the
+strike of a 2 ns CLK-low phase falls, so CLK is low for 4 ns. None of the 64
+CLK-high and CLK-low cases (N0 to N3, X1, X1B, X1L, CLKI, CLKC, CLKDA, CLKDB,
+PB, PLA, PLB and Q, each stored value) upset at 200 fC at either corner. X1
+in the write window is least at 7.92 fC (tt) and 7.52 fC (ss), against 9.05
+and 7.14 fC of the reference. Late strikes on CLKI, CLKC, CLKDA and CLKDB
+upset from 12.9 fC, seven cases at tt and five at ss, and are counted in
+storage_upsets_200fc. They close the stacks while the slow write is still
+under way, so the cell keeps its old value, which is the late D. Late strikes
+on CLKB and CLKD, which reopened the evaluation in an earlier schematic, hold
+at 200 fC, because the evaluation now needs CLKBB of the second buffer as
+well. The datasheet (doc/cells/dice_ddff_1.rst, section 5) lists the figures
+beside those of the schematic.
 
 8. Cost
 =======
@@ -840,9 +736,9 @@ took 335 runs at tt and 329 at ss. In the runs of section 1 the bench
 reported 61.6 and 56.1 core-seconds, and in earlier runs with the same
 settings 64.6 and 62.9, against a budget of about 90 per corner. ddff_slp_1 with the
 reference took 371 and 368 runs and 58.2 and 56.2 core-seconds. dice_ddff_1
-with the reference took 606 runs and 239 core-seconds at tt and 675 runs and
-252 core-seconds at ss on its schematic (section 7), of which the two late
-jobs took 190 and 218 runs. A late case that holds at 200 fC costs one run per strike time. A run costs
+with the reference took 950 runs and 465 core-seconds at tt and 889 runs and
+432 core-seconds at ss on its extracted netlist in the signoff run (section
+7). A late case that holds at 200 fC costs one run per strike time. A run costs
 about 0.1 core-second for its operating point under .ic and about 0.1 for its
 transient. The bench limits its work by the number of charges a search may
 try, not by time. The study of section 6 took 19 to 29 core-seconds per cell,

@@ -49,6 +49,7 @@ tests/test_netlist.py holds it to the hdl21 output kept in tests/cases/hdl21.
 |---|---|---|
 | `scstick net CELL` | writes build/cdl/CELL.cdl from cells/CELL.toml | built |
 | `scstick stick cells/CELL.stk` | writes build/gds/CELL.gds and build/lef/CELL.lef | built |
+| `python3 -m scstick.route cells/CELL.place.stk cells/CELL.stk` | wires a placed stick diagram (dice_ddff_1; also a rule of the Makefile) | built |
 | `scstick check all` | runs `signoff run` on drc, lvs, abutment and spec, and prints the verdict | built |
 | `scstick char CELL --corner tt,ss` | writes build/lib/CORNER/CELL.lib and build/verilog/CELL.v from ngspice runs on build/extracted/CELL.spice | built |
 | `scstick char --merge --corner tt,ss` | writes build/lib/CORNER/scstick_CORNER.lib from the cells that signoff/scstick.toml lists | built |
@@ -59,7 +60,7 @@ tests/test_netlist.py holds it to the hdl21 output kept in tests/cases/hdl21.
 
 | Folder | Holds |
 |---|---|
-| cells/ | size tables (CELL.toml) and stick diagrams (CELL.stk) |
+| cells/ | size tables (CELL.toml), stick diagrams (CELL.stk) and placements (CELL.place.stk) |
 | block/ | the routed block: RTL, ORFS configuration, tracks, constraints, testbench |
 | cdl/, lef/, lib/, verilog/ | committed copies of the built views, compared by `[[rebuilt]]` |
 | doc/ | template (spec.rst), stick format (stick.rst), cell pages, review table |

@@ -10,10 +10,7 @@ import sys
 from scstick import layout, spec, table
 from scstick import stick as stick_reader
 
-M1_SPACE = 0.18
-M1_HALF  = 0.08
-PAD_HALF = 0.105        # Via1 Metal1 pad, half height
-PIN_EDGE = 0.455        # a Metal2 row this close to a pin grid point blocks its Via1
+PAD_HALF = layout.VIA / 2 + layout.VIA_M1_SIDE    # Via1 Metal1 pad, half height
 ROWS     = 7            # Metal2 rows that take a Via1 (doc/spec.rst)
 ROUNDS   = 60
 EPS      = 1e-6
@@ -35,6 +32,8 @@ class Grid:
 
     def __init__(self, diagram, drawing):
         t = spec.template(diagram.root)
+        self.space   = t["m1_space"]
+        self.half    = t["m1_width"] / 2
         self.columns = diagram.sites
         self.xs      = [layout.column_x(t, c) for c in range(self.columns)]
         self.tracks  = [layout.track_y(t, k) for k in range(int(t["track_count"]))]
@@ -156,10 +155,10 @@ def _shapes(grid, edge):
     if kind == "h":
         _, c, k = edge
         y = grid.tracks[k]
-        return [(c, y - M1_HALF, y + M1_HALF), (c + 1, y - M1_HALF, y + M1_HALF)], []
+        return [(c, y - grid.half, y + grid.half), (c + 1, y - grid.half, y + grid.half)], []
     if kind == "v":
         _, c, low, high = edge
-        return [(c, low - M1_HALF, high + M1_HALF)], []
+        return [(c, low - grid.half, high + grid.half)], []
     if kind == "via":
         _, c, k = edge
         y = grid.rows[k]
@@ -168,9 +167,9 @@ def _shapes(grid, edge):
     return [], [(c, k), (c + 1, k)]
 
 
-def _near(spans, net, low, high):
+def _near(spans, net, low, high, space):
     return [span for span in spans
-            if span[2] != net and span[0] < high + M1_SPACE - EPS and low < span[1] + M1_SPACE - EPS]
+            if span[2] != net and span[0] < high + space - EPS and low < span[1] + space - EPS]
 
 
 def _cost(grid, net, edge, present):
@@ -184,9 +183,9 @@ def _cost(grid, net, edge, present):
 
     clashes = 0
     for c, low, high in metal1:
-        if _near(grid.fixed[c], net, low, high):
+        if _near(grid.fixed[c], net, low, high, grid.space):
             return None
-        clashes += len(_near(grid.wires[c], net, low, high))
+        clashes += len(_near(grid.wires[c], net, low, high, grid.space))
         cost += grid.history.get(("m1", c, round(low, 1)), 0.0)
     for c, k in metal2:
         if (c, k) in grid.closed and net not in grid.closed[(c, k)]:
@@ -287,7 +286,7 @@ def clashes(grid):
     found = set()
     for c in range(grid.columns):
         for a, b in itertools.combinations(grid.wires[c], 2):
-            if a[2] != b[2] and a[0] < b[1] + M1_SPACE - EPS and b[0] < a[1] + M1_SPACE - EPS:
+            if a[2] != b[2] and a[0] < b[1] + grid.space - EPS and b[0] < a[1] + grid.space - EPS:
                 found.add(("m1", c, round(min(a[0], b[0]), 1), *sorted((a[2], b[2]))))
     for (c, k), nets in grid.vias.items():
         for a in nets:

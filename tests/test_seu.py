@@ -1016,23 +1016,13 @@ def test_x2_critical_charge_against_a_hand_estimate(cell, tt):
     assert 1 / 1.25 < estimate / critical < 1.25
 
 
-@pytest.mark.parametrize("low, strike", [(None, 1e-9), (10, 5e-9)])
-def test_clk_low_of_a_table(low, strike, tmp_path):
+@pytest.mark.parametrize("phase, length, strike", [("high", None, 0.75e-9), ("high", 10, 5e-9),
+                                                   ("low", None, 1e-9), ("low", 10, 5e-9)])
+def test_clk_phase_of_a_table(phase, length, strike, tmp_path):
     (tmp_path / "cells").mkdir()
-    text = "" if low is None else f"low_ns = {low}\n"
+    text = "" if length is None else f"{phase}_ns = {length}\n"
     (tmp_path / "cells" / "cell.toml").write_text(f'cell = "cell"\nports = ["Q"]\n{WINDOWED}{text}')
     nodes = seu.load_nodes("cell", tmp_path)
-    start, events, at, sample = bench.times("low", nodes.high, nodes.low)
-    assert start == 1 and at - events[0][0] == pytest.approx(strike)
-    assert events[1][0] - events[0][0] == pytest.approx(2 * strike)
-
-
-@pytest.mark.parametrize("high, strike", [(None, 0.75e-9), (10, 5e-9)])
-def test_clk_high_of_a_table(high, strike, tmp_path):
-    (tmp_path / "cells").mkdir()
-    text = "" if high is None else f"high_ns = {high}\n"
-    (tmp_path / "cells" / "cell.toml").write_text(f'cell = "cell"\nports = ["Q"]\n{WINDOWED}{text}')
-    nodes = seu.load_nodes("cell", tmp_path)
-    start, events, at, sample = bench.times("high", nodes.high)
-    assert start == 0 and at - events[0][0] == pytest.approx(strike)
+    start, events, at, sample = bench.times(phase, nodes.high, nodes.low)
+    assert start == (phase == "low") and at - events[0][0] == pytest.approx(strike)
     assert events[1][0] - events[0][0] == pytest.approx(2 * strike)

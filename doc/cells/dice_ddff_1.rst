@@ -187,10 +187,13 @@ The figures of dice_ddff_1 come from its Liberty, lib/tt/scstick_tt.lib and
 lib/ss/scstick_ss.lib, written by ``make lib`` (``scstick char dice_ddff_1
 --corner tt,ss,ff`` on build/extracted/dice_ddff_1.spice) and compared with
 fresh ngspice runs by the arcs check of ``signoff run signoff/scstick.toml``,
-which passed. Each delay run of this cell first captures the stored value one
-cycle earlier (``prior_edge`` in the ``[char]`` table), because the inner
-nets of the write stacks keep what the last write left, and a run from rest
-gave a Q rise 12 % faster than a run after an earlier cycle. The figures of
+which passed in the full run on commit 1584254. Each delay run of this cell
+first captures the stored value one cycle earlier (``prior_edge`` in the
+``[char]`` table), because the inner nets of the write stacks keep what the
+last write left. Without it, the arcs check of the run before found the Q
+rise slew 12 % short of its own runs at a CLK slew of 329 ps, and two scratch
+runs on the extracted netlist gave 143 ps from rest against 169 ps after an
+earlier capture. The figures of
 sg13g2_dfrbpq_1 are the entries of the kit's Liberty at the same grid point,
 as in doc/cells/ddff_1.rst. Every entry is taken at a CLK and D slew of
 18.6 ps and 23.4 fF on Q. The figures are listed in the table below.
@@ -266,10 +269,12 @@ The figures of the specification are measured by the benches
 dice_ddff_1_timing, dice_ddff_1_seu and dice_ddff_1_hardening inside
 ``signoff run signoff/scstick.toml`` on the extracted netlist, with
 sg13g2_dfrbpq_1 read in place from the kit's SPICE netlist. The values were
-read from build/signoff/scstick/spec/values.csv and the bench logs of a run
-with ``--only spec`` after the full run of ``make signoff`` on this commit
-(2026-12-21), whose verdict was SIGNOFF OPEN with every failing item listed
-in signoff/pending. The schematic figures of the same benches (``--schematic``,
+read from build/signoff/scstick/spec/values.csv and the bench logs of
+``signoff run signoff/scstick.toml --only spec`` on the work tree of commit
+2a33040 (2026-12-21). The full run of ``make signoff`` on its parent 1584254
+gave the same timing and hardening figures and the verdict SIGNOFF OPEN, with
+every failing item listed in signoff/pending. Its SEU bench stopped at ss,
+before CLK low was made 4 ns long. The schematic figures of the same benches (``--schematic``,
 no wiring) are given beside them. They are listed in the table below.
 
 .. list-table:: Specification rows of dice_ddff_1

@@ -59,6 +59,8 @@ build/gds/%.gds build/lef/%.lef: cells/%.stk cells/%.toml doc/spec.rst scstick/s
 	$(SCSTICK) stick cells/$*.stk
 
 # A cell with a placement file has its stick diagram wired by scstick/route.py.
+# The wired file is committed, so make must not delete it as intermediate.
+.PRECIOUS: cells/%.stk
 cells/%.stk: cells/%.place.stk cells/%.toml doc/spec.rst scstick/route.py scstick/stick.py scstick/layout.py | setup
 	$(PYTHON) -m scstick.route $< $@
 

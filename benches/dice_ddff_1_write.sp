@@ -2,7 +2,8 @@ dice_ddff_1 writes: Q after seven edges, write window and one over one
 * Run on the schematic: place the corner lines of scstick/spice.py header()
 * and .param tr (CLK slew, 0 to 100 %) after this title line, and write the
 * subcircuit of netlist.simulation_text to dice_ddff_1_schematic.spice beside
-* the deck. D is 0 1 0 0 1 1 0 at the edges at 1 ns to 25 ns.
+* the deck. D is 0 1 0 0 1 1 0 at the edges at 1 ns to 25 ns. With
+* tr = 31 ps ngspice 45 stops at 6.5 ns (timestep too small); 20 ps runs.
 .include dice_ddff_1_schematic.spice
 .param tper=4n t0=1n
 

@@ -509,7 +509,7 @@ was done about them are listed in the table below.
    * - G6
      - The width misses the 42-site goal.
      - high
-     - Held. The drawn cell has 115 sites, listed in signoff/pending.
+     - Held. The drawn cell has 119 sites, listed in signoff/pending.
    * - G7
      - The PMOS stacks open at the PB fall (136 ps at tt), 12 ps before the
        CLKDA rise from which the X1 window strikes start, and a strike on X1

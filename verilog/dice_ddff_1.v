@@ -16,11 +16,11 @@ module dice_ddff_1 (Q, CLK, D);
 	buf (Q, IQ);
 
 	specify
-		(posedge CLK => (Q : D)) = (0.6940, 0.6459);
-		$setuphold (posedge CLK, posedge D, -0.0736, 0.2482, notifier);
-		$setuphold (posedge CLK, negedge D, -0.1184, 0.2063, notifier);
-		$width (posedge CLK, 0.3315, 0, notifier);
-		$width (negedge CLK, 0.8921, 0, notifier);
+		(posedge CLK => (Q : D)) = (0.6002, 0.5283);
+		$setuphold (posedge CLK, posedge D, -0.1063, 0.2050, notifier);
+		$setuphold (posedge CLK, negedge D, -0.1321, 0.1871, notifier);
+		$width (posedge CLK, 0.1977, 0, notifier);
+		$width (negedge CLK, 0.6079, 0, notifier);
 	endspecify
 
 endmodule

@@ -7,7 +7,7 @@ dice_ddff_1 and dice_ddffr_1
 
 dice_ddff_1 is a rising-edge flip-flop (Q takes the value of D at the rising
 edge of CLK) that keeps its stored value through a single event on any one
-storage node. Its schematic is the size table cells/dice_ddff_1.toml (82
+storage node. Its schematic is the size table cells/dice_ddff_1.toml (84
 transistors) and its layout the stick diagram cells/dice_ddff_1.stk, wired by
 scstick/route.py from the placement cells/dice_ddff_1.place.stk. The ports
 are listed in the table below.
@@ -47,7 +47,7 @@ A second clock buffer is fed from CLK by its own inverter MNM and MPM, and
 MNE and MPE drive CLKE, which has the timing of CLKI. From CLKE it makes the
 nets listed below.
 
-- CLKL = not CLKE, which falls slowly through three NMOS of 0.30/0.50 um in
+- CLKL = not CLKE, which falls slowly through five NMOS of 0.30/0.50 um in
   series and rises through one PMOS of 0.30/0.13 um.
 - PB = CLKE NAND CLKL, the write pulse, low from the CLKE rise until the
   CLKL fall has passed the NAND. There is no pulse at the CLK fall.
@@ -90,31 +90,37 @@ reach the stacks on gates only. The stacks conduct from the CLKDA rise to the
 PLA fall in region A. Outside the pulse the transistor next to the node is
 off, so the node's swing does not reach the data gate.
 
-The deck benches/dice_ddff_1_write.sp (its first lines say how it is run)
-writes 0, 1, 0, 0, 1, 1, 0 through seven edges. The schematic wrote them
-correctly at tt, ss and ff (1.32 V, -40 C), and at ss with a CLK ramp of
-1.58 ns. The window it measured on the schematic is given in the table below.
+The five CLKL pull-down devices set the pulse long enough for the extracted
+cell to finish its write at -40 C and at 1.08 V, where the stacks are
+slowest. The write window (CLKDA rise to PLA fall) of the extracted cell is
+723 ps at tt and 1277 ps at ss in the SEU bench (18.6 ps CLK ramp, report
+doc/seu/dice_ddff_1.txt). A CLK fall ends the pulse through CLKE, so a short CLK high
+cuts it once the nodes have been written.
 
-.. list-table:: Write window of region A in the schematic, CLK ramp 18.6 ps (0 to 100 %)
+The bench benches/write/run_write.py captures 1, 1, 0, 0, 1, 0, 1 on the
+extracted cell, so that each value is written over each value. CLK and D
+come from sg13g2_buf_1 behind 200 ohm, or from straight 1.263 ns ramps, and
+Q drives sg13g2_inv_1 and 1 fF. A capture is right when Q is within 10 % of
+its rail just before the next CLK ramp. The points are listed in the table
+below. The signoff rows dice_ddff_1_write and dice_ddff_1_write_mismatch
+allow no wrong capture.
+
+.. list-table:: Points of the write bench
    :header-rows: 1
-   :widths: 40 20 20 20
+   :widths: 30 70
 
-   * - Event, after the CLK rise
-     - tt
-     - ss
-     - ff
-   * - CLKDA rise (window opens)
-     - 146 ps
-     - 232 ps
-     - 98 ps
-   * - CLKB fall (evaluation ends)
-     - 204 ps
-     - 326 ps
-     - 136 ps
-   * - PLA fall (window closes)
-     - 415 ps
-     - 698 ps
-     - 269 ps
+   * - Signoff corner
+     - Points, each with both drives
+   * - tt
+     - tt and ff models at 1.08 and 1.32 V by -40 and 125 C; tt at 1.2 V,
+       25 C; 40 mismatch samples (mos_tt_mismatch, seeds 1 to 40) at tt,
+       1.2 V, 25 C
+   * - ss
+     - ss models at 1.08 and 1.32 V by -40 and 125 C
+
+On the schematic, the deck benches/dice_ddff_1_write.sp (its first lines say
+how it is run) writes 0, 1, 0, 0, 1, 1, 0 right at tt, ss and ff (1.32 V,
+-40 C) with tr = 20 ps.
 
 3. Sensitive pairs
 ==================
@@ -187,13 +193,11 @@ The figures of dice_ddff_1 come from its Liberty, lib/tt/scstick_tt.lib and
 lib/ss/scstick_ss.lib, written by ``make lib`` (``scstick char dice_ddff_1
 --corner tt,ss,ff`` on build/extracted/dice_ddff_1.spice) and compared with
 fresh ngspice runs by the arcs check of ``signoff run signoff/scstick.toml``,
-which passed in the full run on commit 1584254. Each delay run of this cell
+which passed (114 of 114 items) in the full run of ``make signoff`` on the
+work tree of the commit that gave CLKL five pull-down devices. Each delay run of this cell
 first captures the stored value one cycle earlier (``prior_edge`` in the
 ``[char]`` table), because the inner nets of the write stacks keep what the
-last write left. Without it, the arcs check of the run before found the Q
-rise slew 12 % short of its own runs at a CLK slew of 329 ps, and two scratch
-runs on the extracted netlist gave 143 ps from rest against 169 ps after an
-earlier capture. The figures of
+last write left. The figures of
 sg13g2_dfrbpq_1 are the entries of the kit's Liberty at the same grid point,
 as in doc/cells/ddff_1.rst. Every entry is taken at a CLK and D slew of
 18.6 ps and 23.4 fF on Q. The figures are listed in the table below.
@@ -208,34 +212,34 @@ as in doc/cells/ddff_1.rst. Every entry is taken at a CLK and D slew of
      - dice_ddff_1 ss
      - dfrbpq_1 ss
    * - Area
-     - 208.66 um2
+     - 215.91 um2
      - 48.99 um2
-     - 208.66 um2
+     - 215.91 um2
      - 48.99 um2
    * - Clock-to-Q, Q rise / Q fall
-     - 694 / 646 ps
+     - 600 / 528 ps
      - 222 / 209 ps
-     - 1057 / 995 ps
+     - 969 / 852 ps
      - 344 / 331 ps
    * - Setup, D rise / D fall
-     - -74 / -118 ps
+     - -106 / -132 ps
      - 113 / 113 ps
-     - -144 / -187 ps
+     - -168 / -204 ps
      - 191 / 179 ps
    * - Hold, D rise / D fall
-     - 248 / 206 ps
+     - 205 / 187 ps
      - -59 / -34 ps
-     - 402 / 319 ps
+     - 329 / 304 ps
      - -98 / -49 ps
    * - Minimum CLK pulse, high / low
-     - 331 / 892 ps
+     - 198 / 608 ps
      - 93 / 131 ps
-     - 443 / 1231 ps
+     - 312 / 999 ps
      - 144 / 214 ps
    * - Leakage, mean of the states
-     - 1080 pW
+     - 1190 pW
      - 511 pW
-     - 4391 pW
+     - 4386 pW
      - 2384 pW
    * - Pin capacitance, CLK / D
      - 4.82 / 1.69 fF
@@ -243,39 +247,38 @@ as in doc/cells/ddff_1.rst. Every entry is taken at a CLK and D slew of
      - 4.62 / 1.63 fF
      - 2.59 / 1.35 fF
    * - Internal energy of a Q edge, rise / fall
-     - 180 / 155 fJ
+     - 186 / 162 fJ
      - 25.5 / 26.4 fJ
-     - 141 / 122 fJ
+     - 143 / 123 fJ
      - 20.3 / 21.0 fJ
    * - Internal energy of a CLK cycle, D = Q = 0
-     - 168 fJ
+     - 179 fJ
      - 21.5 fJ
-     - 129 fJ
+     - 130 fJ
      - 17.4 fJ
 
-The extracted cell is about three times slower from CLK to Q than the
-reference, and twice as slow as its own schematic (396 / 349 ps at tt). The
-enables CLKC and PB, X1B and X1L run over most of the 55 um of the cell and
-are driven by the 0.30 um devices of the schematic, so the write pulse and
-the data reach the far stacks late, and CLKC, X1B and X1L settle more than
-1 ns after the CLK fall at ss. The minimum CLK low is the time the cell needs
-to be ready for the next edge. Leakage of the eight states lies between 902
-and 1229 pW at tt and between 3349 and 5357 pW at ss.
+The extracted cell is about 2.7 times slower from CLK to Q than the
+reference at tt, and 1.5 times slower than its own schematic (399 / 357 ps
+at tt in the timing bench, section 5). The enables CLKC and PB, X1B and X1L
+run over most of the 57 um of the cell and are driven by the 0.30 um devices
+of the schematic, so the write pulse and the data reach the far stacks late,
+and CLKC, X1B and X1L settle more than 1 ns after the CLK fall at ss. The
+minimum CLK low is the time the cell needs to be ready for the next edge.
+Leakage of the eight states lies between 896 and 1454 pW at tt and between
+3402 and 5294 pW at ss.
 
 5. Specification figures
 ========================
 
 The figures of the specification are measured by the benches
-dice_ddff_1_timing, dice_ddff_1_seu and dice_ddff_1_hardening inside
-``signoff run signoff/scstick.toml`` on the extracted netlist, with
-sg13g2_dfrbpq_1 read in place from the kit's SPICE netlist. The values were
-read from build/signoff/scstick/spec/values.csv and the bench logs of
-``signoff run signoff/scstick.toml --only spec`` on the work tree of commit
-2a33040 (2026-12-21). The full run of ``make signoff`` on its parent 1584254
-gave the same timing and hardening figures and the verdict SIGNOFF OPEN, with
-every failing item listed in signoff/pending. Its SEU bench stopped at ss,
-before CLK low was made 4 ns long. The schematic figures of the same benches (``--schematic``,
-no wiring) are given beside them. They are listed in the table below.
+dice_ddff_1_timing, dice_ddff_1_write, dice_ddff_1_seu and
+dice_ddff_1_hardening inside ``signoff run signoff/scstick.toml`` on the
+extracted netlist, with sg13g2_dfrbpq_1 read in place from the kit's SPICE
+netlist. The values were read from the spec table of the full run of ``make
+signoff`` on the work tree of the commit that gave CLKL five pull-down
+devices (2026-12-21). The schematic figures come from runs of
+benches/timing/run_timing.py with ``--schematic`` (no wiring) on the same
+work tree. They are listed in the table below.
 
 .. list-table:: Specification rows of dice_ddff_1
    :header-rows: 1
@@ -288,22 +291,22 @@ no wiring) are given beside them. They are listed in the table below.
      - Schematic ss
      - Limit
    * - D to Q over sg13g2_dfrbpq_1's
-     - 1.897
-     - 1.724
-     - 0.991
-     - 0.954
+     - 1.510
+     - 1.513
+     - 0.984
+     - 0.958
      - at most 1.0
    * - Hold
-     - 248 ps
-     - 402 ps
-     - 160 ps
-     - 233 ps
+     - 205 ps
+     - 329 ps
+     - 145 ps
+     - 224 ps
      - 120 ps (tt), 250 ps (ss)
    * - Window margin at a 1.263 ns CLK slew
-     - 14.5 %
-     - 16.4 %
-     - 21.5 %
-     - 23.2 %
+     - 14.9 %
+     - 16.5 %
+     - 21.7 %
+     - 23.4 %
      - at least 20 %
    * - Stored one kept through a 1.263 ns CLK fall
      - yes
@@ -314,14 +317,26 @@ no wiring) are given beside them. They are listed in the table below.
    * - Charge-sharing margin of X1
      - 528 mV
      - 467 mV
-     - 524 mV
-     - 476 mV
+     - 522 mV
+     - 475 mV
      - at least 200 mV
+   * - Wrong captures of the write bench
+     - 0
+     - 0
+     - 
+     - 
+     - 0
+   * - Wrong captures over 40 mismatch samples
+     - 0
+     - 
+     - 
+     - 
+     - 0
    * - Strikes that upset at 200 fC (upset row)
-     - 7
-     - 5
-     - 1
-     - 1
+     - 2
+     - 2
+     - 
+     - 
      - 0
    * - Least pair spacing (rule H.1)
      - 2.58 um
@@ -337,17 +352,17 @@ no wiring) are given beside them. They are listed in the table below.
      - 0
 
 The window margin is measured to the first of the CLKB and CLKBB falls. D to
-Q, hold and the window margin fail on the extracted cell, and the upset row
-fails on both. The window is 257 ps at tt and X1 takes 220 ps to fall to
-10 % of VDD in it.
+Q, hold, the window margin and the upset row fail on the extracted cell. The
+window is 257 ps at tt and X1 takes 219 ps to fall to 10 % of VDD in it.
+The mismatch samples run at tt only, in the bench's run of the tt corner.
 
 The SEU bench (report doc/seu/dice_ddff_1.txt, written by ``scstick seu
 dice_ddff_1`` from the same run) struck the four nodes, X1, X1B, X1L, CLKI,
 CLKC, CLKDA, CLKDB, PB, PLA, PLB and Q in the middle of CLK high (CLK high for
-2.5 ns) and of CLK low (CLK low for 4 ns, because CLKC and X1L of the
-extracted cell are still moving 1 ns after the CLK fall at ss), with each
-stored value and D opposite to it. None of these 64 cases per corner upset
-at 200 fC. X1 and X1B were struck at ten times of the write window, and CLKN,
+4 ns, because PLA falls about 1.6 ns after the CLK rise at ss) and of CLK
+low (CLK low for 4 ns, because CLKC and X1L of the extracted cell are still
+moving 1 ns after the CLK fall at ss), with each stored value and D opposite
+to it. With these phases none of the 64 cases per corner upset at 200 fC. X1 and X1B were struck at ten times of the write window, and CLKN,
 CLKI, CLKC, CLKD, CLKB, CLKDA and CLKDB in the late case, after the CLKB fall
 with D changed at that fall. The least charges are listed in the table
 below.
@@ -359,52 +374,42 @@ below.
    * - Case
      - tt
      - ss
-   * - Middle of CLK high and CLK low, every struck net
+   * - Middle of CLK high (4 ns) and CLK low (4 ns), every struck net
      - > 200 fC
      - > 200 fC
    * - X1 in the write window, least
-     - 7.92 fC
-     - 7.52 fC
+     - 11.0 fC
+     - 9.33 fC
    * - X1B in the write window, least
-     - 8.53 fC
-     - 12.2 fC
+     - 34.2 fC
+     - 28.2 fC
    * - Late CLKC, least
-     - 17.5 fC
-     - 18.2 fC
-   * - Late CLKDA, least
-     - 16.3 fC
-     - 22.9 fC
-   * - Late CLKDB, least
-     - 12.9 fC
-     - 37.6 fC
-   * - Late CLKI, least
-     - 36.0 fC
-     - 37.9 fC
-   * - Late CLKN, CLKD, CLKB
+     - 45.0 fC
+     - 51.4 fC
+   * - Late CLKN, CLKI, CLKD, CLKB, CLKDA, CLKDB
      - > 200 fC
      - > 200 fC
    * - sg13g2_dfrbpq_1, least over its storage nodes
      - 9.05 fC
      - 7.14 fC
 
-Every late strike that upsets closes the stacks while the nodes are still
-being written, and the cell keeps the old value, which is the late D. The
-write takes about 700 ps from the CLK rise on the extracted cell, so the
-stacks are still at work well after the CLKB fall. No strike reopens the
-evaluation: the late CLKB and CLKD strikes that wrote a late D into the
-previous schematic (finding D2) hold at 200 fC. The runs took 950 runs and
-465 core-seconds at tt, and 889 runs and 432 core-seconds at ss.
-
-
+A late strike on CLKC that upsets closes the PMOS stacks while the nodes are
+still being written, and the cell keeps the old value, which is the late D.
+It upsets at 200 fC with either value, and these are the two cases of the
+upset row at each corner. No strike reopens the evaluation: the late CLKB
+and CLKD strikes that wrote a late D into an earlier schematic (finding D2)
+hold at 200 fC. X1 is least when struck at the CLKDA rise, where the window
+opens. The runs took 681 runs and 505 core-seconds at tt, and 744 runs and
+542 core-seconds at ss.
 
 6. Layout
 =========
 
-The cell is 115 sites wide (55.20 um, 208.66 um2), against the width goal of
+The cell is 119 sites wide (57.12 um, 215.91 um2), against the width goal of
 42 sites (76.21 um2). Its columns hold, from the left, the second clock
-buffer (columns 0 to 22), the first buffer and the X1 stage (23 to 55), Q and
-the region A enables (56 to 67), the N0 and N1 stacks (68 to 83), the N3 and
-N2 stacks (89 to 105) and the region B enables (106 to 114). Every node joins
+buffer (columns 0 to 26), the first buffer and the X1 stage (27 to 59), Q and
+the region A enables (60 to 71), the N0 and N1 stacks (72 to 87), the N3 and
+N2 stacks (93 to 109) and the region B enables (110 to 118). Every node joins
 its NMOS and PMOS drains in its own column, which only Metal2 crosses, and
 the enables CLKC and PB run on Metal2 rows 5 and 6 over the whole region.
 The Metal2 rows of the template (doc/spec.rst, 0.41 um pitch) fit eight
@@ -461,14 +466,13 @@ The findings of the three reviews of this cell that are still open are listed
 in doc/design_review.rst (sections 4 to 6) and in signoff/pending. The ones
 that the next revision must answer are listed below.
 
-- The wiring of the drawn cell makes it three times slower than its
+- The wiring of the drawn cell makes its clock-to-Q 1.5 times that of its
   schematic. CLKC, PB, X1B and X1L need drivers sized for 30 to 45 um of
   wire, and CLKC, which also starts the CLKB chain, should drive the stacks
   from a copy of its own, so that the evaluation window does not follow the
   stack load.
-- A strike on CLKL or PB can end the write pulse early, and one on CLKC,
-  CLKDA, CLKDB or CLKI can close the stacks during the write (G1, G2 and the
-  late row of section 5). The cell then keeps its old value. A faster write, ending
+- A strike on CLKL or PB can end the write pulse early, and one on CLKC can
+  close the stacks during the write (G1, G2 and the late row of section 5). The cell then keeps its old value. A faster write, ending
   well before the CLKB fall, shortens the time in which this can happen.
 - Strikes on CLKBB, CLKB and CLKI during the evaluation stop the discharge
   of X1 (G4), and the bench does not strike the evaluation clocks inside the

@@ -707,26 +707,26 @@ below.
    data          = "opposite"
    window_nets   = ["CLKDA", "PLA"]
    window_shares = [0, 0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.4, 0.5, 0.75]
-   high_ns       = 2.5
+   high_ns       = 4
    low_ns        = 4
    late          = ["CLKN", "CLKI", "CLKC", "CLKD", "CLKB", "CLKDA", "CLKDB"]
    late_after    = "CLKB"
 
-At ss PLA falls about 0.7 ns after the CLK rise, after the strike of a
-1.5 ns CLK-high phase, so CLK is high for 2.5 ns. CLKC and X1L of the
-extracted cell are still moving 1 ns after the CLK fall at ss, where the
-strike of a 2 ns CLK-low phase falls, so CLK is low for 4 ns. None of the 64
-CLK-high and CLK-low cases (N0 to N3, X1, X1B, X1L, CLKI, CLKC, CLKDA, CLKDB,
-PB, PLA, PLB and Q, each stored value) upset at 200 fC at either corner. X1
-in the write window is least at 7.92 fC (tt) and 7.52 fC (ss), against 9.05
-and 7.14 fC of the reference. Late strikes on CLKI, CLKC, CLKDA and CLKDB
-upset from 12.9 fC, seven cases at tt and five at ss, and are counted in
-storage_upsets_200fc. They close the stacks while the slow write is still
-under way, so the cell keeps its old value, which is the late D. Late strikes
-on CLKB and CLKD, which reopened the evaluation in an earlier schematic, hold
-at 200 fC, because the evaluation now needs CLKBB of the second buffer as
-well. The datasheet (doc/cells/dice_ddff_1.rst, section 5) lists the figures
-beside those of the schematic.
+At ss PLA of the extracted cell falls about 1.6 ns after the CLK rise, after
+the strike of a 1.5 ns or 2.5 ns CLK-high phase, so CLK is high for 4 ns.
+CLKC and X1L of the extracted cell are still moving 1 ns after the CLK fall
+at ss, where the strike of a 2 ns CLK-low phase falls, so CLK is low for
+4 ns. None of the 64 CLK-high and CLK-low cases (N0 to N3, X1, X1B, X1L,
+CLKI, CLKC, CLKDA, CLKDB, PB, PLA, PLB and Q, each stored value) upset at
+200 fC at either corner. X1 in the write window is least at 11.0 fC (tt)
+and 9.33 fC (ss), against 9.05 and 7.14 fC of the reference. Late strikes
+on CLKC upset from 45.0 fC, with either value at both corners, and are
+counted in storage_upsets_200fc. They close the PMOS stacks while the write
+is still under way, so the cell keeps its old value, which is the late D.
+Late strikes on CLKI, CLKDA and CLKDB hold at 200 fC, and so do those on
+CLKB and CLKD, which reopened the evaluation in an earlier schematic,
+because the evaluation now needs CLKBB of the second buffer as well. The
+datasheet (doc/cells/dice_ddff_1.rst, section 5) lists the figures.
 
 8. Cost
 =======
@@ -736,8 +736,8 @@ took 335 runs at tt and 329 at ss. In the runs of section 1 the bench
 reported 61.6 and 56.1 core-seconds, and in earlier runs with the same
 settings 64.6 and 62.9, against a budget of about 90 per corner. ddff_slp_1 with the
 reference took 371 and 368 runs and 58.2 and 56.2 core-seconds. dice_ddff_1
-with the reference took 950 runs and 465 core-seconds at tt and 889 runs and
-432 core-seconds at ss on its extracted netlist in the signoff run (section
+with the reference took 681 runs and 505 core-seconds at tt and 744 runs and
+542 core-seconds at ss on its extracted netlist in the signoff run (section
 7). A late case that holds at 200 fC costs one run per strike time. A run costs
 about 0.1 core-second for its operating point under .ic and about 0.1 for its
 transient. The bench limits its work by the number of charges a search may

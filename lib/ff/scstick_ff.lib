@@ -521,39 +521,39 @@ library (scstick_ff) {
     }
   }
   cell (dice_ddff_1) {
-    area : 208.656;
+    area : 215.914;
     cell_footprint : "ddff";
-    cell_leakage_power : 2598.78;
+    cell_leakage_power : 3049.77;
     leakage_power () {
-      value : 1721.51;
+      value : 1720.08;
       when : "!CLK&!D&!Q";
     }
     leakage_power () {
-      value : 1576.33;
+      value : 1574.91;
       when : "!CLK&!D&Q";
     }
     leakage_power () {
-      value : 1726.75;
+      value : 1725.33;
       when : "!CLK&D&!Q";
     }
     leakage_power () {
-      value : 1581.58;
+      value : 1580.15;
       when : "!CLK&D&Q";
     }
     leakage_power () {
-      value : 3397.19;
+      value : 4300.6;
       when : "CLK&!D&!Q";
     }
     leakage_power () {
-      value : 3694.66;
+      value : 4598.06;
       when : "CLK&!D&Q";
     }
     leakage_power () {
-      value : 3397.57;
+      value : 4300.97;
       when : "CLK&D&!Q";
     }
     leakage_power () {
-      value : 3694.66;
+      value : 4598.07;
       when : "CLK&D&Q";
     }
     ff (IQ,IQN) {
@@ -572,44 +572,44 @@ library (scstick_ff) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.398516, 0.539215, 0.631163, 0.714877, 0.855524", \
-            "0.419213, 0.567632, 0.658929, 0.7424, 0.882871", \
-            "0.441311, 0.60826, 0.696997, 0.779806, 0.9198", \
-            "0.446917, 0.624511, 0.711051, 0.793359, 0.932973", \
-            "0.424065, 0.604334, 0.6898, 0.77187, 0.91135" \
+            "0.340525, 0.395336, 0.478087, 0.56304, 0.700123", \
+            "0.357892, 0.412724, 0.495469, 0.580428, 0.717528", \
+            "0.370297, 0.425107, 0.507852, 0.592754, 0.729876", \
+            "0.366701, 0.421692, 0.504496, 0.589361, 0.726508", \
+            "0.338477, 0.393468, 0.476269, 0.561169, 0.69829" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.066985, 0.156877, 0.21495, 0.324643, 0.52876", \
-            "0.07624, 0.162589, 0.215365, 0.324753, 0.528812", \
-            "0.142293, 0.174909, 0.215804, 0.324837, 0.528844", \
-            "0.188152, 0.180412, 0.215562, 0.324843, 0.528837", \
-            "0.201735, 0.180749, 0.215309, 0.324713, 0.52879" \
+            "0.022945, 0.07933, 0.19486, 0.315294, 0.522484", \
+            "0.023092, 0.079328, 0.194832, 0.315303, 0.522483", \
+            "0.023059, 0.079241, 0.194768, 0.315285, 0.522477", \
+            "0.023527, 0.079569, 0.194819, 0.315227, 0.522447", \
+            "0.023491, 0.079561, 0.194864, 0.315271, 0.522459" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.360915, 0.42978, 0.498195, 0.55455, 0.642684", \
-            "0.378257, 0.447295, 0.515609, 0.571935, 0.660071", \
-            "0.391202, 0.460488, 0.528475, 0.58475, 0.672865", \
-            "0.389352, 0.458876, 0.526566, 0.582785, 0.670886", \
-            "0.365605, 0.435445, 0.50257, 0.558697, 0.64677" \
+            "0.301398, 0.345816, 0.39975, 0.451839, 0.537771", \
+            "0.318004, 0.36254, 0.416484, 0.46859, 0.554499", \
+            "0.329323, 0.373752, 0.427691, 0.479774, 0.565722", \
+            "0.325558, 0.370239, 0.424193, 0.476281, 0.562212", \
+            "0.298786, 0.343513, 0.397458, 0.449576, 0.535495" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.034869, 0.083825, 0.140808, 0.202805, 0.315136", \
-            "0.035007, 0.083722, 0.140542, 0.202726, 0.315099", \
-            "0.035342, 0.083707, 0.140252, 0.202511, 0.315032", \
-            "0.035737, 0.083716, 0.13995, 0.202315, 0.314981", \
-            "0.036259, 0.083341, 0.139108, 0.201976, 0.314837" \
+            "0.020651, 0.056014, 0.118526, 0.187578, 0.31642", \
+            "0.021472, 0.055918, 0.118551, 0.187575, 0.316404", \
+            "0.021082, 0.05599, 0.118482, 0.187597, 0.316455", \
+            "0.022027, 0.055879, 0.118502, 0.187509, 0.31648", \
+            "0.021989, 0.055849, 0.118409, 0.187567, 0.316508" \
           );
         }
       }
@@ -619,22 +619,22 @@ library (scstick_ff) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.234725, 0.229553, 0.228959, 0.22884, 0.228765", \
-            "0.23625, 0.230284, 0.229549, 0.229381, 0.229266", \
-            "0.241922, 0.234159, 0.233015, 0.232704, 0.232473", \
-            "0.247903, 0.239059, 0.2376, 0.237164, 0.236832", \
-            "0.255956, 0.246741, 0.245143, 0.244652, 0.244275" \
+            "0.231935, 0.231904, 0.23206, 0.23215, 0.232219", \
+            "0.231745, 0.231805, 0.23196, 0.232051, 0.232119", \
+            "0.233454, 0.233432, 0.233581, 0.233671, 0.233738", \
+            "0.236874, 0.236764, 0.236908, 0.236996, 0.237063", \
+            "0.243916, 0.243841, 0.243984, 0.244072, 0.244136" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.193608, 0.192679, 0.192674, 0.192717, 0.192771", \
-            "0.193443, 0.192515, 0.192508, 0.192543, 0.192595", \
-            "0.19512, 0.194167, 0.194153, 0.194193, 0.194244", \
-            "0.198497, 0.197515, 0.197491, 0.197527, 0.197575", \
-            "0.206006, 0.20495, 0.204913, 0.204944, 0.204988" \
+            "0.200855, 0.200945, 0.201105, 0.201186, 0.201253", \
+            "0.20072, 0.200731, 0.200894, 0.200976, 0.201044", \
+            "0.2024, 0.202289, 0.202446, 0.202527, 0.202593", \
+            "0.205721, 0.205588, 0.205737, 0.205814, 0.205878", \
+            "0.212994, 0.212922, 0.213069, 0.213144, 0.213206" \
           );
         }
       }
@@ -643,41 +643,41 @@ library (scstick_ff) {
       clock : true;
       direction : "input";
       max_transition : 1.263;
-      capacitance : 0.00500413;
-      rise_capacitance : 0.00506673;
-      fall_capacitance : 0.00494153;
+      capacitance : 0.00500397;
+      rise_capacitance : 0.0050666;
+      fall_capacitance : 0.00494134;
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (width_3) {
           index_1 ("0.0186, 0.51636, 1.263");
-          values ("0.229345, 0.131458, 0.001");
+          values ("0.134285, 0.064601, 0.001");
         }
         fall_constraint (width_3) {
           index_1 ("0.0186, 0.51636, 1.263");
-          values ("0.730349, 0.942637, 1.17932");
+          values ("0.397995, 0.511207, 0.693078");
         }
       }
       internal_power () {
         when : "!D&!Q";
         rise_power (energy_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
-          values ("0.138507, 0.138319, 0.140006, 0.143179, 0.150312");
+          values ("0.152729, 0.152626, 0.154427, 0.157701, 0.16503");
         }
         fall_power (energy_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
-          values ("0.0720506, 0.0720907, 0.0739989, 0.0772427, 0.0843269");
+          values ("0.0752905, 0.0753927, 0.077294, 0.0805026, 0.0875905");
         }
       }
       internal_power () {
         when : "D&Q";
         rise_power (energy_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
-          values ("0.176686, 0.176678, 0.178264, 0.181513, 0.188248");
+          values ("0.190672, 0.190712, 0.192407, 0.19584, 0.202718");
         }
         fall_power (energy_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
-          values ("0.102889, 0.102934, 0.104939, 0.108217, 0.115393");
+          values ("0.106057, 0.106161, 0.108141, 0.1114, 0.118536");
         }
       }
     }
@@ -687,7 +687,7 @@ library (scstick_ff) {
       max_transition : 1.263;
       capacitance : 0.00176408;
       rise_capacitance : 0.00183591;
-      fall_capacitance : 0.00169226;
+      fall_capacitance : 0.00169224;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -695,18 +695,18 @@ library (scstick_ff) {
           index_1 ("0.0186, 0.51636, 1.263");
           index_2 ("0.0186, 0.51636, 1.263");
           values ( \
-            "-0.0367977, -0.0636205, -0.0292489", \
-            "0.241944, 0.223191, 0.254161", \
-            "0.70054, 0.699454, 0.729295" \
+            "-0.0693417, -0.101159, -0.0687945", \
+            "0.112917, 0.0757518, 0.105355", \
+            "0.410931, 0.365233, 0.391086" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.0186, 0.51636, 1.263");
           index_2 ("0.0186, 0.51636, 1.263");
           values ( \
-            "-0.0808464, -0.111757, -0.0790877", \
-            "-0.130838, -0.16036, -0.121556", \
-            "-0.148901, -0.178554, -0.131387" \
+            "-0.0919592, -0.122751, -0.0901431", \
+            "-0.195048, -0.225623, -0.185474", \
+            "-0.318165, -0.3502, -0.297053" \
           );
         }
       }
@@ -717,18 +717,18 @@ library (scstick_ff) {
           index_1 ("0.0186, 0.51636, 1.263");
           index_2 ("0.0186, 0.51636, 1.263");
           values ( \
-            "0.161222, 0.190706, 0.161167", \
-            "0.112383, 0.141601, 0.115992", \
-            "0.0945751, 0.125306, 0.108562" \
+            "0.1295, 0.157812, 0.129591", \
+            "0.0294874, 0.0577412, 0.0349968", \
+            "-0.0933122, -0.0671534, -0.076093" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.0186, 0.51636, 1.263");
           index_2 ("0.0186, 0.51636, 1.263");
           values ( \
-            "0.145016, 0.177856, 0.147359", \
-            "0.402713, 0.444137, 0.413344", \
-            "0.862177, 0.919147, 0.887716" \
+            "0.123525, 0.152977, 0.122203", \
+            "0.308026, 0.333377, 0.300018", \
+            "0.605634, 0.622878, 0.586146" \
           );
         }
       }
@@ -736,11 +736,11 @@ library (scstick_ff) {
         when : "!CLK";
         rise_power (energy_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
-          values ("-0.000202872, -0.000199236, -0.00019962, -0.000199523, -0.000199505");
+          values ("-0.000202845, -0.000199256, -0.00019962, -0.000199523, -0.000199506");
         }
         fall_power (energy_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
-          values ("0.000256739, 0.00020435, 0.000201815, 0.000201407, 0.000201125");
+          values ("0.000257126, 0.00020444, 0.000201839, 0.000201419, 0.000201131");
         }
       }
     }

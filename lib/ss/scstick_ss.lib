@@ -521,39 +521,39 @@ library (scstick_ss) {
     }
   }
   cell (dice_ddff_1) {
-    area : 208.656;
+    area : 215.914;
     cell_footprint : "ddff";
-    cell_leakage_power : 4391.43;
+    cell_leakage_power : 4386.31;
     leakage_power () {
-      value : 5224.19;
+      value : 5161.54;
       when : "!CLK&!D&!Q";
     }
     leakage_power () {
-      value : 5044.83;
+      value : 4982.18;
       when : "!CLK&!D&Q";
     }
     leakage_power () {
-      value : 5356.84;
+      value : 5294.19;
       when : "!CLK&D&!Q";
     }
     leakage_power () {
-      value : 5177.48;
+      value : 5114.83;
       when : "!CLK&D&Q";
     }
     leakage_power () {
-      value : 3805.62;
+      value : 3858.04;
       when : "CLK&!D&!Q";
     }
     leakage_power () {
-      value : 3349.49;
+      value : 3401.9;
       when : "CLK&!D&Q";
     }
     leakage_power () {
-      value : 3823.53;
+      value : 3875.95;
       when : "CLK&D&!Q";
     }
     leakage_power () {
-      value : 3349.46;
+      value : 3401.87;
       when : "CLK&D&Q";
     }
     ff (IQ,IQN) {
@@ -572,44 +572,44 @@ library (scstick_ss) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.894907, 1.05698, 1.2565, 1.46648, 1.81645", \
-            "0.927492, 1.08956, 1.28911, 1.49908, 1.84906", \
-            "0.97932, 1.14204, 1.34209, 1.55207, 1.90201", \
-            "1.01499, 1.17861, 1.37932, 1.58929, 1.93919", \
-            "1.04694, 1.21176, 1.41345, 1.62341, 1.97325" \
+            "0.837571, 0.96943, 1.17312, 1.38435, 1.72476", \
+            "0.870226, 1.00211, 1.20578, 1.41702, 1.75745", \
+            "0.921822, 1.0537, 1.25737, 1.4686, 1.80899", \
+            "0.957144, 1.08903, 1.29273, 1.50396, 1.8443", \
+            "0.98816, 1.12012, 1.32379, 1.53503, 1.87533" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.074778, 0.207288, 0.471721, 0.771331, 1.27535", \
-            "0.074776, 0.207257, 0.471681, 0.771344, 1.27534", \
-            "0.074946, 0.208208, 0.472337, 0.771673, 1.27538", \
-            "0.075035, 0.209519, 0.473188, 0.772116, 1.27542", \
-            "0.07541, 0.21123, 0.47438, 0.77275, 1.27549" \
+            "0.054457, 0.189942, 0.472814, 0.762006, 1.26103", \
+            "0.05439, 0.189857, 0.472852, 0.762037, 1.26102", \
+            "0.054556, 0.189908, 0.472851, 0.76203, 1.26103", \
+            "0.054601, 0.189985, 0.472819, 0.761994, 1.26103", \
+            "0.05449, 0.18995, 0.47283, 0.762, 1.26103" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.84283, 0.995003, 1.17564, 1.32961, 1.55368", \
-            "0.874873, 1.02691, 1.20745, 1.36149, 1.58558", \
-            "0.925576, 1.07798, 1.25882, 1.41264, 1.63666", \
-            "0.960351, 1.11316, 1.29435, 1.4479, 1.67183", \
-            "0.99252, 1.14634, 1.32833, 1.48121, 1.70494" \
+            "0.741703, 0.851563, 0.985578, 1.11551, 1.3287", \
+            "0.773736, 0.883623, 1.01763, 1.14757, 1.36077", \
+            "0.823097, 0.933017, 1.06704, 1.19698, 1.41017", \
+            "0.856539, 0.966453, 1.10047, 1.23042, 1.44362", \
+            "0.88589, 0.99582, 1.12985, 1.25979, 1.473" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.074277, 0.190557, 0.366753, 0.522114, 0.780589", \
-            "0.074206, 0.190434, 0.366738, 0.522153, 0.780708", \
-            "0.074374, 0.190802, 0.366812, 0.522007, 0.780432", \
-            "0.074564, 0.191429, 0.366945, 0.521853, 0.78005", \
-            "0.07517, 0.19281, 0.36709, 0.52134, 0.77924" \
+            "0.051549, 0.135104, 0.286207, 0.450926, 0.759671", \
+            "0.05123, 0.135096, 0.286187, 0.450927, 0.759497", \
+            "0.051579, 0.135067, 0.286199, 0.45091, 0.759267", \
+            "0.051226, 0.135121, 0.286206, 0.450919, 0.759089", \
+            "0.05159, 0.13512, 0.28617, 0.45092, 0.75893" \
           );
         }
       }
@@ -619,22 +619,22 @@ library (scstick_ss) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.130064, 0.141282, 0.141498, 0.141565, 0.141606", \
-            "0.132054, 0.141096, 0.141295, 0.141362, 0.141404", \
-            "0.13849, 0.141041, 0.141197, 0.141264, 0.141306", \
-            "0.140764, 0.141297, 0.14143, 0.141498, 0.14154", \
-            "0.141978, 0.141995, 0.142117, 0.142186, 0.142231" \
+            "0.123022, 0.143436, 0.148126, 0.148237, 0.148282", \
+            "0.123454, 0.144263, 0.147927, 0.148036, 0.148082", \
+            "0.126305, 0.146127, 0.147819, 0.147917, 0.147963", \
+            "0.132281, 0.147363, 0.148036, 0.148123, 0.14817", \
+            "0.147219, 0.148492, 0.148724, 0.148801, 0.148848" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.111509, 0.122292, 0.122559, 0.122626, 0.122691", \
-            "0.113076, 0.122092, 0.122333, 0.122401, 0.122466", \
-            "0.118984, 0.121972, 0.122144, 0.122209, 0.122273", \
-            "0.121496, 0.122176, 0.122305, 0.122367, 0.122429", \
-            "0.122832, 0.122836, 0.122938, 0.122996, 0.123054" \
+            "0.10257, 0.123064, 0.128278, 0.128402, 0.128469", \
+            "0.102926, 0.123851, 0.128037, 0.128157, 0.128223", \
+            "0.105592, 0.125825, 0.127803, 0.127908, 0.127972", \
+            "0.111535, 0.127194, 0.127966, 0.128056, 0.128118", \
+            "0.126864, 0.128369, 0.128617, 0.128691, 0.128749" \
           );
         }
       }
@@ -643,41 +643,41 @@ library (scstick_ss) {
       clock : true;
       direction : "input";
       max_transition : 1.263;
-      capacitance : 0.00461992;
-      rise_capacitance : 0.00464754;
-      fall_capacitance : 0.00459229;
+      capacitance : 0.00462455;
+      rise_capacitance : 0.00465283;
+      fall_capacitance : 0.00459626;
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (width_3) {
           index_1 ("0.0186, 0.51636, 1.263");
-          values ("0.443096, 0.302582, 0.273113");
+          values ("0.311748, 0.250138, 0.250138");
         }
         fall_constraint (width_3) {
           index_1 ("0.0186, 0.51636, 1.263");
-          values ("1.23148, 1.3265, 1.5183");
+          values ("0.998541, 1.10236, 1.2783");
         }
       }
       internal_power () {
         when : "!D&!Q";
         rise_power (energy_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
-          values ("0.0771593, 0.078447, 0.0847706, 0.0878407, 0.089246");
+          values ("0.0698775, 0.0701545, 0.0726089, 0.0779582, 0.0949307");
         }
         fall_power (energy_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
-          values ("0.0522776, 0.0517432, 0.0474536, 0.0459625, 0.0465359");
+          values ("0.0600379, 0.0621518, 0.0663825, 0.0647717, 0.0503876");
         }
       }
       internal_power () {
         when : "D&Q";
         rise_power (energy_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
-          values ("0.104309, 0.105623, 0.111965, 0.114731, 0.116006");
+          values ("0.096922, 0.0972288, 0.0997818, 0.10522, 0.121783");
         }
         fall_power (energy_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
-          values ("0.0706837, 0.0705326, 0.0664225, 0.0651406, 0.0657386");
+          values ("0.0772235, 0.0799959, 0.0847705, 0.0832695, 0.0692114");
         }
       }
     }
@@ -686,8 +686,8 @@ library (scstick_ss) {
       nextstate_type : "data";
       max_transition : 1.263;
       capacitance : 0.00162525;
-      rise_capacitance : 0.00169694;
-      fall_capacitance : 0.00155355;
+      rise_capacitance : 0.00169695;
+      fall_capacitance : 0.00155354;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -695,18 +695,18 @@ library (scstick_ss) {
           index_1 ("0.0186, 0.51636, 1.263");
           index_2 ("0.0186, 0.51636, 1.263");
           values ( \
-            "-0.143803, -0.255069, -0.297864", \
-            "0.0588718, -0.0537977, -0.0979529", \
-            "0.437063, 0.322448, 0.276576" \
+            "-0.167768, -0.284065, -0.330711", \
+            "0.0248473, -0.0945295, -0.143377", \
+            "0.374046, 0.246438, 0.191451" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.0186, 0.51636, 1.263");
           index_2 ("0.0186, 0.51636, 1.263");
           values ( \
-            "-0.186553, -0.29816, -0.342467", \
-            "-0.325876, -0.438552, -0.480804", \
-            "-0.423228, -0.53918, -0.579009" \
+            "-0.204365, -0.316556, -0.361288", \
+            "-0.367165, -0.481885, -0.525713", \
+            "-0.536142, -0.660691, -0.705851" \
           );
         }
       }
@@ -717,18 +717,18 @@ library (scstick_ss) {
           index_1 ("0.0186, 0.51636, 1.263");
           index_2 ("0.0186, 0.51636, 1.263");
           values ( \
-            "0.401576, 0.509051, 0.553871", \
-            "0.269382, 0.373775, 0.419022", \
-            "0.168098, 0.269796, 0.31627" \
+            "0.329043, 0.43139, 0.474091", \
+            "0.172349, 0.272349, 0.313202", \
+            "0.00762953, 0.0971762, 0.138079" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.0186, 0.51636, 1.263");
           index_2 ("0.0186, 0.51636, 1.263");
           values ( \
-            "0.318806, 0.429075, 0.473063", \
-            "0.513462, 0.623169, 0.66718", \
-            "0.885229, 0.992232, 1.03612" \
+            "0.304051, 0.411558, 0.454096", \
+            "0.498462, 0.604509, 0.646533", \
+            "0.843376, 0.942167, 0.979583" \
           );
         }
       }
@@ -736,11 +736,11 @@ library (scstick_ss) {
         when : "!CLK";
         rise_power (energy_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
-          values ("-0.000135402, -0.00013308, -0.000133449, -0.000133381, -0.000133303");
+          values ("-0.000135332, -0.000133086, -0.000133447, -0.00013338, -0.000133303");
         }
         fall_power (energy_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
-          values ("0.000199248, 0.000150026, 0.000142112, 0.000140352, 0.000139356");
+          values ("0.000199502, 0.00015009, 0.00014213, 0.000140362, 0.000139362");
         }
       }
     }

@@ -521,39 +521,39 @@ library (scstick_tt) {
     }
   }
   cell (dice_ddff_1) {
-    area : 208.656;
+    area : 215.914;
     cell_footprint : "ddff";
-    cell_leakage_power : 1080.48;
+    cell_leakage_power : 1190.31;
     leakage_power () {
-      value : 959.77;
+      value : 953.867;
       when : "!CLK&!D&!Q";
     }
     leakage_power () {
-      value : 902.025;
+      value : 896.122;
       when : "!CLK&!D&Q";
     }
     leakage_power () {
-      value : 979.898;
+      value : 973.995;
       when : "!CLK&D&!Q";
     }
     leakage_power () {
-      value : 922.153;
+      value : 916.25;
       when : "!CLK&D&Q";
     }
     leakage_power () {
-      value : 1210.37;
+      value : 1435.93;
       when : "CLK&!D&!Q";
     }
     leakage_power () {
-      value : 1228.57;
+      value : 1454.13;
       when : "CLK&!D&Q";
     }
     leakage_power () {
-      value : 1212.47;
+      value : 1438.03;
       when : "CLK&D&!Q";
     }
     leakage_power () {
-      value : 1228.56;
+      value : 1454.12;
       when : "CLK&D&Q";
     }
     ff (IQ,IQN) {
@@ -572,44 +572,44 @@ library (scstick_tt) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.567731, 0.694048, 0.834434, 0.967958, 1.19096", \
-            "0.593685, 0.721264, 0.862222, 0.995697, 1.21868", \
-            "0.625714, 0.758007, 0.900993, 1.03433, 1.25719", \
-            "0.642209, 0.779742, 0.924887, 1.05804, 1.28077", \
-            "0.64421, 0.78741, 0.93465, 1.06763, 1.29023" \
+            "0.516321, 0.600156, 0.73026, 0.864744, 1.08126", \
+            "0.541916, 0.625755, 0.755864, 0.890338, 1.10685", \
+            "0.572756, 0.656597, 0.786691, 0.921119, 1.13765", \
+            "0.587782, 0.671614, 0.801704, 0.936113, 1.15266", \
+            "0.58778, 0.67166, 0.80177, 0.93618, 1.15273" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.050633, 0.164496, 0.320189, 0.50361, 0.824791", \
-            "0.051086, 0.166156, 0.320892, 0.503794, 0.82481", \
-            "0.051933, 0.172208, 0.323479, 0.504224, 0.824823", \
-            "0.053243, 0.178909, 0.326176, 0.504711, 0.824901", \
-            "0.054404, 0.18594, 0.32893, 0.50519, 0.82493" \
+            "0.034113, 0.122081, 0.304451, 0.492721, 0.816306", \
+            "0.034152, 0.122065, 0.304451, 0.492731, 0.816305", \
+            "0.034125, 0.122101, 0.304366, 0.49269, 0.816297", \
+            "0.034154, 0.121957, 0.304382, 0.492712, 0.816305", \
+            "0.034142, 0.12211, 0.30436, 0.49269, 0.81629" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.545806, 0.645925, 0.753181, 0.839067, 0.971513", \
-            "0.571356, 0.671595, 0.778787, 0.864645, 0.997085", \
-            "0.602013, 0.702608, 0.809601, 0.895351, 1.02776", \
-            "0.617713, 0.718815, 0.825483, 0.911112, 1.04349", \
-            "0.620953, 0.72292, 0.82901, 0.91442, 1.04674" \
+            "0.461691, 0.52834, 0.609128, 0.687077, 0.814994", \
+            "0.48679, 0.553444, 0.634232, 0.712186, 0.840103", \
+            "0.515819, 0.582608, 0.663395, 0.74134, 0.86925", \
+            "0.529579, 0.596265, 0.677061, 0.755012, 0.882928", \
+            "0.529404, 0.596188, 0.67699, 0.75493, 0.88284" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.04794, 0.122999, 0.212965, 0.302129, 0.46228", \
-            "0.047924, 0.12309, 0.212886, 0.302044, 0.462239", \
-            "0.048571, 0.123275, 0.212552, 0.301696, 0.462116", \
-            "0.048671, 0.123571, 0.212179, 0.301296, 0.461915", \
-            "0.049228, 0.12394, 0.21143, 0.30049, 0.46167" \
+            "0.031092, 0.081935, 0.173134, 0.272828, 0.462545", \
+            "0.031089, 0.081929, 0.17313, 0.272842, 0.462542", \
+            "0.030156, 0.081947, 0.173198, 0.272818, 0.462527", \
+            "0.030479, 0.08198, 0.173157, 0.272828, 0.462559", \
+            "0.030294, 0.081985, 0.173214, 0.272816, 0.46259" \
           );
         }
       }
@@ -619,22 +619,22 @@ library (scstick_tt) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.180174, 0.17997, 0.18007, 0.180146, 0.180205", \
-            "0.17986, 0.1796, 0.179698, 0.179775, 0.179833", \
-            "0.180504, 0.18013, 0.18022, 0.180292, 0.180348", \
-            "0.181581, 0.181129, 0.181208, 0.181279, 0.181334", \
-            "0.18383, 0.183315, 0.183383, 0.18345, 0.183504" \
+            "0.182224, 0.186012, 0.186236, 0.186326, 0.18639", \
+            "0.182878, 0.185596, 0.185812, 0.1859, 0.185964", \
+            "0.18513, 0.185939, 0.186129, 0.186217, 0.18628", \
+            "0.186531, 0.186737, 0.18691, 0.186998, 0.187061", \
+            "0.188716, 0.188771, 0.18893, 0.189014, 0.189075" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.155029, 0.155073, 0.155187, 0.155256, 0.15532", \
-            "0.154608, 0.154598, 0.154711, 0.154779, 0.154843", \
-            "0.154973, 0.154856, 0.154964, 0.15503, 0.155091", \
-            "0.155735, 0.155585, 0.155686, 0.155749, 0.155811", \
-            "0.157874, 0.157697, 0.157789, 0.157851, 0.157909" \
+            "0.157096, 0.161515, 0.161748, 0.161826, 0.161885", \
+            "0.157882, 0.161036, 0.161258, 0.161334, 0.161394", \
+            "0.160298, 0.161276, 0.161466, 0.161542, 0.1616", \
+            "0.161672, 0.161994, 0.162161, 0.162235, 0.162292", \
+            "0.163948, 0.164059, 0.164211, 0.16428, 0.164336" \
           );
         }
       }
@@ -643,41 +643,41 @@ library (scstick_tt) {
       clock : true;
       direction : "input";
       max_transition : 1.263;
-      capacitance : 0.00482364;
-      rise_capacitance : 0.00488378;
-      fall_capacitance : 0.0047635;
+      capacitance : 0.00482461;
+      rise_capacitance : 0.00488484;
+      fall_capacitance : 0.00476439;
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (width_3) {
           index_1 ("0.0186, 0.51636, 1.263");
-          values ("0.331468, 0.233183, 0.129053");
+          values ("0.197658, 0.142832, 0.103969");
         }
         fall_constraint (width_3) {
           index_1 ("0.0186, 0.51636, 1.263");
-          values ("0.892132, 1.03852, 1.2503");
+          values ("0.60792, 0.717648, 0.8843");
         }
       }
       internal_power () {
         when : "!D&!Q";
         rise_power (energy_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
-          values ("0.110228, 0.109843, 0.110214, 0.110977, 0.112946");
+          values ("0.113562, 0.115888, 0.119884, 0.121685, 0.12398");
         }
         fall_power (energy_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
-          values ("0.0575832, 0.0573724, 0.0576567, 0.0584528, 0.0603918");
+          values ("0.0654555, 0.0637133, 0.0611424, 0.0610748, 0.0628275");
         }
       }
       internal_power () {
         when : "D&Q";
         rise_power (energy_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
-          values ("0.142885, 0.142573, 0.143019, 0.143866, 0.145707");
+          values ("0.146705, 0.14896, 0.152532, 0.154305, 0.156474");
         }
         fall_power (energy_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
-          values ("0.0825566, 0.0823434, 0.0826464, 0.0834743, 0.0854579");
+          values ("0.0894982, 0.0879611, 0.0859419, 0.0860289, 0.0878486");
         }
       }
     }
@@ -685,9 +685,9 @@ library (scstick_tt) {
       direction : "input";
       nextstate_type : "data";
       max_transition : 1.263;
-      capacitance : 0.00168924;
+      capacitance : 0.00168923;
       rise_capacitance : 0.00176307;
-      fall_capacitance : 0.00161542;
+      fall_capacitance : 0.0016154;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -695,18 +695,18 @@ library (scstick_tt) {
           index_1 ("0.0186, 0.51636, 1.263");
           index_2 ("0.0186, 0.51636, 1.263");
           values ( \
-            "-0.07364, -0.140501, -0.142441", \
-            "0.160178, 0.0967581, 0.0938352", \
-            "0.569166, 0.512175, 0.511655" \
+            "-0.10627, -0.178963, -0.184125", \
+            "0.0871786, 0.0101872, 0.00174419", \
+            "0.413186, 0.327297, 0.313677" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.0186, 0.51636, 1.263");
           index_2 ("0.0186, 0.51636, 1.263");
           values ( \
-            "-0.11845, -0.188819, -0.192608", \
-            "-0.212316, -0.283003, -0.283685", \
-            "-0.269598, -0.342392, -0.339046" \
+            "-0.132091, -0.202733, -0.206768", \
+            "-0.263587, -0.336608, -0.338519", \
+            "-0.408944, -0.489936, -0.488054" \
           );
         }
       }
@@ -717,18 +717,18 @@ library (scstick_tt) {
           index_1 ("0.0186, 0.51636, 1.263");
           index_2 ("0.0186, 0.51636, 1.263");
           values ( \
-            "0.248188, 0.315811, 0.321736", \
-            "0.156955, 0.222926, 0.230015", \
-            "0.100325, 0.164905, 0.176721" \
+            "0.204986, 0.268543, 0.273589", \
+            "0.0761339, 0.137042, 0.142436", \
+            "-0.066338, -0.013902, -0.00385178" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.0186, 0.51636, 1.263");
           index_2 ("0.0186, 0.51636, 1.263");
           values ( \
-            "0.206307, 0.277383, 0.283489", \
-            "0.425311, 0.49752, 0.504244", \
-            "0.830926, 0.910947, 0.920242" \
+            "0.187116, 0.254738, 0.259358", \
+            "0.381717, 0.446741, 0.448854", \
+            "0.706407, 0.763296, 0.760382" \
           );
         }
       }
@@ -736,11 +736,11 @@ library (scstick_tt) {
         when : "!CLK";
         rise_power (energy_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
-          values ("-0.00016717, -0.00016526, -0.000164913, -0.000164855, -0.00016483");
+          values ("-0.000167126, -0.000165254, -0.000164913, -0.000164853, -0.00016483");
         }
         fall_power (energy_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
-          values ("0.000214218, 0.000172571, 0.000168733, 0.000167954, 0.000167456");
+          values ("0.000214538, 0.000172647, 0.000168754, 0.000167965, 0.000167461");
         }
       }
     }

@@ -6,6 +6,7 @@ import argparse
 import concurrent.futures
 import os
 import pathlib
+import re
 import sys
 import threading
 import tomllib
@@ -172,13 +173,18 @@ def instance(cell):
     return "\n".join(lines + [f"XDUT {nets} {cell.name}"])
 
 
-def transient_deck(cell, corner, clk, q, netlist, header=None):
-    """The cell with PWL inputs, a load and .ic levels of one state. The
-    models come from header (a file, such as the one signoff hands a bench)
-    or from the corner."""
+def transient_deck(cell, corner, clk, q, netlist, header=None, levels=None):
+    """The cell with PWL inputs, a load and .ic levels of one state, or of
+    every net where levels gives them in volts. The models come from header
+    (a file, such as the one signoff hands a bench) or from the corner."""
     process, vdd, temp = corner
-    state = cell.states[(clk, q)]
-    ic = " ".join(f"v(xdut.{node.lower()})={level * vdd:g}" for node, level in state.items())
+    if levels is None:
+        state = cell.states[(clk, q)]
+        ic = " ".join(f"v(xdut.{node.lower()})={level * vdd:g}" for node, level in state.items())
+        ic += f" v({cell.output})={q * vdd:g}"
+    else:
+        items = [f"v({net})={level:.6g}" for net, level in levels.items()]
+        ic = "\n+ ".join(" ".join(items[start:start + 8]) for start in range(0, len(items), 8))
     models = f".include {header}" if header else spice.header(process, vdd, temp).rstrip()
     return "\n".join([
         f"{cell.name} characterisation",
@@ -190,8 +196,39 @@ def transient_deck(cell, corner, clk, q, netlist, header=None):
         f"V{cell.data} {cell.data} 0 PWL(0 0 1 0)",
         instance(cell),
         f"CL {cell.output} 0 1f",
-        f".ic {ic} v({cell.output})={q * vdd:g}",
+        f".ic {ic}",
         ".end", ""])
+
+
+PORT_COUNT = {"c": 2, "r": 2, "m": 4}
+
+
+def inner_nets(netlist, cell):
+    """Nets of the cell's subcircuit in netlist other than its ports, from
+    the element lines (X lines end their nets before the subcircuit name)."""
+    text = pathlib.Path(netlist).read_text()
+    match = re.search(rf"^\.subckt\s+{re.escape(cell.name)}\s+([^\n]*)\n(.*?)^\.ends\b",
+                      text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if not match:
+        raise CharError(f"{netlist}: no subcircuit {cell.name}")
+    ports = {port.lower() for port in match.group(1).split()}
+    nets = []
+    for line in match.group(2).splitlines():
+        words = line.split()
+        if not words or words[0][0] in "*+.":
+            continue
+        kind = words[0][0].lower()
+        if kind == "x":
+            plain = [word for word in words[1:] if "=" not in word]
+            found = plain[:-1]
+        elif kind in PORT_COUNT:
+            found = words[1:1 + PORT_COUNT[kind]]
+        else:
+            raise CharError(f"{netlist}: element {words[0]} of {cell.name} is not read here")
+        nets += [net.lower() for net in found if net.lower() not in ports and net != "0"]
+    if not nets:
+        raise CharError(f"{netlist}: {cell.name} has no inner nets")
+    return list(dict.fromkeys(nets))
 
 
 def leakage_deck(cell, corner, netlist):
@@ -228,12 +265,50 @@ class Bench:
         self.vdd = corner[1]
         self.settled = {}
         self.last = {}
+        self.state_clk = clk
         self.state_q = q
+        self.setup = (pathlib.Path(folder), corner, netlist, header)
         self.session = spice.Session(folder, transient_deck(cell, corner, clk, q, netlist, header))
+        self.histories = {}
 
-    def run(self, clk, data, load, tstop, lines, names, may_fail=(), tie=None):
+    @property
+    def runs(self):
+        return self.session.runs + sum(session.runs for session in self.histories.values())
+
+    def history(self, d):
+        """A session that starts from the levels of every net after an
+        earlier cycle of the cell: CLK captures the stored value with D at
+        that value, D goes to d PRIOR_D after the CLK ramp, and CLK ends at
+        the bench's level. Each phase lasts HISTORY_PHASE beyond its ramp.
+        Kept per bench."""
+        if d in self.histories:
+            return self.histories[d]
+        folder, corner, netlist, header = self.setup
+        cell, q, slew = self.cell, self.state_q, SLEWS[0]
+        full = ramp(slew)
+        first = LEAD + full / 2
+        if self.state_clk:
+            rise = first + full + HISTORY_PHASE
+            clk, tstop = (1, [(first, 0), (rise, 1)], slew), rise + full / 2 + HISTORY_PHASE
+        else:
+            rise = first
+            clk = (0, [(rise, 1), (rise + full + HISTORY_PHASE, 0)], slew)
+            tstop = rise + 1.5 * full + 2 * HISTORY_PHASE
+        data = (q, [] if d == q else [(rise + full + PRIOR_D, d)], slew)
+        nets = [f"xdut.{net}" for net in inner_nets(netlist, cell)] + [cell.output.lower()]
+        lines = [f"meas tran level{index} find v({net}) at={{tstop}}" for index, net in enumerate(nets)]
+        found = self.run(clk, data, CONSTRAINT_LOAD, tstop, lines, [f"level{index}" for index in range(len(nets))])
+        levels = {net: found[f"level{index}"] for index, net in enumerate(nets)}
+        if abs(levels[cell.output.lower()] - q * self.vdd) > 0.1 * self.vdd:
+            raise CharError(f"{cell.name}: the earlier capture of {q} failed")
+        self.histories[d] = spice.Session(folder / f"history_{d}",
+                                          transient_deck(cell, corner, self.state_clk, q, netlist, header, levels))
+        return self.histories[d]
+
+    def run(self, clk, data, load, tstop, lines, names, may_fail=(), tie=None, history=None):
         """clk and data are (start level, events, slew in ns); tie moves one
-        tied input as (pin, events, slew), and the others stay at their level."""
+        tied input as (pin, events, slew), and the others stay at their level.
+        With history = d the run starts from the levels of history(d)."""
         vdd = self.vdd
         text = [f"alter @v{self.cell.clock.lower()}[pwl] = [ {pwl_text(pwl(clk[0], clk[1], ramp(clk[2]), vdd))} ]",
                 f"alter @v{self.cell.data.lower()}[pwl] = [ {pwl_text(pwl(data[0], data[1], ramp(data[2]), vdd))} ]",
@@ -244,10 +319,11 @@ class Bench:
         text.append(f"tran {TSTEP:g} {tstop:.6g}")
         text += [line.format(vdd=vdd, half=vdd / 2, low=0.2 * vdd, high=0.8 * vdd, tstop=tstop - 1e-12)
                  for line in lines]
-        return self.session.measure("\n".join(text), names, may_fail)
+        session = self.session if history is None else self.history(history)
+        return session.measure("\n".join(text), names, may_fail)
 
     def close(self):
-        return self.session.close()
+        return self.session.close() + sum(session.close() for session in self.histories.values())
 
 
 def edge(level):
@@ -286,6 +362,12 @@ def settle(load):
 PRIOR_HIGH = 1.5e-9
 PRIOR_LOW  = 2.5e-9
 PRIOR_D    = 0.75e-9
+
+# Constraint and width runs start from the levels that an earlier cycle left
+# on every net (Bench.history). From the .ic levels alone the nets that no
+# state names start where the cell never is in use, which made setup,
+# hold and the least CLK-high pulse optimistic by up to 72 ps.
+HISTORY_PHASE = 2.5e-9
 
 
 def delay_task(bench, slew, load, d):
@@ -388,14 +470,15 @@ def settled_delay(bench, target, clk_slew, low_pulse):
     tstop = tclk + half + TAIL
     lines = fill(bench.cell, [f"meas tran tq when v({{output}})={{half}} {edge(target)}=1 from={tclk:.6g}",
                               "meas tran qend find v({output}) at={tstop}"])
-    found = bench.run(clk, (target, [], clk_slew), CONSTRAINT_LOAD, tstop, lines, ["tq", "qend"])
+    found = bench.run(clk, (target, [], clk_slew), CONSTRAINT_LOAD, tstop, lines, ["tq", "qend"],
+                      history=target)
     if abs(found["qend"] - target * bench.vdd) > 0.1 * bench.vdd:
         raise CharError(f"{bench.cell.name}: the reference capture of {target} failed")
     bench.settled[key] = found["tq"] - tclk
     return bench.settled[key]
 
 
-def capture_probe(bench, target, waveforms, delay):
+def capture_probe(bench, target, waveforms, delay, history=None):
     """A probe for search.boundary. waveforms(t, tail) gives, for the
     searched time t, the clk and data inputs, the 50 % time of the capturing
     clock edge and the stop time. The score is how far Q is from 50 % at
@@ -408,7 +491,7 @@ def capture_probe(bench, target, waveforms, delay):
         clk, data, tclk, tstop = waveforms(t, tail)
         lines = fill(cell, ["meas tran qend find v({output}) at={tstop}",
                             f"meas tran qobs find v({{output}}) at={tclk + PUSHOUT * delay:.6g}"])
-        found = bench.run(clk, data, CONSTRAINT_LOAD, tstop, lines, ["qend", "qobs"])
+        found = bench.run(clk, data, CONSTRAINT_LOAD, tstop, lines, ["qend", "qobs"], history=history)
         if abs(found["qend"] - target * vdd) > 0.1 * vdd:
             return None
         share = found["qobs"] / vdd
@@ -439,7 +522,7 @@ def constraint_task(bench, kind, d_new, d_slew, clk_slew):
         tstop = tclk + max(clk_half, t + d_half) + tail
         return (0, [(tclk, 1)], clk_slew), (d_old, [(tclk + t, d_new)], d_slew), tclk, tstop
 
-    probe = capture_probe(bench, target, waveforms, settled_delay(bench, target, clk_slew, False))
+    probe = capture_probe(bench, target, waveforms, settled_delay(bench, target, clk_slew, False), d_old)
     passing, failing = BRACKET[kind]
     t, runs = search.boundary(probe, passing, failing, RESOLUTION, SEARCH_LIMIT,
                               bench.last.get(kind, START[kind]))
@@ -458,7 +541,7 @@ def width_task(bench, level, d, clk_slew):
         tstop = start + w + half + tail
         return (1 - level, [(start, level), (start + w, 1 - level)], clk_slew), (d, [], clk_slew), tclk, tstop
 
-    probe = capture_probe(bench, d, waveforms, settled_delay(bench, d, clk_slew, not level))
+    probe = capture_probe(bench, d, waveforms, settled_delay(bench, d, clk_slew, not level), d)
     kind = "width_high" if level else "width_low"
     passing, failing = BRACKET[kind]
     try:
@@ -560,12 +643,12 @@ def run_job(job, cell, corner, netlist, folder, progress):
     results = {}
     try:
         for key, function, arguments in job.tasks:
-            before = bench.session.runs
+            before = bench.runs
             results[key] = function(bench, *arguments)
-            progress.step(bench.session.runs - before)
+            progress.step(bench.runs - before)
     finally:
         seconds = bench.close()
-    return results, seconds, bench.session.runs
+    return results, seconds, bench.runs
 
 
 def run_leakage(cell, corner, netlist, folder, progress):

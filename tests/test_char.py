@@ -422,3 +422,31 @@ def test_delay_run_with_and_without_a_prior_capture(prior):
     assert any("rise=2" in line for line in lines)
     assert all(f"from={rises[1] - full / 2:.6g}" in line for line in lines if line.startswith("meas tran t")
                and "v(Q)" in line)
+
+
+# ---------------------------------------------------------------------------
+# Runs after an earlier cycle
+# ---------------------------------------------------------------------------
+
+def test_inner_nets_of_one_subcircuit():
+    netlist = ROOT / "tests" / "cases" / "char" / "inner_nets.spice"
+    cell = types.SimpleNamespace(name="probe")
+    assert char.inner_nets(netlist, cell) == ["x1", "s0", "x1b"]
+
+
+@pytest.mark.parametrize("name, words", [("broken", "element L1 of broken is not read here"),
+                                         ("nocell", "no subcircuit nocell")])
+def test_inner_nets_of_an_unread_subcircuit_fail(name, words):
+    netlist = ROOT / "tests" / "cases" / "char" / "inner_nets.spice"
+    with pytest.raises(char.CharError, match=words):
+        char.inner_nets(netlist, types.SimpleNamespace(name=name))
+
+
+def test_deck_from_levels_of_every_net():
+    cell = char.load_cell("ddff_1")
+    levels = {f"xdut.n{index}": index / 10 for index in range(10)} | {"q": 1.2}
+    deck = char.transient_deck(cell, ("tt", 1.2, 25), 0, 1, "cells.spice", levels=levels)
+    ic = deck[deck.index(".ic"):deck.index(".end")]
+    assert ic.count("v(") == 11 and "v(xdut.n9)=0.9" in ic and "v(q)=1.2" in ic
+    assert ic.count("\n+ ") == 1
+    assert "v(xdut.x2)" not in deck

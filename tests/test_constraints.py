@@ -112,3 +112,19 @@ def test_bench_fails_on_broken_output(mode, fake_ngspice, tmp_path, capsys):
     assert "ddff_1_constraints: " in out.err
     assert [line.split()[0] for line in out.out.splitlines() if " = " in line] == ["core_seconds"]
 
+
+# ---------------------------------------------------------------------------
+# char's runs from Bench.history against the bench's runs with the cycle
+# ---------------------------------------------------------------------------
+
+def test_char_setup_against_a_run_with_the_earlier_cycle(cell, tmp_path):
+    corner = cellbench.local("tt", tmp_path)
+    with_cycle = cellbench.Bench(tmp_path / "cycle", cell, corner, 0, 0, corner.netlist)
+    from_levels = cellbench.Bench(tmp_path / "levels", cell, corner, 0, 0, corner.netlist)
+    try:
+        inline = bench.setup(with_cycle, 1, 0.0186, 0.0186, -80e-12)
+        stored = char.constraint_task(from_levels, "setup", 1, 0.0186, 0.0186)["value"]
+    finally:
+        with_cycle.close()
+        from_levels.close()
+    assert stored == pytest.approx(inline, abs=2e-12)

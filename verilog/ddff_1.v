@@ -17,10 +17,10 @@ module ddff_1 (Q, CLK, D);
 
 	specify
 		(posedge CLK => (Q : D)) = (0.3222, 0.3796);
-		$setuphold (posedge CLK, posedge D, -0.0852, 0.1520, notifier);
-		$setuphold (posedge CLK, negedge D, -0.0944, 0.1335, notifier);
-		$width (posedge CLK, 0.1452, 0, notifier);
-		$width (negedge CLK, 0.3427, 0, notifier);
+		$setuphold (posedge CLK, posedge D, -0.0730, 0.1516, notifier);
+		$setuphold (posedge CLK, negedge D, -0.0943, 0.1336, notifier);
+		$width (posedge CLK, 0.1432, 0, notifier);
+		$width (negedge CLK, 0.3431, 0, notifier);
 	endspecify
 
 endmodule

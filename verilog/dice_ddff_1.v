@@ -17,10 +17,10 @@ module dice_ddff_1 (Q, CLK, D);
 
 	specify
 		(posedge CLK => (Q : D)) = (0.6002, 0.5283);
-		$setuphold (posedge CLK, posedge D, -0.1063, 0.2050, notifier);
-		$setuphold (posedge CLK, negedge D, -0.1321, 0.1871, notifier);
-		$width (posedge CLK, 0.1977, 0, notifier);
-		$width (negedge CLK, 0.6079, 0, notifier);
+		$setuphold (posedge CLK, posedge D, -0.1012, 0.2105, notifier);
+		$setuphold (posedge CLK, negedge D, -0.1303, 0.1902, notifier);
+		$width (posedge CLK, 0.1988, 0, notifier);
+		$width (negedge CLK, 0.5975, 0, notifier);
 	endspecify
 
 endmodule

@@ -86,25 +86,25 @@ figures are listed in the table below.
      - 512 / 610
      - 344 / 331
    * - Setup, D rise / fall (ps)
-     - -90 / -110
-     - -85 / -94
+     - -77 / -110
+     - -73 / -94
      - 113 / 113
-     - -147 / -168
-     - -140 / -142
+     - -123 / -167
+     - -117 / -141
      - 191 / 179
    * - Hold, D rise / fall (ps)
      - 208 / 140
-     - 152 / 133
+     - 152 / 134
      - -59 / -34
-     - 350 / 220
-     - 258 / 210
+     - 348 / 220
+     - 255 / 211
      - -98 / -49
    * - Minimum CLK pulse, high / low (ps)
-     - 201 / 359
-     - 145 / 343
+     - 201 / 360
+     - 143 / 343
      - 93 / 131
-     - 329 / 594
-     - 239 / 567
+     - 329 / 597
+     - 236 / 568
      - 144 / 214
    * - Leakage awake, mean of the states (pW)
      - 481
@@ -250,9 +250,8 @@ signoff/pending.
 
 The rows of the locked limits for ddff_slp_1 were measured by the benches
 ddff_slp_1_timing, ddff_slp_1_retention, ddff_slp_1_sleep, ddff_slp_1_seu
-and ddff_slp_1_hardening in a local
-``signoff run signoff/scstick.toml`` on the sources of this page's commit
-(2026-12-20), whose verdict was SIGNOFF OPEN. They are listed in the table
+and ddff_slp_1_hardening in the full run of ``make signoff`` on the work tree of the commit that starts
+char's constraint runs from an earlier cycle (2026-12-21). They are listed in the table
 below. With MPK, X2 no longer floats, and the least critical charge is that
 of X1 inside the window (6.11 fC at tt, 5.04 fC at ss, doc/seu/ddff_slp_1.txt).
 
@@ -266,13 +265,13 @@ of X1 inside the window (6.11 fC at tt, 5.04 fC at ss, doc/seu/ddff_slp_1.txt).
      - Limit
      - Status
    * - D to Q over the reference's
-     - 1.035 (339 / 327 ps)
-     - 1.043 (553 / 530 ps)
+     - 1.036 (339 / 327 ps)
+     - 1.044 (553 / 530 ps)
      - at most 0.6
      - pending
    * - Hold at the smallest slews
      - 208 ps
-     - 350 ps
+     - 348 ps
      - 120 ps tt, 250 ps ss
      - pending
    * - Window margin at CLK slew 1.263 ns

@@ -193,14 +193,17 @@ The figures of dice_ddff_1 come from its Liberty, lib/tt/scstick_tt.lib and
 lib/ss/scstick_ss.lib, written by ``make lib`` (``scstick char dice_ddff_1
 --corner tt,ss,ff`` on build/extracted/dice_ddff_1.spice) and compared with
 fresh ngspice runs by the arcs check of ``signoff run signoff/scstick.toml``,
-which passed (114 of 114 items) in the full run of ``make signoff`` on the
-work tree of the commit that gave CLKL five pull-down devices. Each delay run of this cell
+which passed (114 of 114 items) in the full run of ``make signoff`` on the work tree of the commit that starts
+char's constraint runs from an earlier cycle (2026-12-21). Each delay run of this cell
 first captures the stored value one cycle earlier (``prior_edge`` in the
 ``[char]`` table), because the inner nets of the write stacks keep what the
 last write left. The figures of
 sg13g2_dfrbpq_1 are the entries of the kit's Liberty at the same grid point,
 as in doc/cells/ddff_1.rst. Every entry is taken at a CLK and D slew of
-18.6 ps and 23.4 fF on Q. The figures are listed in the table below.
+18.6 ps and 23.4 fF on Q. As for every cell, each constraint and width run
+starts from the levels that an earlier cycle left on every net
+(doc/cells/ddff_1.rst, section 5). The figures are listed in the table
+below.
 
 .. list-table:: dice_ddff_1 beside sg13g2_dfrbpq_1 (Liberty entries)
    :header-rows: 1
@@ -222,19 +225,19 @@ as in doc/cells/ddff_1.rst. Every entry is taken at a CLK and D slew of
      - 969 / 852 ps
      - 344 / 331 ps
    * - Setup, D rise / D fall
-     - -106 / -132 ps
+     - -101 / -130 ps
      - 113 / 113 ps
-     - -168 / -204 ps
+     - -161 / -200 ps
      - 191 / 179 ps
    * - Hold, D rise / D fall
-     - 205 / 187 ps
+     - 211 / 190 ps
      - -59 / -34 ps
-     - 329 / 304 ps
+     - 342 / 308 ps
      - -98 / -49 ps
    * - Minimum CLK pulse, high / low
-     - 198 / 608 ps
+     - 199 / 598 ps
      - 93 / 131 ps
-     - 312 / 999 ps
+     - 316 / 981 ps
      - 144 / 214 ps
    * - Leakage, mean of the states
      - 1190 pW
@@ -274,11 +277,11 @@ The figures of the specification are measured by the benches
 dice_ddff_1_timing, dice_ddff_1_write, dice_ddff_1_seu and
 dice_ddff_1_hardening inside ``signoff run signoff/scstick.toml`` on the
 extracted netlist, with sg13g2_dfrbpq_1 read in place from the kit's SPICE
-netlist. The values were read from the spec table of the full run of ``make
-signoff`` on the work tree of the commit that gave CLKL five pull-down
-devices (2026-12-21). The schematic figures come from runs of
-benches/timing/run_timing.py with ``--schematic`` (no wiring) on the same
-work tree. They are listed in the table below.
+netlist. D to Q and hold were read from the spec table of the full run of ``make signoff`` on the work tree of the commit that starts
+char's constraint runs from an earlier cycle (2026-12-21), and the other figures from the full run on the work tree of
+the commit before it, which gave CLKL five pull-down devices. The schematic
+figures come from runs of benches/timing/run_timing.py with ``--schematic``
+(no wiring) on that work tree, with constraint runs from the .ic levels. They are listed in the table below.
 
 .. list-table:: Specification rows of dice_ddff_1
    :header-rows: 1
@@ -291,14 +294,14 @@ work tree. They are listed in the table below.
      - Schematic ss
      - Limit
    * - D to Q over sg13g2_dfrbpq_1's
-     - 1.510
-     - 1.513
+     - 1.526
+     - 1.527
      - 0.984
      - 0.958
      - at most 1.0
    * - Hold
-     - 205 ps
-     - 329 ps
+     - 211 ps
+     - 342 ps
      - 145 ps
      - 224 ps
      - 120 ps (tt), 250 ps (ss)

@@ -194,11 +194,11 @@ library (scstick_ff) {
         timing_type : min_pulse_width;
         rise_constraint (width_3) {
           index_1 ("0.0186, 0.51636, 1.263");
-          values ("0.0905, 0.0412372, 0.001");
+          values ("0.09, 0.0405792, 0.001");
         }
         fall_constraint (width_3) {
           index_1 ("0.0186, 0.51636, 1.263");
-          values ("0.211998, 0.355415, 0.587915");
+          values ("0.212229, 0.3553, 0.5878");
         }
       }
       internal_power () {
@@ -238,18 +238,18 @@ library (scstick_ff) {
           index_1 ("0.0186, 0.51636, 1.263");
           index_2 ("0.0186, 0.51636, 1.263");
           values ( \
-            "-0.0491398, -0.0806657, -0.0465433", \
-            "0.0957461, 0.0530228, 0.0925844", \
-            "0.341651, 0.280979, 0.328099" \
+            "-0.0453276, -0.077614, -0.0430222", \
+            "0.0959158, 0.0532023, 0.0921385", \
+            "0.342517, 0.281084, 0.328632" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.0186, 0.51636, 1.263");
           index_2 ("0.0186, 0.51636, 1.263");
           values ( \
-            "-0.0642937, -0.0940333, -0.0602735", \
-            "-0.0985885, -0.128521, -0.0865253", \
-            "-0.126558, -0.156465, -0.102492" \
+            "-0.0646312, -0.0944301, -0.0607208", \
+            "-0.100599, -0.130142, -0.0885815", \
+            "-0.130599, -0.160447, -0.107179" \
           );
         }
       }
@@ -260,18 +260,18 @@ library (scstick_ff) {
           index_1 ("0.0186, 0.51636, 1.263");
           index_2 ("0.0186, 0.51636, 1.263");
           values ( \
-            "0.0863589, 0.116025, 0.0842814", \
-            "0.0523245, 0.0807297, 0.0537444", \
-            "0.0361738, 0.0645724, 0.0517894" \
+            "0.0916473, 0.120545, 0.089472", \
+            "0.0571339, 0.0856065, 0.0588258", \
+            "0.0313671, 0.0605694, 0.0466134" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.0186, 0.51636, 1.263");
           index_2 ("0.0186, 0.51636, 1.263");
           values ( \
-            "0.0895, 0.117833, 0.0876147", \
-            "0.24802, 0.26567, 0.239925", \
-            "0.493808, 0.493808, 0.477017" \
+            "0.0895, 0.11805, 0.0873813", \
+            "0.248393, 0.266541, 0.240426", \
+            "0.49462, 0.49412, 0.477565" \
           );
         }
       }
@@ -419,11 +419,11 @@ library (scstick_ff) {
         timing_type : min_pulse_width;
         rise_constraint (width_3) {
           index_1 ("0.0186, 0.51636, 1.263");
-          values ("0.124109, 0.0522757, 0.001");
+          values ("0.125, 0.0525385, 0.001");
         }
         fall_constraint (width_3) {
           index_1 ("0.0186, 0.51636, 1.263");
-          values ("0.222246, 0.363496, 0.594746");
+          values ("0.2225, 0.36375, 0.594375");
         }
       }
       internal_power () {
@@ -463,18 +463,18 @@ library (scstick_ff) {
           index_1 ("0.0186, 0.51636, 1.263");
           index_2 ("0.0186, 0.51636, 1.263");
           values ( \
-            "-0.0538898, -0.0877056, -0.0533834", \
-            "0.0855458, 0.0406465, 0.080061", \
-            "0.323267, 0.258657, 0.307752" \
+            "-0.0495423, -0.0836337, -0.0491678", \
+            "0.0859137, 0.0411677, 0.0808567", \
+            "0.323976, 0.259303, 0.308364" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.0186, 0.51636, 1.263");
           index_2 ("0.0186, 0.51636, 1.263");
           values ( \
-            "-0.0749782, -0.105478, -0.073761", \
-            "-0.116023, -0.146793, -0.109766", \
-            "-0.138645, -0.169768, -0.125906" \
+            "-0.0750121, -0.106082, -0.0739868", \
+            "-0.11689, -0.147612, -0.110745", \
+            "-0.14, -0.171415, -0.128043" \
           );
         }
       }
@@ -485,18 +485,18 @@ library (scstick_ff) {
           index_1 ("0.0186, 0.51636, 1.263");
           index_2 ("0.0186, 0.51636, 1.263");
           values ( \
-            "0.121817, 0.151942, 0.121002", \
-            "0.0830484, 0.112334, 0.0846603", \
-            "0.0718288, 0.102069, 0.0820693" \
+            "0.126024, 0.155931, 0.125634", \
+            "0.0884138, 0.117458, 0.0899912", \
+            "0.0711783, 0.100738, 0.0802377" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.0186, 0.51636, 1.263");
           index_2 ("0.0186, 0.51636, 1.263");
           values ( \
-            "0.0943203, 0.123469, 0.0937066", \
-            "0.247669, 0.266351, 0.242142", \
-            "0.485374, 0.484363, 0.470241" \
+            "0.0936975, 0.123305, 0.0934524", \
+            "0.247648, 0.266272, 0.242055", \
+            "0.485634, 0.484501, 0.470244" \
           );
         }
       }
@@ -651,11 +651,11 @@ library (scstick_ff) {
         timing_type : min_pulse_width;
         rise_constraint (width_3) {
           index_1 ("0.0186, 0.51636, 1.263");
-          values ("0.134285, 0.064601, 0.001");
+          values ("0.133257, 0.0641636, 0.001");
         }
         fall_constraint (width_3) {
           index_1 ("0.0186, 0.51636, 1.263");
-          values ("0.397995, 0.511207, 0.693078");
+          values ("0.39186, 0.505433, 0.688633");
         }
       }
       internal_power () {
@@ -695,18 +695,18 @@ library (scstick_ff) {
           index_1 ("0.0186, 0.51636, 1.263");
           index_2 ("0.0186, 0.51636, 1.263");
           values ( \
-            "-0.0693417, -0.101159, -0.0687945", \
-            "0.112917, 0.0757518, 0.105355", \
-            "0.410931, 0.365233, 0.391086" \
+            "-0.0630812, -0.0951626, -0.0625933", \
+            "0.125044, 0.0876962, 0.117375", \
+            "0.439562, 0.393199, 0.419072" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.0186, 0.51636, 1.263");
           index_2 ("0.0186, 0.51636, 1.263");
           values ( \
-            "-0.0919592, -0.122751, -0.0901431", \
-            "-0.195048, -0.225623, -0.185474", \
-            "-0.318165, -0.3502, -0.297053" \
+            "-0.0928163, -0.123547, -0.0907216", \
+            "-0.197319, -0.227549, -0.187469", \
+            "-0.323685, -0.35525, -0.301892" \
           );
         }
       }
@@ -717,18 +717,18 @@ library (scstick_ff) {
           index_1 ("0.0186, 0.51636, 1.263");
           index_2 ("0.0186, 0.51636, 1.263");
           values ( \
-            "0.1295, 0.157812, 0.129591", \
-            "0.0294874, 0.0577412, 0.0349968", \
-            "-0.0933122, -0.0671534, -0.076093" \
+            "0.129, 0.15744, 0.129276", \
+            "0.0270979, 0.055607, 0.0332606", \
+            "-0.0989605, -0.0723955, -0.0809838" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.0186, 0.51636, 1.263");
           index_2 ("0.0186, 0.51636, 1.263");
           values ( \
-            "0.123525, 0.152977, 0.122203", \
-            "0.308026, 0.333377, 0.300018", \
-            "0.605634, 0.622878, 0.586146" \
+            "0.129, 0.158679, 0.12759", \
+            "0.319034, 0.344525, 0.311357", \
+            "0.633417, 0.649821, 0.613853" \
           );
         }
       }

@@ -194,11 +194,11 @@ library (scstick_ss) {
         timing_type : min_pulse_width;
         rise_constraint (width_3) {
           index_1 ("0.0186, 0.51636, 1.263");
-          values ("0.239358, 0.209233, 0.216789");
+          values ("0.235796, 0.209012, 0.216963");
         }
         fall_constraint (width_3) {
           index_1 ("0.0186, 0.51636, 1.263");
-          values ("0.566563, 0.694309, 0.972444");
+          values ("0.56782, 0.694466, 0.971652");
         }
       }
       internal_power () {
@@ -238,18 +238,18 @@ library (scstick_ss) {
           index_1 ("0.0186, 0.51636, 1.263");
           index_2 ("0.0186, 0.51636, 1.263");
           values ( \
-            "-0.1395, -0.258101, -0.304648", \
-            "0.0442548, -0.0828323, -0.132965", \
-            "0.354374, 0.206196, 0.146196" \
+            "-0.116539, -0.234959, -0.281525", \
+            "0.0500647, -0.0735688, -0.121507", \
+            "0.35459, 0.206487, 0.146987" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.0186, 0.51636, 1.263");
           index_2 ("0.0186, 0.51636, 1.263");
           values ( \
-            "-0.141743, -0.253914, -0.297131", \
-            "-0.238536, -0.352724, -0.395154", \
-            "-0.320531, -0.440719, -0.482347" \
+            "-0.141309, -0.253318, -0.296514", \
+            "-0.236824, -0.351677, -0.394135", \
+            "-0.317108, -0.438604, -0.480289" \
           );
         }
       }
@@ -260,18 +260,18 @@ library (scstick_ss) {
           index_1 ("0.0186, 0.51636, 1.263");
           index_2 ("0.0186, 0.51636, 1.263");
           values ( \
-            "0.25763, 0.363664, 0.406368", \
-            "0.158508, 0.261457, 0.304318", \
-            "0.0808096, 0.178703, 0.220936" \
+            "0.254952, 0.361323, 0.403278", \
+            "0.15188, 0.255011, 0.296941", \
+            "0.0748744, 0.172725, 0.214749" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.0186, 0.51636, 1.263");
           index_2 ("0.0186, 0.51636, 1.263");
           values ( \
-            "0.21, 0.314895, 0.356374", \
-            "0.406719, 0.503238, 0.540854", \
-            "0.718169, 0.793633, 0.821732" \
+            "0.2105, 0.315236, 0.356717", \
+            "0.407079, 0.5036, 0.541234", \
+            "0.718736, 0.794212, 0.822334" \
           );
         }
       }
@@ -419,11 +419,11 @@ library (scstick_ss) {
         timing_type : min_pulse_width;
         rise_constraint (width_3) {
           index_1 ("0.0186, 0.51636, 1.263");
-          values ("0.328779, 0.244258, 0.224528");
+          values ("0.32865, 0.244248, 0.224014");
         }
         fall_constraint (width_3) {
           index_1 ("0.0186, 0.51636, 1.263");
-          values ("0.59411, 0.720232, 0.990732");
+          values ("0.597296, 0.721758, 0.991258");
         }
       }
       internal_power () {
@@ -463,18 +463,18 @@ library (scstick_ss) {
           index_1 ("0.0186, 0.51636, 1.263");
           index_2 ("0.0186, 0.51636, 1.263");
           values ( \
-            "-0.1467, -0.268554, -0.317991", \
-            "0.034619, -0.0953967, -0.148299", \
-            "0.342712, 0.189649, 0.126582" \
+            "-0.122518, -0.244877, -0.294436", \
+            "0.04297, -0.0832691, -0.134257", \
+            "0.343742, 0.1907, 0.128093" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.0186, 0.51636, 1.263");
           index_2 ("0.0186, 0.51636, 1.263");
           values ( \
-            "-0.167453, -0.278948, -0.322959", \
-            "-0.280663, -0.393854, -0.438158", \
-            "-0.369681, -0.487387, -0.53073" \
+            "-0.167407, -0.27897, -0.323016", \
+            "-0.280266, -0.394, -0.437924", \
+            "-0.368624, -0.486527, -0.529931" \
           );
         }
       }
@@ -485,18 +485,18 @@ library (scstick_ss) {
           index_1 ("0.0186, 0.51636, 1.263");
           index_2 ("0.0186, 0.51636, 1.263");
           values ( \
-            "0.350008, 0.457549, 0.501529", \
-            "0.245875, 0.351125, 0.394506", \
-            "0.161524, 0.263069, 0.30634" \
+            "0.348313, 0.455841, 0.499824", \
+            "0.242121, 0.347358, 0.390704", \
+            "0.155784, 0.257478, 0.300753" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.0186, 0.51636, 1.263");
           index_2 ("0.0186, 0.51636, 1.263");
           values ( \
-            "0.220447, 0.326635, 0.369627", \
-            "0.416705, 0.515121, 0.553798", \
-            "0.725584, 0.801401, 0.830607" \
+            "0.220043, 0.326197, 0.369172", \
+            "0.416437, 0.514767, 0.55343", \
+            "0.725579, 0.801266, 0.830424" \
           );
         }
       }
@@ -651,11 +651,11 @@ library (scstick_ss) {
         timing_type : min_pulse_width;
         rise_constraint (width_3) {
           index_1 ("0.0186, 0.51636, 1.263");
-          values ("0.311748, 0.250138, 0.250138");
+          values ("0.315653, 0.251638, 0.249555");
         }
         fall_constraint (width_3) {
           index_1 ("0.0186, 0.51636, 1.263");
-          values ("0.998541, 1.10236, 1.2783");
+          values ("0.981116, 1.0861, 1.26413");
         }
       }
       internal_power () {
@@ -695,18 +695,18 @@ library (scstick_ss) {
           index_1 ("0.0186, 0.51636, 1.263");
           index_2 ("0.0186, 0.51636, 1.263");
           values ( \
-            "-0.167768, -0.284065, -0.330711", \
-            "0.0248473, -0.0945295, -0.143377", \
-            "0.374046, 0.246438, 0.191451" \
+            "-0.161003, -0.277183, -0.323626", \
+            "0.0269865, -0.0917893, -0.139877", \
+            "0.378111, 0.250983, 0.196287" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.0186, 0.51636, 1.263");
           index_2 ("0.0186, 0.51636, 1.263");
           values ( \
-            "-0.204365, -0.316556, -0.361288", \
-            "-0.367165, -0.481885, -0.525713", \
-            "-0.536142, -0.660691, -0.705851" \
+            "-0.199871, -0.31203, -0.356703", \
+            "-0.357109, -0.471349, -0.51483", \
+            "-0.510087, -0.631788, -0.675822" \
           );
         }
       }
@@ -717,18 +717,18 @@ library (scstick_ss) {
           index_1 ("0.0186, 0.51636, 1.263");
           index_2 ("0.0186, 0.51636, 1.263");
           values ( \
-            "0.329043, 0.43139, 0.474091", \
-            "0.172349, 0.272349, 0.313202", \
-            "0.00762953, 0.0971762, 0.138079" \
+            "0.341599, 0.44391, 0.485933", \
+            "0.193276, 0.29162, 0.332621", \
+            "0.0391862, 0.131519, 0.172483" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.0186, 0.51636, 1.263");
           index_2 ("0.0186, 0.51636, 1.263");
           values ( \
-            "0.304051, 0.411558, 0.454096", \
-            "0.498462, 0.604509, 0.646533", \
-            "0.843376, 0.942167, 0.979583" \
+            "0.30756, 0.414261, 0.457339", \
+            "0.500783, 0.606862, 0.648925", \
+            "0.847952, 0.946832, 0.984404" \
           );
         }
       }

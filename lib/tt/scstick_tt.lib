@@ -194,11 +194,11 @@ library (scstick_tt) {
         timing_type : min_pulse_width;
         rise_constraint (width_3) {
           index_1 ("0.0186, 0.51636, 1.263");
-          values ("0.145237, 0.116061, 0.0769806");
+          values ("0.143161, 0.115863, 0.0771371");
         }
         fall_constraint (width_3) {
           index_1 ("0.0186, 0.51636, 1.263");
-          values ("0.3427, 0.4822, 0.727762");
+          values ("0.34314, 0.48214, 0.72664");
         }
       }
       internal_power () {
@@ -238,18 +238,18 @@ library (scstick_tt) {
           index_1 ("0.0186, 0.51636, 1.263");
           index_2 ("0.0186, 0.51636, 1.263");
           values ( \
-            "-0.0851632, -0.159329, -0.163361", \
-            "0.0823173, -0.00252293, -0.00996733", \
-            "0.36235, 0.255569, 0.242355" \
+            "-0.073014, -0.147379, -0.151255", \
+            "0.0826994, -0.00146658, -0.00832275", \
+            "0.362759, 0.255399, 0.242388" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.0186, 0.51636, 1.263");
           index_2 ("0.0186, 0.51636, 1.263");
           values ( \
-            "-0.0944002, -0.163664, -0.167085", \
-            "-0.161177, -0.233161, -0.233161", \
-            "-0.22044, -0.297046, -0.293755" \
+            "-0.094288, -0.163572, -0.166966", \
+            "-0.161279, -0.233243, -0.233243", \
+            "-0.22075, -0.297311, -0.293962" \
           );
         }
       }
@@ -260,18 +260,18 @@ library (scstick_tt) {
           index_1 ("0.0186, 0.51636, 1.263");
           index_2 ("0.0186, 0.51636, 1.263");
           values ( \
-            "0.152041, 0.218651, 0.223027", \
-            "0.0811195, 0.145456, 0.149962", \
-            "0.0313526, 0.0913526, 0.100058" \
+            "0.151603, 0.218244, 0.222621", \
+            "0.0800624, 0.144513, 0.148999", \
+            "0.0309272, 0.0909272, 0.0996633" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.0186, 0.51636, 1.263");
           index_2 ("0.0186, 0.51636, 1.263");
           values ( \
-            "0.133456, 0.198798, 0.202729", \
-            "0.312828, 0.367536, 0.368096", \
-            "0.592472, 0.625194, 0.621137" \
+            "0.133619, 0.199063, 0.202976", \
+            "0.313157, 0.36785, 0.368485", \
+            "0.593092, 0.625744, 0.621881" \
           );
         }
       }
@@ -419,11 +419,11 @@ library (scstick_tt) {
         timing_type : min_pulse_width;
         rise_constraint (width_3) {
           index_1 ("0.0186, 0.51636, 1.263");
-          values ("0.200808, 0.134408, 0.0831645");
+          values ("0.201114, 0.134531, 0.0827443");
         }
         fall_constraint (width_3) {
           index_1 ("0.0186, 0.51636, 1.263");
-          values ("0.359, 0.496053, 0.738053");
+          values ("0.36, 0.496731, 0.737981");
         }
       }
       internal_power () {
@@ -463,18 +463,18 @@ library (scstick_tt) {
           index_1 ("0.0186, 0.51636, 1.263");
           index_2 ("0.0186, 0.51636, 1.263");
           values ( \
-            "-0.0900456, -0.167005, -0.172702", \
-            "0.0755589, -0.0130379, -0.0217608", \
-            "0.35227, 0.240396, 0.226016" \
+            "-0.0772506, -0.154752, -0.160385", \
+            "0.0760199, -0.0110964, -0.0190077", \
+            "0.353067, 0.241144, 0.226908" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.0186, 0.51636, 1.263");
           index_2 ("0.0186, 0.51636, 1.263");
           values ( \
-            "-0.11, -0.1795, -0.18447", \
-            "-0.189975, -0.261846, -0.264339", \
-            "-0.24985, -0.324839, -0.325452" \
+            "-0.11, -0.18, -0.184591", \
+            "-0.189978, -0.261917, -0.264428", \
+            "-0.24972, -0.324766, -0.325407" \
           );
         }
       }
@@ -485,18 +485,18 @@ library (scstick_tt) {
           index_1 ("0.0186, 0.51636, 1.263");
           index_2 ("0.0186, 0.51636, 1.263");
           values ( \
-            "0.208331, 0.275713, 0.28103", \
-            "0.133397, 0.199145, 0.204792", \
-            "0.0814436, 0.144014, 0.151133" \
+            "0.208396, 0.275786, 0.281089", \
+            "0.133189, 0.198946, 0.204577", \
+            "0.081451, 0.144073, 0.151103" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.0186, 0.51636, 1.263");
           index_2 ("0.0186, 0.51636, 1.263");
           values ( \
-            "0.140049, 0.206414, 0.21164", \
-            "0.318272, 0.374125, 0.376049", \
-            "0.595303, 0.626977, 0.624373" \
+            "0.139724, 0.206116, 0.211297", \
+            "0.31812, 0.37395, 0.375789", \
+            "0.59543, 0.627006, 0.62433" \
           );
         }
       }
@@ -651,11 +651,11 @@ library (scstick_tt) {
         timing_type : min_pulse_width;
         rise_constraint (width_3) {
           index_1 ("0.0186, 0.51636, 1.263");
-          values ("0.197658, 0.142832, 0.103969");
+          values ("0.19881, 0.142887, 0.103403");
         }
         fall_constraint (width_3) {
           index_1 ("0.0186, 0.51636, 1.263");
-          values ("0.60792, 0.717648, 0.8843");
+          values ("0.597507, 0.708009, 0.876581");
         }
       }
       internal_power () {
@@ -695,18 +695,18 @@ library (scstick_tt) {
           index_1 ("0.0186, 0.51636, 1.263");
           index_2 ("0.0186, 0.51636, 1.263");
           values ( \
-            "-0.10627, -0.178963, -0.184125", \
-            "0.0871786, 0.0101872, 0.00174419", \
-            "0.413186, 0.327297, 0.313677" \
+            "-0.101237, -0.173922, -0.179012", \
+            "0.0910122, 0.0141542, 0.00582693", \
+            "0.421602, 0.3363, 0.322754" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.0186, 0.51636, 1.263");
           index_2 ("0.0186, 0.51636, 1.263");
           values ( \
-            "-0.132091, -0.202733, -0.206768", \
-            "-0.263587, -0.336608, -0.338519", \
-            "-0.408944, -0.489936, -0.488054" \
+            "-0.130307, -0.200751, -0.204805", \
+            "-0.25715, -0.32943, -0.331025", \
+            "-0.391242, -0.470174, -0.467928" \
           );
         }
       }
@@ -717,18 +717,18 @@ library (scstick_tt) {
           index_1 ("0.0186, 0.51636, 1.263");
           index_2 ("0.0186, 0.51636, 1.263");
           values ( \
-            "0.204986, 0.268543, 0.273589", \
-            "0.0761339, 0.137042, 0.142436", \
-            "-0.066338, -0.013902, -0.00385178" \
+            "0.210526, 0.274367, 0.279088", \
+            "0.0865858, 0.147658, 0.153592", \
+            "-0.0472121, 0.00770252, 0.0183211" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.0186, 0.51636, 1.263");
           index_2 ("0.0186, 0.51636, 1.263");
           values ( \
-            "0.187116, 0.254738, 0.259358", \
-            "0.381717, 0.446741, 0.448854", \
-            "0.706407, 0.763296, 0.760382" \
+            "0.190225, 0.258043, 0.262522", \
+            "0.385604, 0.450566, 0.452761", \
+            "0.715294, 0.77223, 0.769516" \
           );
         }
       }

@@ -29,13 +29,17 @@ doc/cells/ddff_1_design.rst. The ports are listed in the table below.
      - stored value
    * - VDD, VSS
      - supply
-     - 1.2 V and ground
+     - 1.2 V (1.08 V to 1.32 V) and ground, -40 C to 125 C
 
 The cell samples D in a short window after the CLK rise, so its setup time
 is negative and its hold time is positive. X2 is a dynamic node while CLK is
 low, and a stored one is kept only for a limited CLK-low time (section 3).
 Inputs may be driven with slews up to 1.263 ns and Q loaded up to 0.18 pF,
-the limits stated in the Liberty.
+the limits stated in the Liberty. The write bench
+benches/write/run_write.py, run outside signoff on 2026-12-21 with its
+mismatch samples left out, captured 1, 1, 0, 0, 1, 0, 1 right with the tt,
+ss and ff models at 1.08 V and 1.32 V by -40 C and 125 C, and at tt 1.2 V
+25 C, with CLK and D from kit buffers and on 1.263 ns ramps.
 
 2. Characteristics
 ==================

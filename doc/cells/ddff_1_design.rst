@@ -31,7 +31,7 @@ listed in the table below.
      - data
    * - VDD, VSS
      - supply
-     - 1.2 V and ground
+     - 1.2 V (1.08 V to 1.32 V) and ground, -40 C to 125 C
 
 Two inverters (MNB0/MPB0, MNB1/MPB1) buffer CLK into a sharp internal clock
 CLKI. Three more (MNC0 to MNC2) give CLKD, which is CLKI delayed by two

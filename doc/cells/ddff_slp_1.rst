@@ -32,7 +32,13 @@ transistors. The ports are listed in the table below.
      - stored value, driven in sleep too
    * - VDD, VSS
      - supply
-     - 1.2 V and ground
+     - 1.2 V (1.08 V to 1.32 V) and ground, -40 C to 125 C
+
+The write bench benches/write/run_write.py, run outside signoff on
+2026-12-21 with its mismatch samples left out and SLEEP_B high, captured
+1, 1, 0, 0, 1, 0, 1 right with the tt, ss and ff models at 1.08 V and
+1.32 V by -40 C and 125 C, and at tt 1.2 V 25 C, with CLK and D from kit
+buffers and on 1.263 ns ramps.
 
 The circuit is that of ddff_1 with three changes, all in cells/ddff_slp_1.toml.
 

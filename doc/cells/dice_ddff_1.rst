@@ -7,7 +7,7 @@ dice_ddff_1 and dice_ddffr_1
 
 dice_ddff_1 is a rising-edge flip-flop (Q takes the value of D at the rising
 edge of CLK) that keeps its stored value through a single event on any one
-storage node. Its schematic is the size table cells/dice_ddff_1.toml (84
+storage node, once a write has settled (section 5). Its schematic is the size table cells/dice_ddff_1.toml (84
 transistors) and its layout the stick diagram cells/dice_ddff_1.stk, wired by
 scstick/route.py from the placement cells/dice_ddff_1.place.stk. The ports
 are listed in the table below.
@@ -30,7 +30,7 @@ are listed in the table below.
      - stored value
    * - VDD, VSS
      - supply
-     - 1.2 V and ground
+     - 1.2 V (1.08 V to 1.32 V) and ground, -40 C to 125 C
 
 2. Circuit
 ==========
@@ -365,7 +365,13 @@ CLKC, CLKDA, CLKDB, PB, PLA, PLB and Q in the middle of CLK high (CLK high for
 4 ns, because PLA falls about 1.6 ns after the CLK rise at ss) and of CLK
 low (CLK low for 4 ns, because CLKC and X1L of the extracted cell are still
 moving 1 ns after the CLK fall at ss), with each stored value and D opposite
-to it. With these phases none of the 64 cases per corner upset at 200 fC. X1 and X1B were struck at ten times of the write window, and CLKN,
+to it. With these phases none of the 64 cases per corner upset at 200 fC.
+A run of the same bench outside signoff (2026-12-21) used the phases of
+doc/seu/seu.rst, CLK high for 1.5 ns and low for 2 ns, and struck N0 to N3
+and PB. At ss the four nodes held at 200 fC in both phases, and a strike on
+PB in the middle of CLK low upset a stored one at 85.8 fC. At tt the middle
+of the 1.5 ns CLK high falls inside the write pulse (PB at 0.40 V), where
+the bench strikes no net. X1 and X1B were struck at ten times of the write window, and CLKN,
 CLKI, CLKC, CLKD, CLKB, CLKDA and CLKDB in the late case, after the CLKB fall
 with D changed at that fall. The least charges are listed in the table
 below.
@@ -380,6 +386,9 @@ below.
    * - Middle of CLK high (4 ns) and CLK low (4 ns), every struck net
      - > 200 fC
      - > 200 fC
+   * - PB in the middle of a 2 ns CLK low, one stored (run outside signoff)
+     - > 200 fC
+     - 85.8 fC
    * - X1 in the write window, least
      - 11.0 fC
      - 9.33 fC

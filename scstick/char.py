@@ -365,8 +365,8 @@ PRIOR_D    = 0.75e-9
 
 # Constraint and width runs start from the levels that an earlier cycle left
 # on every net (Bench.history). From the .ic levels alone the nets that no
-# state names start where the cell never is in use, which made setup,
-# hold and the least CLK-high pulse optimistic by up to 72 ps.
+# state names start where the cell never is in use, and setup, hold and the
+# least CLK-high pulse came out optimistic.
 HISTORY_PHASE = 2.5e-9
 
 

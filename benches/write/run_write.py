@@ -82,8 +82,6 @@ def samples(corner):
     return [Point(*NOMINAL, seed) for seed in range(1, SAMPLES + 1)] if corner == NOMINAL[0] else []
 
 
-MOS_SECTION = re.compile(r"(cornerMOSlv\.lib\s+)mos_\w+", re.IGNORECASE)
-TEMP_LINE   = re.compile(r"^\.temp\s+\S+", re.IGNORECASE | re.MULTILINE)
 VDD_LINE    = re.compile(r"^\.param\s+vdd\s*=\s*\S+", re.IGNORECASE | re.MULTILINE)
 SEED_LINE   = re.compile(r"^\.options?\s+seed\s*=\s*\S+[ \t]*\n?", re.IGNORECASE | re.MULTILINE)
 
@@ -92,8 +90,8 @@ def header(text, point):
     """A corner's header at the point's process, supply and temperature;
     with a seed, the mismatch section of the process."""
     section = spice.SECTIONS[point.process] + ("_mismatch" if point.seed else "")
-    text, sections = MOS_SECTION.subn(lambda match: match.group(1) + section, text)
-    text, temps = TEMP_LINE.subn(f".temp {point.temp:g}", text)
+    text, sections = cellbench.MOS_SECTION.subn(lambda match: match.group(1) + section, text)
+    text, temps = cellbench.TEMP_LINE.subn(f".temp {point.temp:g}", text)
     text, supplies = VDD_LINE.subn(f".param vdd={point.vdd:g}", text)
     if (sections, temps, supplies) != (1, 1, 1):
         raise cellbench.BenchError(f"header: expected one cornerMOSlv.lib, .temp and .param vdd line, "

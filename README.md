@@ -71,6 +71,6 @@ tests/test_netlist.py holds it to the hdl21 output kept in tests/cases/hdl21.
 
 Built files go under build/, which is not committed. `make copies` renews
 cdl/, lef/, lib/ and verilog/ after a change that is meant. `make lib` runs
-the characterisation of every listed cell at tt and ss and prints its
+the characterisation of every listed cell at tt, ss and ff and prints its
 core-seconds per cell and corner. `make block` places and routes the block
 (doc/block.rst) and simulates its routed netlist.

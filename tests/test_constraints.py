@@ -45,6 +45,17 @@ def test_width_takes_the_greater_captured_value(order):
     assert figures["misses"] == 0
 
 
+@pytest.mark.parametrize("order", [("high", "low"), ("low", "high")])
+def test_hold_takes_the_worse_earlier_d_change(order):
+    values = {"high": 74.9e-12, "low": 81.7e-12}
+    results = {f"hold_d_rise_1263_18p6_{phase}": values[phase] for phase in order}
+    figures, notes = bench.compare({"hold_d_rise_1263_18p6": 74.9e-12}, results)
+    assert figures["hold_d_rise_1263_18p6_ps"] == pytest.approx(81.7)
+    assert figures["hold_d_rise_1263_18p6_low_ps"] == pytest.approx(81.7)
+    assert figures["hold_d_rise_1263_18p6_high_ps"] == pytest.approx(74.9)
+    assert figures["misses"] == 1 and "+6.8 ps" in notes[0]
+
+
 def test_entry_without_a_result_fails():
     with pytest.raises(cellbench.BenchError, match="nothing to choose from"):
         bench.compare({"setup_d_rise_18p6_18p6": 100e-12}, {"setup_d_fall_18p6_18p6_0": 100e-12})
@@ -65,6 +76,7 @@ def test_liberty_entries(cell):
     assert bench.liberty_value(text, cell, "setup", 1, 1.263, 0.0186) == pytest.approx(362.35e-12)
     assert bench.liberty_value(text, cell, "setup", 1, 0.0186, 1.263) == pytest.approx(-163.361e-12)
     assert bench.liberty_value(text, cell, "width_high", None, 0.0186, 0.51636) == pytest.approx(116.061e-12)
+    assert bench.liberty_value(text, cell, "hold", 1, 1.263, 0.0186) == pytest.approx(31.3526e-12)
 
 
 def test_entry_off_the_grid_fails(cell):
@@ -100,6 +112,23 @@ def test_prior_cycle_ends_low_after_its_capture(clk_slew):
     assert fall - rise == pytest.approx(full + char.PRIOR_HIGH)
     assert end - (fall + full / 2) == pytest.approx(char.PRIOR_LOW)
     assert bench.prior(clk_slew, clk_slew, 1, 1)[1] == []
+
+
+@pytest.mark.parametrize("clk_slew", [0.0186, 1.263])
+def test_prior_d_change_in_the_middle_of_clk_low(clk_slew):
+    clk, data, end = bench.prior(clk_slew, 1.263, 1, 0, "low")
+    full = char.ramp(clk_slew)
+    (_, _), (fall, _) = clk
+    [(change, level)] = data
+    assert level == 0
+    assert change - (fall + full / 2) == pytest.approx(char.PRIOR_LOW / 2)
+    assert end - change == pytest.approx(char.PRIOR_LOW / 2)
+    assert change + char.ramp(1.263) / 2 < end
+
+
+def test_prior_phase_unknown_fails():
+    with pytest.raises(KeyError):
+        bench.prior(0.0186, 0.0186, 1, 0, "middle")
 
 
 @pytest.mark.parametrize("mode", ["garbled", "exit"])

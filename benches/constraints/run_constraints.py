@@ -21,12 +21,17 @@ NAME = f"ddff_1_{KIND}"      # with --cell, CELL_constraints
 
 # (kind, new D or captured value, D slew, CLK slew), slews in ns 20-80 %.
 # A width entry takes the greater of the two captured values, as the Liberty
-# does, and its D slew is the CLK slew.
+# does, and its D slew is the CLK slew. A hold entry takes the greater of an
+# earlier D change in CLK high and one in the middle of CLK low.
+CORNERS = [(0.0186, 0.0186), (1.263, 0.0186), (0.0186, 1.263), (1.263, 1.263)]
+
 ENTRIES = {
-    "ddff_1":      [("setup", 1, 0.0186, 0.0186)],
-    "ddff_slp_1":  [("setup", 1, 0.0186, 0.0186)],
+    "ddff_1":      [("setup", 1, 0.0186, 0.0186)] + [("hold", 1, d, c) for d, c in CORNERS],
+    "ddff_slp_1":  [("setup", 1, 0.0186, 0.0186)] + [("hold", 1, d, c) for d, c in CORNERS],
     "dice_ddff_1": [("setup", 1, 1.263, 1.263), ("width_high", None, 0.0186, 0.0186)],
 }
+
+PHASES = ("high", "low")      # CLK level while the earlier cycle changes D
 
 SHARE = 0.05                  # allowed error, share of the Liberty value
 FLOOR = 2e-12                 # allowed error at least, s
@@ -76,21 +81,24 @@ def liberty_value(text, cell, kind, level, d_slew, clk_slew):
 # Runs after an earlier capture
 # ---------------------------------------------------------------------------
 
-def prior(clk_slew, d_slew, stored, d_after):
+def prior(clk_slew, d_slew, stored, d_after, phase="high"):
     """CLK and D events of an earlier cycle that captures the stored value
-    with D at that value, then D at d_after from PRIOR_D after the CLK ramp,
-    and CLK low for PRIOR_LOW. Returns the events and the end of the cycle."""
+    with D at that value, then CLK low for PRIOR_LOW. D goes to d_after
+    PRIOR_D after the CLK ramp (phase high) or in the middle of CLK low
+    (phase low). Returns the events and the end of the cycle."""
     full = char.ramp(clk_slew)
     first = char.LEAD + max(full, char.ramp(d_slew)) / 2
     fall = first + full + char.PRIOR_HIGH
-    d_events = [] if d_after == stored else [(first + full + char.PRIOR_D, d_after)]
-    return [(first, 1), (fall, 0)], d_events, fall + full / 2 + char.PRIOR_LOW
+    end = fall + full / 2 + char.PRIOR_LOW
+    change = {"high": first + full + char.PRIOR_D, "low": end - char.PRIOR_LOW / 2}[phase]
+    d_events = [] if d_after == stored else [(change, d_after)]
+    return [(first, 1), (fall, 0)], d_events, end
 
 
-def settled(bench, target, clk_slew, d_slew):
+def settled(bench, target, clk_slew, d_slew, phase="high"):
     """Clock-to-Q of a capture of target with D still at target, after an
     earlier capture of the other value."""
-    clk, data, start = prior(clk_slew, d_slew, 1 - target, target)
+    clk, data, start = prior(clk_slew, d_slew, 1 - target, target, phase)
     tclk = start + char.ramp(clk_slew) / 2
     tstop = tclk + char.ramp(clk_slew) / 2 + char.TAIL
     lines = char.fill(bench.cell, [f"meas tran tq when v({{output}})={{half}} {char.edge(target)}=1 from={tclk:.6g}",
@@ -119,6 +127,23 @@ def setup(bench, d_new, d_slew, clk_slew, guess):
     return -t
 
 
+def hold(bench, d_new, d_slew, clk_slew, guess, phase):
+    """Hold of a D edge towards d_new after an earlier capture of d_new,
+    with D at the other value from the earlier cycle's D change."""
+    d_old = 1 - d_new
+    clk_half, d_half = char.ramp(clk_slew) / 2, char.ramp(d_slew) / 2
+    clk, data, start = prior(clk_slew, d_slew, d_new, d_old, phase)
+
+    def waveforms(t, tail):
+        tclk = start + max(clk_half, d_half - t)
+        tstop = tclk + max(clk_half, t + d_half) + tail
+        return (0, clk + [(tclk, 1)], clk_slew), (d_new, data + [(tclk + t, d_new)], d_slew), tclk, tstop
+
+    probe = char.capture_probe(bench, d_old, waveforms, settled(bench, d_old, clk_slew, d_slew, phase))
+    t, _ = search.boundary(probe, *char.BRACKET["hold"], char.RESOLUTION, char.SEARCH_LIMIT, guess)
+    return t
+
+
 def width_high(bench, d, clk_slew, guess):
     """Least CLK high that captures d after an earlier capture of the other
     value, D at d from the end of that cycle."""
@@ -134,10 +159,13 @@ def width_high(bench, d, clk_slew, guess):
     return w
 
 
-def one(cell, corner, kind, level, d_slew, clk_slew, guess, folder, ledger):
-    with ledger.open(cellbench.Bench(folder, cell, corner, 0, 1 - level, corner.netlist)) as bench:
+def one(cell, corner, kind, level, d_slew, clk_slew, guess, phase, folder, ledger):
+    stored = level if kind == "hold" else 1 - level
+    with ledger.open(cellbench.Bench(folder, cell, corner, 0, stored, corner.netlist)) as bench:
         if kind == "setup":
             return setup(bench, level, d_slew, clk_slew, guess)
+        if kind == "hold":
+            return hold(bench, level, d_slew, clk_slew, guess, phase)
         return width_high(bench, level, clk_slew, guess)
 
 
@@ -150,9 +178,14 @@ def run(cell, corner, workers):
     for kind, level, d_slew, clk_slew in ENTRIES[cell.name]:
         name = entry_name(kind, level, d_slew, clk_slew)
         expected[name] = liberty_value(text, cell, kind, level, d_slew, clk_slew)
-        for captured in ((1, 0) if level is None else (level,)):
-            jobs.append(cellbench.Job(f"{name}_{captured}", functools.partial(
-                one, cell, corner, kind, captured, d_slew, clk_slew, expected[name])))
+        if kind == "hold":
+            variants = [(level, phase, f"{name}_{phase}") for phase in PHASES]
+        else:
+            variants = [(captured, "high", f"{name}_{captured}")
+                        for captured in ((1, 0) if level is None else (level,))]
+        for captured, phase, job in variants:
+            jobs.append(cellbench.Job(job, functools.partial(
+                one, cell, corner, kind, captured, d_slew, clk_slew, expected[name], phase)))
     results, errors = cellbench.run_jobs(jobs, corner.folder, ledger, workers)
     if errors:
         return {}, [], ledger.seconds, errors
@@ -165,8 +198,10 @@ def compare(expected, results):
     by job, ENTRY_VALUE; an entry takes the greatest of its jobs."""
     figures, notes, misses = {}, [], 0
     for name, value in expected.items():
-        _, found = cellbench.greatest({job: result for job, result in results.items()
-                                       if job.rsplit("_", 1)[0] == name})
+        jobs = {job: result for job, result in results.items() if job.rsplit("_", 1)[0] == name}
+        _, found = cellbench.greatest(jobs)
+        if name.startswith("hold"):
+            figures.update((f"{job}_ps", result * 1e12) for job, result in jobs.items())
         error = found - value
         figures[f"{name}_ps"] = found * 1e12
         figures[f"{name}_liberty_ps"] = value * 1e12

@@ -112,7 +112,7 @@ signoff/pending.
      - medium
      - Hold is judged at the smallest slews.
      - Rows ddff_1_hold_tt and ddff_1_hold_ss of the bench ddff_1_timing,
-       measured at 152 ps (tt) and 258 ps (ss), both missed and listed.
+       both missed and listed in signoff/pending with their figures.
 
 2. Second review (cases S1 to S6)
 =================================

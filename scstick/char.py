@@ -4,6 +4,7 @@
 
 import argparse
 import concurrent.futures
+import functools
 import os
 import pathlib
 import re
@@ -275,14 +276,26 @@ class Bench:
     def runs(self):
         return self.session.runs + sum(session.runs for session in self.histories.values())
 
-    def history(self, d):
+    def phases(self, d):
+        """CLK levels at which an earlier cycle can change D to d: none
+        changes it when d is stored. A bench that starts in CLK high can
+        change D only after its capture, in CLK high."""
+        if d == self.state_q or self.state_clk:
+            return ("high",)
+        return PHASES
+
+    def history(self, d, phase="high"):
         """A session that starts from the levels of every net after an
         earlier cycle of the cell: CLK captures the stored value with D at
-        that value, D goes to d PRIOR_D after the CLK ramp, and CLK ends at
-        the bench's level. Each phase lasts HISTORY_PHASE beyond its ramp.
-        Kept per bench."""
-        if d in self.histories:
-            return self.histories[d]
+        that value, D goes to d PRIOR_D after the CLK ramp (phase high) or
+        in the middle of CLK low (phase low), and CLK ends at the bench's
+        level. Each CLK level lasts HISTORY_PHASE beyond its ramp. Kept per
+        bench."""
+        if phase not in self.phases(d):
+            raise CharError(f"{self.cell.name}: no earlier D change to {d} in CLK {phase} "
+                            f"from CLK {self.state_clk}, Q {self.state_q}")
+        if (d, phase) in self.histories:
+            return self.histories[(d, phase)]
         folder, corner, netlist, header = self.setup
         cell, q, slew = self.cell, self.state_q, SLEWS[0]
         full = ramp(slew)
@@ -294,21 +307,22 @@ class Bench:
             rise = first
             clk = (0, [(rise, 1), (rise + full + HISTORY_PHASE, 0)], slew)
             tstop = rise + 1.5 * full + 2 * HISTORY_PHASE
-        data = (q, [] if d == q else [(rise + full + PRIOR_D, d)], slew)
+        change = rise + full + PRIOR_D if phase == "high" else tstop - HISTORY_PHASE / 2
+        data = (q, [] if d == q else [(change, d)], slew)
         nets = [f"xdut.{net}" for net in inner_nets(netlist, cell)] + [cell.output.lower()]
         lines = [f"meas tran level{index} find v({net}) at={{tstop}}" for index, net in enumerate(nets)]
         found = self.run(clk, data, CONSTRAINT_LOAD, tstop, lines, [f"level{index}" for index in range(len(nets))])
         levels = {net: found[f"level{index}"] for index, net in enumerate(nets)}
         if abs(levels[cell.output.lower()] - q * self.vdd) > 0.1 * self.vdd:
             raise CharError(f"{cell.name}: the earlier capture of {q} failed")
-        self.histories[d] = spice.Session(folder / f"history_{d}",
-                                          transient_deck(cell, corner, self.state_clk, q, netlist, header, levels))
-        return self.histories[d]
+        self.histories[(d, phase)] = spice.Session(
+            folder / f"history_{d}_{phase}", transient_deck(cell, corner, self.state_clk, q, netlist, header, levels))
+        return self.histories[(d, phase)]
 
-    def run(self, clk, data, load, tstop, lines, names, may_fail=(), tie=None, history=None):
+    def run(self, clk, data, load, tstop, lines, names, may_fail=(), tie=None, history=None, phase="high"):
         """clk and data are (start level, events, slew in ns); tie moves one
         tied input as (pin, events, slew), and the others stay at their level.
-        With history = d the run starts from the levels of history(d)."""
+        With history = d the run starts from the levels of history(d, phase)."""
         vdd = self.vdd
         text = [f"alter @v{self.cell.clock.lower()}[pwl] = [ {pwl_text(pwl(clk[0], clk[1], ramp(clk[2]), vdd))} ]",
                 f"alter @v{self.cell.data.lower()}[pwl] = [ {pwl_text(pwl(data[0], data[1], ramp(data[2]), vdd))} ]",
@@ -319,7 +333,7 @@ class Bench:
         text.append(f"tran {TSTEP:g} {tstop:.6g}")
         text += [line.format(vdd=vdd, half=vdd / 2, low=0.2 * vdd, high=0.8 * vdd, tstop=tstop - 1e-12)
                  for line in lines]
-        session = self.session if history is None else self.history(history)
+        session = self.session if history is None else self.history(history, phase)
         return session.measure("\n".join(text), names, may_fail)
 
     def close(self):
@@ -365,9 +379,12 @@ PRIOR_D    = 0.75e-9
 
 # Constraint and width runs start from the levels that an earlier cycle left
 # on every net (Bench.history). From the .ic levels alone the nets that no
-# state names start where the cell never is in use, and setup, hold and the
-# least CLK-high pulse came out optimistic.
+# state names start where the cell never is in use. Where that cycle changes
+# D, a search takes the worse of a change in CLK high and one in CLK low.
+# The two leave different charge on the nodes between the D and CLK devices
+# of a stack, and which of them gives the longer hold depends on the corner.
 HISTORY_PHASE = 2.5e-9
+PHASES        = ("high", "low")
 
 
 def delay_task(bench, slew, load, d):
@@ -452,11 +469,12 @@ def tie_task(bench, pin, slew):
 SETTLED_LOW = 2.5e-9    # CLK low before the reference edge of a low pulse
 
 
-def settled_delay(bench, target, clk_slew, low_pulse):
+def settled_delay(bench, target, clk_slew, low_pulse, phase="high"):
     """Clock-to-Q of a capture of target with the data still, from the
-    bench's state (Q at the other level): a rising edge, or for a low pulse
-    a falling edge and a long CLK low before it. Kept per bench."""
-    key = (target, clk_slew, low_pulse)
+    bench's state (Q at the other level) after history(target, phase): a
+    rising edge, or for a low pulse a falling edge and a long CLK low before
+    it. Kept per bench."""
+    key = (target, clk_slew, low_pulse, phase)
     if key in bench.settled:
         return bench.settled[key]
     half = ramp(clk_slew) / 2
@@ -471,14 +489,14 @@ def settled_delay(bench, target, clk_slew, low_pulse):
     lines = fill(bench.cell, [f"meas tran tq when v({{output}})={{half}} {edge(target)}=1 from={tclk:.6g}",
                               "meas tran qend find v({output}) at={tstop}"])
     found = bench.run(clk, (target, [], clk_slew), CONSTRAINT_LOAD, tstop, lines, ["tq", "qend"],
-                      history=target)
+                      history=target, phase=phase)
     if abs(found["qend"] - target * bench.vdd) > 0.1 * bench.vdd:
         raise CharError(f"{bench.cell.name}: the reference capture of {target} failed")
     bench.settled[key] = found["tq"] - tclk
     return bench.settled[key]
 
 
-def capture_probe(bench, target, waveforms, delay, history=None):
+def capture_probe(bench, target, waveforms, delay, history=None, phase="high"):
     """A probe for search.boundary. waveforms(t, tail) gives, for the
     searched time t, the clk and data inputs, the 50 % time of the capturing
     clock edge and the stop time. The score is how far Q is from 50 % at
@@ -491,7 +509,8 @@ def capture_probe(bench, target, waveforms, delay, history=None):
         clk, data, tclk, tstop = waveforms(t, tail)
         lines = fill(cell, ["meas tran qend find v({output}) at={tstop}",
                             f"meas tran qobs find v({{output}}) at={tclk + PUSHOUT * delay:.6g}"])
-        found = bench.run(clk, data, CONSTRAINT_LOAD, tstop, lines, ["qend", "qobs"], history=history)
+        found = bench.run(clk, data, CONSTRAINT_LOAD, tstop, lines, ["qend", "qobs"], history=history,
+                          phase=phase)
         if abs(found["qend"] - target * vdd) > 0.1 * vdd:
             return None
         share = found["qobs"] / vdd
@@ -508,11 +527,26 @@ TAIL_SHARE = 2.5
 TAIL_LEAST = 0.4e-9
 
 
+def probes(bench, target, waveforms, clk_slew, low_pulse, d):
+    """One capture probe for each earlier D change to d (Bench.phases),
+    each against its own settled delay, made when the search reaches it."""
+    made = {}
+
+    def probe(phase, t):
+        if phase not in made:
+            delay = settled_delay(bench, target, clk_slew, low_pulse, phase)
+            made[phase] = capture_probe(bench, target, waveforms, delay, d, phase)
+        return made[phase](t)
+
+    return [functools.partial(probe, phase) for phase in bench.phases(d)]
+
+
 def constraint_task(bench, kind, d_new, d_slew, clk_slew):
     """Setup or hold of a data edge towards d_new, in seconds, and the runs
-    taken. Setup captures d_new; hold keeps the old value. Every run starts
-    LEAD before its first ramp. The search starts from the bench's last
-    result of the same kind, when there is one."""
+    taken: the worse over the earlier D changes. Setup captures d_new; hold
+    keeps the old value. Every run starts LEAD before its first ramp. The
+    search starts from the bench's last result of the same kind, when there
+    is one."""
     d_old = 1 - d_new
     target = d_new if kind == "setup" else d_old
     clk_half, d_half = ramp(clk_slew) / 2, ramp(d_slew) / 2
@@ -522,17 +556,18 @@ def constraint_task(bench, kind, d_new, d_slew, clk_slew):
         tstop = tclk + max(clk_half, t + d_half) + tail
         return (0, [(tclk, 1)], clk_slew), (d_old, [(tclk + t, d_new)], d_slew), tclk, tstop
 
-    probe = capture_probe(bench, target, waveforms, settled_delay(bench, target, clk_slew, False), d_old)
     passing, failing = BRACKET[kind]
-    t, runs = search.boundary(probe, passing, failing, RESOLUTION, SEARCH_LIMIT,
-                              bench.last.get(kind, START[kind]))
+    t, runs = search.boundary_of_all(probes(bench, target, waveforms, clk_slew, False, d_old),
+                                     passing, failing, RESOLUTION, SEARCH_LIMIT,
+                                     bench.last.get(kind, START[kind]))
     bench.last[kind] = t
     return {"value": -t if kind == "setup" else t, "runs": runs}
 
 
 def width_task(bench, level, d, clk_slew):
-    """Shortest CLK pulse at level (1 high, 0 low) that captures d. A high
-    pulse starts with the capturing edge; a low pulse ends with it."""
+    """Shortest CLK pulse at level (1 high, 0 low) that captures d, the
+    worse over the earlier D changes. A high pulse starts with the capturing
+    edge; a low pulse ends with it."""
     half = ramp(clk_slew) / 2
     start = LEAD + half
 
@@ -541,21 +576,18 @@ def width_task(bench, level, d, clk_slew):
         tstop = start + w + half + tail
         return (1 - level, [(start, level), (start + w, 1 - level)], clk_slew), (d, [], clk_slew), tclk, tstop
 
-    probe = capture_probe(bench, d, waveforms, settled_delay(bench, d, clk_slew, not level), d)
     kind = "width_high" if level else "width_low"
     passing, failing = BRACKET[kind]
-    try:
-        w, runs = search.boundary(probe, passing, failing, RESOLUTION, SEARCH_LIMIT,
-                                  bench.last.get(kind, START[kind]))
-    except search.NotBracketed as error:
-        # The failing end is the shortest pulse a ramp can make. Where even
-        # that captures, the cell has no width limit to find, and the
-        # shortest pulse tried is what Liberty states.
-        if error.end != "failing":
-            raise
+
+    # The failing end is the shortest pulse a ramp can make. Where even that
+    # captures, the cell has no width limit to find, and the shortest pulse
+    # tried is what Liberty states.
+    w, runs = search.boundary_of_all(probes(bench, d, waveforms, clk_slew, not level, d),
+                                     passing, failing, RESOLUTION, SEARCH_LIMIT,
+                                     bench.last.get(kind, START[kind]), open_failing=True)
+    if w == failing:
         print(f"scstick char: {bench.cell.name}: a CLK {'high' if level else 'low'} pulse of "
               f"{failing * 1e12:g} ps captures {d} at slew {clk_slew} ns; stated as the width", flush=True)
-        w, runs = failing, None
     bench.last[kind] = w
     return {"value": w, "runs": runs}
 

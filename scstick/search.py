@@ -6,9 +6,10 @@ import math
 
 
 class NotBracketed(Exception):
-    def __init__(self, message, end):
+    def __init__(self, message, end, runs=0):
         super().__init__(message)
         self.end = end      # "passing" or "failing"
+        self.runs = runs
 
 
 class NotConverged(Exception):
@@ -49,10 +50,10 @@ def boundary(probe, passing, failing, resolution=1e-12, limit=30, guess=None, sp
     if guess is None or not inside(guess):
         a, fa = passing, score(passing)
         if not passes(fa):
-            raise NotBracketed(f"the passing end {passing!r} fails", "passing")
+            raise NotBracketed(f"the passing end {passing!r} fails", "passing", runs)
         b, fb = failing, score(failing)
         if passes(fb):
-            raise NotBracketed(f"the failing end {failing!r} passes", "failing")
+            raise NotBracketed(f"the failing end {failing!r} passes", "failing", runs)
     else:
         first = score(guess)
         step = spread
@@ -63,7 +64,7 @@ def boundary(probe, passing, failing, resolution=1e-12, limit=30, guess=None, sp
                 if not inside(t):
                     b, fb = failing, score(failing)
                     if passes(fb):
-                        raise NotBracketed(f"the failing end {failing!r} passes", "failing")
+                        raise NotBracketed(f"the failing end {failing!r} passes", "failing", runs)
                     break
                 value = score(t)
                 if not passes(value):
@@ -77,7 +78,7 @@ def boundary(probe, passing, failing, resolution=1e-12, limit=30, guess=None, sp
                 if not inside(t):
                     a, fa = passing, score(passing)
                     if not passes(fa):
-                        raise NotBracketed(f"the passing end {passing!r} fails", "passing")
+                        raise NotBracketed(f"the passing end {passing!r} fails", "passing", runs)
                     break
                 value = score(t)
                 if passes(value):
@@ -106,3 +107,31 @@ def boundary(probe, passing, failing, resolution=1e-12, limit=30, guess=None, sp
                 fa /= 2
             kept = "passing"
     return a, runs
+
+
+def boundary_of_all(probes, passing, failing, resolution=1e-12, limit=30, guess=None, spread=20e-12,
+                    open_failing=False):
+    """The last point that every probe passes: the boundary of the first
+    probe, moved towards the passing end by each further probe that fails
+    there. Each probe must pass everywhere between its boundary and the
+    passing end. With open_failing, a probe that passes even at the failing
+    end has that end as its boundary. Each search has its own run limit.
+    Returns (t, runs)."""
+    t, runs = None, 0
+    for probe in probes:
+        if t is not None:
+            runs += 1
+            value = probe(t)
+            if value is not None and math.isnan(value):
+                raise NotConverged(f"probe gave nan at {t!r}")
+            if value is not None and value <= 0:
+                continue
+            guess = t
+        try:
+            t, more = boundary(probe, passing, failing, resolution, limit, guess, spread)
+        except NotBracketed as error:
+            if not (open_failing and error.end == "failing"):
+                raise
+            t, more = failing, error.runs
+        runs += more
+    return t, runs

@@ -85,6 +85,43 @@ def test_search_refuses_nan():
         search.boundary(lambda t: float("nan"), 0.0, 1e-9)
 
 
+@pytest.mark.parametrize("order", [(100e-12, 130e-12), (130e-12, 100e-12)])
+def test_search_of_all_probes_takes_the_one_nearest_the_passing_end(order):
+    probes = [edge_at(threshold)[0] for threshold in order]
+    t, _ = search.boundary_of_all(probes, -800e-12, 800e-12, guess=0.0)
+    assert 0 <= 100e-12 - t <= 1e-12
+    probes = [edge_at(threshold, -1)[0] for threshold in order]
+    t, _ = search.boundary_of_all(probes, 800e-12, -800e-12, guess=0.0)
+    assert 0 <= t - 130e-12 <= 1e-12
+
+
+def test_search_of_all_probes_checks_a_later_probe_once_where_it_passes():
+    first, _ = edge_at(100e-12)
+    second, calls = edge_at(130e-12)
+    t, runs = search.boundary_of_all([first, second], -800e-12, 800e-12, guess=0.0)
+    assert len(calls) == 1 and calls[0] == t
+    assert runs == search.boundary(edge_at(100e-12)[0], -800e-12, 800e-12, guess=0.0)[1] + 1
+
+
+def test_search_of_all_probes_with_an_open_failing_end():
+    always, _ = edge_at(900e-12)
+    later, _ = edge_at(300e-12)
+    with pytest.raises(search.NotBracketed, match="failing end"):
+        search.boundary_of_all([always, later], -800e-12, 800e-12)
+    t, _ = search.boundary_of_all([always, edge_at(900e-12)[0]], -800e-12, 800e-12, open_failing=True)
+    assert t == 800e-12
+    t, _ = search.boundary_of_all([always, later], -800e-12, 800e-12, open_failing=True)
+    assert 0 <= 300e-12 - t <= 1e-12
+
+
+def test_search_of_all_probes_refuses_nan_and_a_failing_passing_end():
+    first, _ = edge_at(100e-12)
+    with pytest.raises(search.NotConverged, match="nan"):
+        search.boundary_of_all([first, lambda t: float("nan")], -800e-12, 800e-12)
+    with pytest.raises(search.NotBracketed, match="passing end"):
+        search.boundary_of_all([first, edge_at(-900e-12)[0]], -800e-12, 800e-12, open_failing=True)
+
+
 # ---------------------------------------------------------------------------
 # Waveforms
 # ---------------------------------------------------------------------------
@@ -450,3 +487,49 @@ def test_deck_from_levels_of_every_net():
     assert ic.count("v(") == 11 and "v(xdut.n9)=0.9" in ic and "v(q)=1.2" in ic
     assert ic.count("\n+ ") == 1
     assert "v(xdut.x2)" not in deck
+
+
+class HistoryOnly(char.Bench):
+    """A bench that records the waveforms of its earlier cycle and runs
+    nothing."""
+
+    def __init__(self, clk, q):
+        self.cell = char.load_cell("ddff_1")
+        self.state_clk, self.state_q = clk, q
+        self.setup = (pathlib.Path("unused"), ("tt", 1.2, 25), ROOT / "nonetlist.spice", None)
+        self.histories = {}
+        self.waveforms = None
+
+    def run(self, clk, data, load, tstop, lines, names, **_):
+        self.waveforms = (clk, data, tstop)
+        raise RuntimeError("recorded")
+
+
+@pytest.mark.parametrize("clk, q, d, phases", [(0, 1, 0, ("high", "low")), (0, 0, 1, ("high", "low")),
+                                               (0, 1, 1, ("high",)), (1, 1, 0, ("high",))])
+def test_earlier_d_changes_of_a_bench(clk, q, d, phases):
+    assert HistoryOnly(clk, q).phases(d) == phases
+
+
+@pytest.mark.parametrize("phase", ["high", "low"])
+def test_earlier_d_change_in_clk_high_or_in_the_middle_of_clk_low(phase, monkeypatch):
+    monkeypatch.setattr(char, "inner_nets", lambda netlist, cell: ["x1"])
+    bench = HistoryOnly(0, 1)
+    with pytest.raises(RuntimeError, match="recorded"):
+        bench.history(0, phase)
+    clk, data, tstop = bench.waveforms
+    full = char.ramp(char.SLEWS[0])
+    (rise, _), (fall, _) = clk[1]
+    [(change, level)] = data[1]
+    assert clk[0] == 0 and data[0] == 1 and level == 0
+    if phase == "high":
+        assert change == pytest.approx(rise + full + char.PRIOR_D)
+        assert rise + full / 2 < change - full / 2 and change + full / 2 < fall - full / 2
+    else:
+        assert change - (fall + full / 2) == pytest.approx(char.HISTORY_PHASE / 2)
+        assert tstop - change == pytest.approx(char.HISTORY_PHASE / 2)
+
+
+def test_earlier_d_change_in_clk_low_from_clk_high_fails():
+    with pytest.raises(char.CharError, match="no earlier D change to 0 in CLK low"):
+        HistoryOnly(1, 1).history(0, "low")

@@ -157,3 +157,21 @@ def test_char_setup_against_a_run_with_the_earlier_cycle(cell, tmp_path):
         with_cycle.close()
         from_levels.close()
     assert stored == pytest.approx(inline, abs=2e-12)
+
+
+def test_char_hold_against_runs_with_either_earlier_d_change(cell, tmp_path):
+    corner = cellbench.local("ss", tmp_path)
+    from_levels = cellbench.Bench(tmp_path / "levels", cell, corner, 0, 1, corner.netlist)
+    inline = {}
+    try:
+        for phase in bench.PHASES:
+            with_cycle = cellbench.Bench(tmp_path / phase, cell, corner, 0, 1, corner.netlist)
+            try:
+                inline[phase] = bench.hold(with_cycle, 1, 1.263, 0.0186, 75e-12, phase)
+            finally:
+                with_cycle.close()
+        stored = char.constraint_task(from_levels, "hold", 1, 1.263, 0.0186)["value"]
+    finally:
+        from_levels.close()
+    assert inline["low"] > inline["high"] + 4e-12
+    assert stored == pytest.approx(inline["low"], abs=2e-12)

@@ -17,9 +17,9 @@ module ddff_1 (Q, CLK, D);
 
 	specify
 		(posedge CLK => (Q : D)) = (0.3222, 0.3796);
-		$setuphold (posedge CLK, posedge D, -0.0730, 0.1516, notifier);
+		$setuphold (posedge CLK, posedge D, -0.0730, 0.1567, notifier);
 		$setuphold (posedge CLK, negedge D, -0.0943, 0.1336, notifier);
-		$width (posedge CLK, 0.1432, 0, notifier);
+		$width (posedge CLK, 0.1449, 0, notifier);
 		$width (negedge CLK, 0.3431, 0, notifier);
 	endspecify
 

@@ -18,9 +18,9 @@ module ddff_slp_1 (Q, CLK, D, SLEEP_B);
 
 	specify
 		(posedge CLK => (Q : D)) = (0.3299, 0.4486);
-		$setuphold (posedge CLK, posedge D, -0.0773, 0.2084, notifier);
+		$setuphold (posedge CLK, posedge D, -0.0773, 0.2117, notifier);
 		$setuphold (posedge CLK, negedge D, -0.1100, 0.1397, notifier);
-		$width (posedge CLK, 0.2011, 0, notifier);
+		$width (posedge CLK, 0.2021, 0, notifier);
 		$width (negedge CLK, 0.3600, 0, notifier);
 	endspecify
 

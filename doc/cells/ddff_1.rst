@@ -79,14 +79,14 @@ are listed in the table below.
      - -117 / -141 ps
      - 191 / 179 ps
    * - Hold, D rise / D fall
-     - 152 / 134 ps
+     - 157 / 134 ps
      - -59 / -34 ps
-     - 255 / 211 ps
+     - 261 / 211 ps
      - -98 / -49 ps
    * - Minimum CLK pulse, high / low
-     - 143 / 343 ps
+     - 145 / 343 ps
      - 93 / 131 ps
-     - 236 / 568 ps
+     - 239 / 568 ps
      - 144 / 214 ps
    * - Leakage, mean of the states
      - 448 pW
@@ -125,9 +125,10 @@ The figures of the specification are measured by the benches ddff_1_timing,
 ddff_1_retention and ddff_1_glitch inside ``signoff run
 signoff/scstick.toml`` on the extracted netlist, with sg13g2_dfrbpq_1 read in
 place from the kit's SPICE netlist for the D-to-Q ratio. The values were read
-from build/signoff/scstick/spec/values.csv and the bench logs of the full run of ``make signoff`` on the work tree of the commit that starts
-char's constraint runs from an earlier cycle (2026-12-21),
-in which every failing item of the spec check was listed. They are listed in the table below.
+from build/signoff/scstick/spec/values.csv and the bench logs of the full
+run of ``make signoff`` on the work tree of the commit that searches each
+constraint from both earlier D changes (2026-12-21), in which every failing
+item of the spec check was listed. They are listed in the table below.
 
 .. list-table:: Specification rows of ddff_1
    :header-rows: 1
@@ -144,8 +145,8 @@ in which every failing item of the spec check was listed. They are listed in the
      - at most 0.6
      - pending
    * - Hold at the smallest slews
-     - 152 ps
-     - 255 ps
+     - 157 ps
+     - 261 ps
      - 120 ps tt, 250 ps ss
      - pending
    * - Window margin at CLK slew 1.263 ns
@@ -261,23 +262,29 @@ tables over slews of 18.6 ps to 1.263 ns, the minimum pulse width of CLK
 high and low, the pin capacitances and the leakage of all eight states of
 CLK, D and Q. Thresholds are the kit's (50 % for delays, 20 % to 80 % for
 slews) with straight input ramps. A constraint is the last data time at
-which clock-to-Q is within 10 % of its settled value and Q ends right,
-found to 1 ps in a fixed bracket. Every constraint and width run, and the
-run that gives the settled value, starts from the levels that an earlier
-cycle left on every net of the cell: a capture of the stored value with D
-at that value, D then at the level the run starts with, and 2.5 ns in each
-CLK phase. From the .ic levels of the stored state alone, S0 and S1 of the
-X1 stack started where no cycle leaves them, and the setup of a rising D
-came out 12 ps (tt) and 23 ps (ss) early. The bench
-benches/constraints/run_constraints.py searches that setup again with the
-earlier cycle inside each run, and the row ddff_1_constraints holds the
-Liberty to it within 5 % or 2 ps. The Verilog model verilog/ddff_1.v takes
-its delays, setup, hold and widths from the tt Liberty at the grid point of
-section 2.
+which clock-to-Q is within 10 % of its settled value and Q ends right, found
+to 1 ps in a fixed bracket. Every constraint and width run, and the run that
+gives the settled value, starts from the levels that an earlier cycle left
+on every net of the cell: a capture of the stored value with D at that
+value, D then at the level the run starts with, and 2.5 ns in each CLK
+phase. Where D must change after that capture, it is changed once 0.75 ns
+after the CLK rise and once in the middle of CLK low, the search is done
+from each, and the Liberty states the worse result. A CLK low pulse starts
+from CLK high, so its D change can only lie in CLK high. The two changes
+leave S0 and S1 of the X1 stack at different levels (0.19 V and -0.11 V at
+ss in the ``make lib`` run below). Which of them gives the longer hold
+depends on the corner and the D slew. For a rising D it is the change in CLK
+low at every ss entry, and the change in CLK high at 1.263 ns D slews at tt
+and ff. The bench benches/constraints/run_constraints.py searches the setup
+of a rising D at 18.6 ps slews, and the hold of a rising D at the four
+corner slews after either change, with the earlier cycle inside each run.
+The row ddff_1_constraints holds the Liberty to them within 5 % or 2 ps. The
+Verilog model verilog/ddff_1.v takes its delays, setup, hold and widths from
+the tt Liberty at the grid point of section 2.
 
 ``scstick char`` prints its runs and core-seconds per corner, and writes
 them per job in build/char/ddff_1/CORNER/jobs.txt. The run of ``make
-lib`` that wrote the committed Liberty took 514 runs at tt and 557 at ss,
-and 144 and 180 core-seconds with eight workers on an 8-core machine (ff at
-1.32 V and -40 C, for the routed block, took 136), against a budget of 120
-per corner. The miss is listed in signoff/pending.
+lib`` that wrote the committed Liberty took 603 runs at tt and 664 at ss,
+and 161 and 222 core-seconds with eight workers on an 8-core machine (ff at
+1.32 V and -40 C, for the routed block, took 617 runs and 158), against a
+budget of 120 per corner. The miss is listed in signoff/pending.

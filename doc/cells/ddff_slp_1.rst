@@ -99,18 +99,18 @@ figures are listed in the table below.
      - -117 / -141
      - 191 / 179
    * - Hold, D rise / fall (ps)
-     - 208 / 140
-     - 152 / 134
+     - 212 / 140
+     - 157 / 134
      - -59 / -34
-     - 348 / 220
-     - 255 / 211
+     - 353 / 220
+     - 261 / 211
      - -98 / -49
    * - Minimum CLK pulse, high / low (ps)
-     - 201 / 360
-     - 143 / 343
+     - 202 / 360
+     - 145 / 343
      - 93 / 131
-     - 329 / 597
-     - 236 / 568
+     - 330 / 597
+     - 239 / 568
      - 144 / 214
    * - Leakage awake, mean of the states (pW)
      - 481
@@ -256,9 +256,9 @@ signoff/pending.
 
 The rows of the locked limits for ddff_slp_1 were measured by the benches
 ddff_slp_1_timing, ddff_slp_1_retention, ddff_slp_1_sleep, ddff_slp_1_seu
-and ddff_slp_1_hardening in the full run of ``make signoff`` on the work tree of the commit that starts
-char's constraint runs from an earlier cycle (2026-12-21). They are listed in the table
-below. With MPK, X2 no longer floats, and the least critical charge is that
+and ddff_slp_1_hardening in the full run of ``make signoff`` on the work
+tree of the commit that searches each constraint from both earlier D changes
+(2026-12-21). They are listed in the table below. With MPK, X2 no longer floats, and the least critical charge is that
 of X1 inside the window (6.11 fC at tt, 5.04 fC at ss, doc/seu/ddff_slp_1.txt).
 
 .. list-table:: Specification rows of ddff_slp_1
@@ -276,8 +276,8 @@ of X1 inside the window (6.11 fC at tt, 5.04 fC at ss, doc/seu/ddff_slp_1.txt).
      - at most 0.6
      - pending
    * - Hold at the smallest slews
-     - 208 ps
-     - 348 ps
+     - 212 ps
+     - 353 ps
      - 120 ps tt, 250 ps ss
      - pending
    * - Window margin at CLK slew 1.263 ns

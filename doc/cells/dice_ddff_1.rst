@@ -193,8 +193,9 @@ The figures of dice_ddff_1 come from its Liberty, lib/tt/scstick_tt.lib and
 lib/ss/scstick_ss.lib, written by ``make lib`` (``scstick char dice_ddff_1
 --corner tt,ss,ff`` on build/extracted/dice_ddff_1.spice) and compared with
 fresh ngspice runs by the arcs check of ``signoff run signoff/scstick.toml``,
-which passed (114 of 114 items) in the full run of ``make signoff`` on the work tree of the commit that starts
-char's constraint runs from an earlier cycle (2026-12-21). Each delay run of this cell
+which passed (114 of 114 items) in the full run of ``make signoff`` on the
+work tree of the commit that searches each constraint from both earlier D
+changes (2026-12-21). Each delay run of this cell
 first captures the stored value one cycle earlier (``prior_edge`` in the
 ``[char]`` table), because the inner nets of the write stacks keep what the
 last write left. The figures of
@@ -277,11 +278,12 @@ The figures of the specification are measured by the benches
 dice_ddff_1_timing, dice_ddff_1_write, dice_ddff_1_seu and
 dice_ddff_1_hardening inside ``signoff run signoff/scstick.toml`` on the
 extracted netlist, with sg13g2_dfrbpq_1 read in place from the kit's SPICE
-netlist. D to Q and hold were read from the spec table of the full run of ``make signoff`` on the work tree of the commit that starts
-char's constraint runs from an earlier cycle (2026-12-21), and the other figures from the full run on the work tree of
-the commit before it, which gave CLKL five pull-down devices. The schematic
-figures come from runs of benches/timing/run_timing.py with ``--schematic``
-(no wiring) on that work tree, with constraint runs from the .ic levels. They are listed in the table below.
+netlist. They were read from the spec table and the bench logs of the full
+run of ``make signoff`` on the work tree of the commit that searches each
+constraint from both earlier D changes (2026-12-21). The schematic figures
+come from runs of benches/timing/run_timing.py with ``--schematic`` (no
+wiring) on the work tree of the commit that gave CLKL five pull-down
+devices, with constraint runs from the .ic levels. They are listed in the table below.
 
 .. list-table:: Specification rows of dice_ddff_1
    :header-rows: 1

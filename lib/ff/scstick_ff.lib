@@ -194,7 +194,7 @@ library (scstick_ff) {
         timing_type : min_pulse_width;
         rise_constraint (width_3) {
           index_1 ("0.0186, 0.51636, 1.263");
-          values ("0.09, 0.0405792, 0.001");
+          values ("0.0909385, 0.0409385, 0.001");
         }
         fall_constraint (width_3) {
           index_1 ("0.0186, 0.51636, 1.263");
@@ -260,8 +260,8 @@ library (scstick_ff) {
           index_1 ("0.0186, 0.51636, 1.263");
           index_2 ("0.0186, 0.51636, 1.263");
           values ( \
-            "0.0916473, 0.120545, 0.089472", \
-            "0.0571339, 0.0856065, 0.0588258", \
+            "0.095353, 0.124398, 0.0929636", \
+            "0.0593895, 0.0881279, 0.0623559", \
             "0.0313671, 0.0605694, 0.0466134" \
           );
         }
@@ -419,7 +419,7 @@ library (scstick_ff) {
         timing_type : min_pulse_width;
         rise_constraint (width_3) {
           index_1 ("0.0186, 0.51636, 1.263");
-          values ("0.125, 0.0525385, 0.001");
+          values ("0.125989, 0.0524849, 0.001");
         }
         fall_constraint (width_3) {
           index_1 ("0.0186, 0.51636, 1.263");
@@ -485,8 +485,8 @@ library (scstick_ff) {
           index_1 ("0.0186, 0.51636, 1.263");
           index_2 ("0.0186, 0.51636, 1.263");
           values ( \
-            "0.126024, 0.155931, 0.125634", \
-            "0.0884138, 0.117458, 0.0899912", \
+            "0.129136, 0.158814, 0.128342", \
+            "0.0931003, 0.122837, 0.0954063", \
             "0.0711783, 0.100738, 0.0802377" \
           );
         }

@@ -194,7 +194,7 @@ library (scstick_ss) {
         timing_type : min_pulse_width;
         rise_constraint (width_3) {
           index_1 ("0.0186, 0.51636, 1.263");
-          values ("0.235796, 0.209012, 0.216963");
+          values ("0.238811, 0.208986, 0.216963");
         }
         fall_constraint (width_3) {
           index_1 ("0.0186, 0.51636, 1.263");
@@ -260,9 +260,9 @@ library (scstick_ss) {
           index_1 ("0.0186, 0.51636, 1.263");
           index_2 ("0.0186, 0.51636, 1.263");
           values ( \
-            "0.254952, 0.361323, 0.403278", \
-            "0.15188, 0.255011, 0.296941", \
-            "0.0748744, 0.172725, 0.214749" \
+            "0.261257, 0.367282, 0.409772", \
+            "0.165233, 0.268261, 0.310293", \
+            "0.079946, 0.178456, 0.220606" \
           );
         }
         fall_constraint (constraint_3x3) {
@@ -419,7 +419,7 @@ library (scstick_ss) {
         timing_type : min_pulse_width;
         rise_constraint (width_3) {
           index_1 ("0.0186, 0.51636, 1.263");
-          values ("0.32865, 0.244248, 0.224014");
+          values ("0.330293, 0.244833, 0.224014");
         }
         fall_constraint (width_3) {
           index_1 ("0.0186, 0.51636, 1.263");
@@ -485,9 +485,9 @@ library (scstick_ss) {
           index_1 ("0.0186, 0.51636, 1.263");
           index_2 ("0.0186, 0.51636, 1.263");
           values ( \
-            "0.348313, 0.455841, 0.499824", \
-            "0.242121, 0.347358, 0.390704", \
-            "0.155784, 0.257478, 0.300753" \
+            "0.353247, 0.460721, 0.504482", \
+            "0.251363, 0.356768, 0.399999", \
+            "0.165748, 0.267322, 0.310492" \
           );
         }
         fall_constraint (constraint_3x3) {
@@ -717,8 +717,8 @@ library (scstick_ss) {
           index_1 ("0.0186, 0.51636, 1.263");
           index_2 ("0.0186, 0.51636, 1.263");
           values ( \
-            "0.341599, 0.44391, 0.485933", \
-            "0.193276, 0.29162, 0.332621", \
+            "0.342099, 0.444424, 0.486432", \
+            "0.193276, 0.29212, 0.333124", \
             "0.0391862, 0.131519, 0.172483" \
           );
         }
@@ -728,7 +728,7 @@ library (scstick_ss) {
           values ( \
             "0.30756, 0.414261, 0.457339", \
             "0.500783, 0.606862, 0.648925", \
-            "0.847952, 0.946832, 0.984404" \
+            "0.847952, 0.947332, 0.984389" \
           );
         }
       }

@@ -194,7 +194,7 @@ library (scstick_tt) {
         timing_type : min_pulse_width;
         rise_constraint (width_3) {
           index_1 ("0.0186, 0.51636, 1.263");
-          values ("0.143161, 0.115863, 0.0771371");
+          values ("0.144925, 0.116163, 0.0771371");
         }
         fall_constraint (width_3) {
           index_1 ("0.0186, 0.51636, 1.263");
@@ -260,8 +260,8 @@ library (scstick_tt) {
           index_1 ("0.0186, 0.51636, 1.263");
           index_2 ("0.0186, 0.51636, 1.263");
           values ( \
-            "0.151603, 0.218244, 0.222621", \
-            "0.0800624, 0.144513, 0.148999", \
+            "0.156692, 0.223118, 0.227043", \
+            "0.0886583, 0.152833, 0.158124", \
             "0.0309272, 0.0909272, 0.0996633" \
           );
         }
@@ -419,7 +419,7 @@ library (scstick_tt) {
         timing_type : min_pulse_width;
         rise_constraint (width_3) {
           index_1 ("0.0186, 0.51636, 1.263");
-          values ("0.201114, 0.134531, 0.0827443");
+          values ("0.202138, 0.135086, 0.0827443");
         }
         fall_constraint (width_3) {
           index_1 ("0.0186, 0.51636, 1.263");
@@ -485,9 +485,9 @@ library (scstick_tt) {
           index_1 ("0.0186, 0.51636, 1.263");
           index_2 ("0.0186, 0.51636, 1.263");
           values ( \
-            "0.208396, 0.275786, 0.281089", \
-            "0.133189, 0.198946, 0.204577", \
-            "0.081451, 0.144073, 0.151103" \
+            "0.211747, 0.27948, 0.284549", \
+            "0.141082, 0.206934, 0.212494", \
+            "0.081451, 0.144573, 0.152202" \
           );
         }
         fall_constraint (constraint_3x3) {
